@@ -1,0 +1,45 @@
+* Driver stimulus
+* Each bench sets freq, vctl_full, ctl_initial, step_time, ramp and ramped
+* (1 for a start from enable, 0 for a start from .ic values).
+
+.param period={1/freq} gap=2n edge=1n
+.param envelope_on={1-ramped}
+
+* references, 0.5 V peak differential around mid-rail through 200 ohm
+bsinp sinp_source 0 v=v(vdd)/2+0.25*sin(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
+bsinn sinn_source 0 v=v(vdd)/2-0.25*sin(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
+bcosp cosp_source 0 v=v(vdd)/2+0.25*cos(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
+bcosn cosn_source 0 v=v(vdd)/2-0.25*cos(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
+rsinp sinp_source sinp 200
+rsinn sinn_source sinn 200
+rcosp cosp_source cosp 200
+rcosn cosn_source cosn 200
+
+* clocks through 50 ohm, 1 ns edges, 2 ns gaps centred on the zero crossings
+vclki clki_source 0 pulse(0 {vdd} {gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+vclkib clkib_source 0 pulse(0 {vdd} {period/2+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+vclkq clkq_source 0 pulse(0 {vdd} {3*period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+vclkqb clkqb_source 0 pulse(0 {vdd} {period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+rclki clki_source clki 50
+rclkib clkib_source clkib 50
+rclkq clkq_source clkq 50
+rclkqb clkqb_source clkqb 50
+
+* control through 1 kohm, ctl_initial of the full value until the step
+bctlp ctlp_source 0 v=v(vdd)/2+0.5*{vctl_full}*({ctl_initial}+(1-{ctl_initial})*min(max((time-{step_time})/100n,0),1))
+bctln ctln_source 0 v=v(vdd)/2-0.5*{vctl_full}*({ctl_initial}+(1-{ctl_initial})*min(max((time-{step_time})/100n,0),1))
+rctlp ctlp_source vctlp 1k
+rctln ctln_source vctln 1k
+
+xdut vdd 0 sinp sinn cosp cosn clki clkib clkq clkqb vctlp vctln ibias tm0 tm1 ioutp ioutn atest mysdra
+
+* floating load and meter
+rload ioutp load 1k
+vload load ioutn 0
+rmeter atest 0 10meg
+cmeter atest 0 100p
+
+* replica sense pair, measured in the operating point
+xreplica replica_p 0 replica_n 0 0 rsense
+ireplica_p 0 replica_p 500u
+ireplica_n 0 replica_n 500u

@@ -1,0 +1,1 @@
+"""Mysdra measurement and model code."""

@@ -1,0 +1,195 @@
+"""Bench post-processing
+
+Each bench writes its waveforms with wrdata into its run folder; this script
+reads them and prints the bench's figures as name = number. Any waveform that
+cannot give its figure stops the run with an error, never a default value.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import measure
+
+SETTLE_WINDOW = 10
+WINDOW_SPACING = 10e-6
+PHASE_AGREEMENT_DEG = 0.03
+AMPLITUDE_AGREEMENT = 0.001
+FLAT_FREQUENCIES = {"100k": 1e5, "1m": 1e6, "5m": 5e6}
+
+
+def run_folder(arguments):
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("no run folder: give --folder or set SIGNOFF_DIR")
+    return folder
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def drive(arguments):
+    names = ["iload", "isupply", "xi_p", "xi_n", "xq_p", "xq_n", "outp", "outn", "vcm", "vdd", "sinp", "sinn"]
+    time, wave = measure.read_wrdata(os.path.join(run_folder(arguments), "drive.txt"), names)
+    frequency, step, stop = arguments.frequency, arguments.step, arguments.stop
+    period = 1.0 / frequency
+    print(f"drive: {len(time)} points to {time[-1] * 1e6:.1f} us", flush=True)
+
+    # envelope before and after the control step
+    ends_before, before = measure.envelope(time, wave["iload"], frequency, 5e-6, step)
+    ends_after, after = measure.envelope(time, wave["iload"], frequency, step, stop)
+    amplitude_before = before[-SETTLE_WINDOW:].mean()
+    amplitude_after = after[-SETTLE_WINDOW:].mean()
+    settle = measure.settle_time(ends_before, before, amplitude_before)
+    overshoot = measure.overshoot_pct(after, amplitude_before, amplitude_after)
+
+    # final figures over whole periods
+    start = stop - SETTLE_WINDOW * period
+    amplitude, _ = measure.fundamental(time, wave["iload"], frequency, start, SETTLE_WINDOW)
+    thd = measure.thd_dbc(time, wave["iload"], frequency, start, SETTLE_WINDOW)
+    delay = measure.phase_delay(time, wave["iload"], wave["sinp"] - wave["sinn"], frequency, start, SETTLE_WINDOW)
+    window = time >= start
+    supply = -np.mean(wave["isupply"][window])
+
+    # start-up: DDA outputs at vcm, output common mode at mid-rail
+    cm_ready = max(common_mode_ready(time, (wave["xi_p"] + wave["xi_n"]) / 2, wave["vcm"]),
+                   common_mode_ready(time, (wave["xq_p"] + wave["xq_n"]) / 2, wave["vcm"]))
+    output_cm = np.max(np.abs((wave["outp"] + wave["outn"]) / 2 - wave["vdd"] / 2)[window])
+    started = int(cm_ready <= 10e-6 and output_cm <= 0.1 and settle < step)
+
+    report("iout_ua", amplitude * 1e6)
+    report("iout_80_ua", amplitude_before * 1e6)
+    report("thd_dbc", thd)
+    report("settle_us", settle * 1e6)
+    report("overshoot_pct", overshoot)
+    report("idd_ma", supply * 1e3)
+    report("delay_deg", abs(delay))
+    report("dda_cm_us", cm_ready * 1e6)
+    report("output_cm_mv", output_cm * 1e3)
+    report("started", started)
+
+
+def steady(time, load, reference, frequency, stop, periods, label):
+    """Amplitude and delay over two windows 10 us apart, which must agree."""
+    readings = []
+    for end in (stop - WINDOW_SPACING, stop):
+        start = end - periods / frequency
+        amplitude, _ = measure.fundamental(time, load, frequency, start, periods)
+        delay = measure.phase_delay(time, load, reference, frequency, start, periods)
+        readings.append((amplitude, delay))
+    (first_amplitude, first_delay), (amplitude, delay) = readings
+    if not measure.agree(first_delay, delay, PHASE_AGREEMENT_DEG):
+        raise measure.MeasureError(f"{label}: delay moved from {first_delay:.4f} to {delay:.4f} deg between windows")
+    if not measure.agree(first_amplitude / amplitude, 1.0, AMPLITUDE_AGREEMENT):
+        raise measure.MeasureError(f"{label}: amplitude moved from {first_amplitude:.6g} to {amplitude:.6g} between windows")
+    print(f"{label}: {amplitude * 1e6:.3f} uA, delay {delay:.4f} deg, windows agree", flush=True)
+    return amplitude, delay
+
+
+def phase(arguments):
+    names = ["iload", "sinp", "sinn"]
+    time, wave = measure.read_wrdata(os.path.join(run_folder(arguments), "phase.txt"), names)
+    amplitude, delay = steady(time, wave["iload"], wave["sinp"] - wave["sinn"], arguments.frequency,
+                              arguments.stop, arguments.periods, "phase")
+    report("delay_deg", abs(delay))
+    report("iout_ua", amplitude * 1e6)
+
+
+def flat(arguments):
+    amplitudes = {}
+    delays = {}
+    for label, frequency in FLAT_FREQUENCIES.items():
+        names = ["iload", "sinp", "sinn"]
+        time, wave = measure.read_wrdata(os.path.join(run_folder(arguments), f"flat_{label}.txt"), names)
+        periods = max(1, int(round(arguments.window * frequency)))
+        amplitudes[label], delays[label] = steady(time, wave["iload"], wave["sinp"] - wave["sinn"], frequency,
+                                                  time[-1], periods, f"flat {label}")
+    values = np.array(list(amplitudes.values()))
+    report("flatness_pct", (values.max() - values.min()) / values.mean() * 100.0)
+    report("delay_5m_deg", abs(delays["5m"]))
+    for label, value in amplitudes.items():
+        report(f"iout_{label}_ua", value * 1e6)
+
+
+def testmode(arguments):
+    names = ["iload", "sinp", "sinn", "atest"]
+    time, wave = measure.read_wrdata(os.path.join(run_folder(arguments), "testmode.txt"), names)
+    frequency = arguments.frequency
+    periods = arguments.periods
+    reference = wave["sinp"] - wave["sinn"]
+    readings = {"first": {}, "second": {}}
+    delays = []
+    for state, end in zip(("01", "10", "11"), arguments.state_ends):
+        _, delay = steady(time, wave["iload"], reference, frequency, end, periods, f"test {state}")
+        delays.append(delay)
+        for label, stop in (("first", end - WINDOW_SPACING), ("second", end)):
+            window = (time >= stop - periods / frequency) & (time < stop)
+            readings[label][state] = average(time[window], wave["atest"][window])
+        print(f"test {state}: atest {readings['second'][state]:.6f} V", flush=True)
+    if max(delays) - min(delays) > PHASE_AGREEMENT_DEG:
+        raise measure.MeasureError("the uncompensated delay moved between test states")
+    first, estimate = (test_mode_delay(readings[label]["01"], readings[label]["10"], readings[label]["11"])
+                       for label in ("first", "second"))
+    if not measure.agree(first, estimate, PHASE_AGREEMENT_DEG):
+        raise measure.MeasureError(f"test estimate moved from {first:.4f} to {estimate:.4f} deg between windows")
+    measured = float(np.mean(delays))
+    report("estimate_deg", estimate)
+    report("uncompensated_deg", measured)
+    report("error_deg", abs(estimate - measured))
+
+
+def test_mode_delay(quadrature, inphase, reference):
+    """Delay in degrees from the three test readings.
+
+    A current lagging by phi gives a quadrature level of -sin(phi) and an
+    in-phase level of cos(phi) on the same scale, so the delay is minus the
+    arctangent of their ratio.
+    """
+    inphase_level = inphase - reference
+    if inphase_level <= 0:
+        raise measure.MeasureError("the in-phase test level is not positive")
+    return float(np.degrees(-np.arctan2(quadrature - reference, inphase_level)))
+
+
+def average(time, value):
+    if len(time) < 2:
+        raise measure.MeasureError("an averaging window holds fewer than two points")
+    area = np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2
+    return float(area / (time[-1] - time[0]))
+
+
+def common_mode_ready(time, common_mode, reference, tolerance=0.1):
+    """Time after which a common mode stays within tolerance of its reference."""
+    outside = np.abs(common_mode - reference) > tolerance
+    if outside[-1]:
+        raise measure.MeasureError("a common mode never reaches its reference")
+    if not outside.any():
+        return time[0]
+    return time[np.nonzero(outside)[0][-1] + 1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["drive", "phase", "flat", "testmode"])
+    parser.add_argument("--folder")
+    parser.add_argument("--frequency", type=float, default=1e6)
+    parser.add_argument("--step", type=float, default=120e-6)
+    parser.add_argument("--stop", type=float, default=200e-6)
+    parser.add_argument("--periods", type=int, default=10)
+    parser.add_argument("--window", type=float, default=10e-6, help="flat: window length in seconds")
+    parser.add_argument("--state-ends", type=float, nargs=3, default=[50e-6, 75e-6, 100e-6])
+    arguments = parser.parse_args(argv)
+    try:
+        {"drive": drive, "phase": phase, "flat": flat, "testmode": testmode}[arguments.bench](arguments)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

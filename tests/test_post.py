@@ -1,0 +1,99 @@
+"""Bench post-processing tests on synthetic waveforms"""
+import numpy as np
+import pytest
+
+from mysdra import measure, post
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def write(path, time, columns):
+    rows = np.column_stack([np.column_stack([time, column]) for column in columns])
+    np.savetxt(path, rows)
+
+
+def sine_record(frequency, stop, delay_degrees, amplitude=500e-6, points=200):
+    time = np.arange(int(stop * frequency * points) + 1) / (frequency * points)
+    omega = 2 * np.pi * frequency
+    load = amplitude * np.sin(omega * time - np.radians(delay_degrees))
+    return time, load, 0.25 * np.sin(omega * time) + 2.5, -0.25 * np.sin(omega * time) + 2.5
+
+
+def test_phase_reports_delay_magnitude(tmp_path, capsys):
+    time, load, sinp, sinn = sine_record(2e6, 30e-6, 2.0)
+    write(tmp_path / "phase.txt", time, [load, sinp, sinn])
+    assert post.main(["phase", "--folder", str(tmp_path), "--frequency", "2e6", "--stop", "30e-6"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["delay_deg"] == pytest.approx(2.0, abs=1e-3)
+    assert values["iout_ua"] == pytest.approx(500, rel=1e-3)
+
+
+def test_phase_lead_also_reports_magnitude(tmp_path, capsys):
+    time, load, sinp, sinn = sine_record(2e6, 30e-6, -1.5)
+    write(tmp_path / "phase.txt", time, [load, sinp, sinn])
+    assert post.main(["phase", "--folder", str(tmp_path), "--frequency", "2e6", "--stop", "30e-6"]) == 0
+    assert figures(capsys.readouterr().out)["delay_deg"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_phase_fails_when_windows_disagree(tmp_path):
+    time, load, sinp, sinn = sine_record(2e6, 30e-6, 2.0)
+    load = load * (1 + 0.01 * time / 30e-6)
+    write(tmp_path / "phase.txt", time, [load, sinp, sinn])
+    assert post.main(["phase", "--folder", str(tmp_path), "--frequency", "2e6", "--stop", "30e-6"]) == 1
+
+
+def test_phase_fails_on_missing_record(tmp_path):
+    assert post.main(["phase", "--folder", str(tmp_path), "--frequency", "2e6", "--stop", "30e-6"]) == 1
+
+
+def test_test_mode_delay_sign():
+    phi = np.radians(3.0)
+    assert post.test_mode_delay(2.5 - 0.05 * np.sin(phi), 2.5 + 0.05 * np.cos(phi), 2.5) == pytest.approx(3.0)
+    assert post.test_mode_delay(2.5 + 0.05 * np.sin(phi), 2.5 + 0.05 * np.cos(phi), 2.5) == pytest.approx(-3.0)
+    with pytest.raises(measure.MeasureError):
+        post.test_mode_delay(2.5, 2.5 - 0.01, 2.5)
+
+
+def test_testmode_error_against_measured_delay(tmp_path, capsys):
+    frequency, delay = 1e6, 4.0
+    time, load, sinp, sinn = sine_record(frequency, 100e-6, delay)
+    phi = np.radians(3.0)
+    atest = np.where(time < 50e-6, 2.5 - 0.05 * np.sin(phi), np.where(time < 75e-6, 2.5 + 0.05 * np.cos(phi), 2.5))
+    write(tmp_path / "testmode.txt", time, [load, sinp, sinn, atest])
+    assert post.main(["testmode", "--folder", str(tmp_path), "--frequency", "1e6", "--periods", "4"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["estimate_deg"] == pytest.approx(3.0, abs=0.01)
+    assert values["uncompensated_deg"] == pytest.approx(4.0, abs=0.01)
+    assert values["error_deg"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_flat_spread_and_5m_delay(tmp_path, capsys):
+    for label, frequency, amplitude, delay in (("100k", 1e5, 500e-6, 0.1), ("1m", 1e6, 502e-6, 0.5), ("5m", 5e6, 497e-6, 1.2)):
+        time, load, sinp, sinn = sine_record(frequency, 30e-6, delay, amplitude)
+        write(tmp_path / f"flat_{label}.txt", time, [load, sinp, sinn])
+    assert post.main(["flat", "--folder", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["flatness_pct"] == pytest.approx(5 / 499.667 * 100, rel=2e-3)
+    assert values["delay_5m_deg"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_drive_figures(tmp_path, capsys):
+    frequency, step, stop = 1e6, 60e-6, 100e-6
+    time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
+    envelope = np.where(time < step, 400e-6 * (1 - np.exp(-time / 8e-6)),
+                        400e-6 + 100e-6 * (1 - np.exp(-(time - step) / 5e-6) * np.cos((time - step) / 5e-6)))
+    load = envelope * np.sin(2 * np.pi * frequency * time)
+    flat = np.full_like(time, 2.5)
+    supply = np.full_like(time, -4e-3)
+    write(tmp_path / "drive.txt", time, [load, supply, flat, flat, flat, flat, flat, flat, flat, 2 * flat,
+                                         2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
+    assert post.main(["drive", "--folder", str(tmp_path), "--step", str(step), "--stop", str(stop)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["iout_ua"] == pytest.approx(500, rel=1e-3)
+    assert values["idd_ma"] == pytest.approx(4.0)
+    assert values["settle_us"] == pytest.approx(8 * np.log(100), abs=1.5)
+    # 1 - exp(-x) cos(x) peaks at x = 3 pi / 4, 6.70% past the final value
+    assert values["overshoot_pct"] == pytest.approx(6.70, abs=0.2)
+    assert values["started"] == 1
