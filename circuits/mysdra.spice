@@ -37,10 +37,10 @@ xlpf_qn dqn_p dqn_n fqn_p fqn_n vss lpf
 xlpf_c vctlp vctln fc_p fc_n vss lpf
 
 * amplitude loop
-xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_p xi_n vcm vss vdd cms_i cms_i ib_dda_i vdd vss dda
+xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p vcm vss vdd cms_i cms_i ib_dda_i vdd vss dda
 
 * quadrature loop, held at zero in test mode
-xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_p xq_n vcm hold holdb cms_q cms_q ib_dda_q vdd vss dda
+xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_dda_q vdd vss dda
 
 * sine and cosine paths
 xmult_s xi_p xi_n sinp sinn ia_p ia_n ib_mult_s vdd vss fvs_p fvs_p fvs_n fvs_n mult

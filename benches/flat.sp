@@ -1,0 +1,40 @@
+* Flatness bench, 100 kHz, 1 MHz and 5 MHz into 1 kohm
+.include circuits/mysdra.spice
+.param freq=1e6 vctl_full=0.3183 ctl_initial=1 step_time=1 ramp=5u ramped=0
+.include benches/stimulus.spice
+.include benches/operating.spice
+
+vsupply vdd 0 {vdd}
+ibias 0 ibias 10u
+
+* normal mode
+rtm0 tm0 0 1k
+rtm1 tm1 0 1k
+
+.control
+op
+let sense = (v(replica_p) + v(replica_n)) / 2 / 500e-6
+let control = 4 * sense * 500e-6 / pi
+echo "vctl_v = $&control"
+alterparam vctl_full = $&control
+save i(vload) v(sinp) v(sinn)
+
+* 100 kHz
+alterparam freq = 1e5
+reset
+tran 50n 60u
+wrdata flat_100k.txt i(vload) v(sinp) v(sinn)
+
+* 1 MHz
+alterparam freq = 1e6
+reset
+tran 5n 50u
+wrdata flat_1m.txt i(vload) v(sinp) v(sinn)
+
+* 5 MHz
+alterparam freq = 5e6
+reset
+tran 1n 50u
+wrdata flat_5m.txt i(vload) v(sinp) v(sinn)
+.endc
+.end

@@ -1,0 +1,25 @@
+* Phase bench, 2 MHz into 1 kohm from the design operating point
+.include circuits/mysdra.spice
+.param freq=2e6 vctl_full=0.3183 ctl_initial=1 step_time=1 ramp=5u ramped=0
+.include benches/stimulus.spice
+.include benches/operating.spice
+
+vsupply vdd 0 {vdd}
+ibias 0 ibias 10u
+
+* normal mode
+rtm0 tm0 0 1k
+rtm1 tm1 0 1k
+
+.control
+op
+let sense = (v(replica_p) + v(replica_n)) / 2 / 500e-6
+let control = 4 * sense * 500e-6 / pi
+echo "vctl_v = $&control"
+alterparam vctl_full = $&control
+reset
+save i(vload) v(sinp) v(sinn)
+tran 2.5n 50u
+wrdata phase.txt i(vload) v(sinp) v(sinn)
+.endc
+.end

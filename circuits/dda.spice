@@ -1,0 +1,111 @@
+* Differential difference integrator
+* d(outp-outn)/dt = (ap-an + bp-bn - (cp-cn)) / (Reff C), about 14 kHz unity gain at tt.
+* Each input pair is complementary: an NMOS half and a PMOS half, each degenerated
+* with res_high_po and each with its own tail. The halves' bias currents meet at the
+* outputs and cancel, so no load current source adds offset. CMFB sets the PMOS tails.
+.subckt dda ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss
+
+* bias from the 10 uA into ib, 0.5 uA units
+xmib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units, 0.5 uA each
+xmbp vbp ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit for the PMOS tail bias
+xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ PMOS tail diode, W/L 20 for low saturation voltage
+xmca tca ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA CM sense tail
+xmcb tcb ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA CM sense tail
+
+* PMOS cascode gate, vcm level-shifted down about 0.75 V
+xmfs vgs ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA follower sink
+xmfo vdd vcm vgs vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ follower, carries 0.5 uA
+xmfu vgc vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.5 uA into the shift resistor
+xrfu vgc vgs vss sky130_fd_pr__res_high_po w=0.35 l=702.6 $ 700k, 0.35 V shift
+xcgc vgc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ quiet cascode gate
+
+* input pairs, identical
+* a: NMOS half
+xna1 outn ap sna1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ 2000 um2 for 0.16 mV Vth sigma
+xna2 outp an sna2 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ 2000 um2 for 0.16 mV Vth sigma
+xrna1a sna1 rna1 vss sky130_fd_pr__res_high_po w=0.69 l=1060.5 $ 1 Mohm in two pieces, w 0.69 keeps the CM-ripple capacitance low
+xrna1b rna1 tna vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xrna2a sna2 rna2 vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xrna2b rna2 tna vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xtna tna ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 0.5 uA unit
+* a: PMOS half
+xpa1 qn ap spa1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=10 ad=58 as=58 pd=400.6 ps=400.6 $ 2000 um2, W/L 20 keeps Vsg low for headroom
+xpa2 qp an spa2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=10 ad=58 as=58 pd=400.6 ps=400.6 $ 2000 um2, W/L 20 keeps Vsg low for headroom
+xrpa1a spa1 rpa1 vss sky130_fd_pr__res_high_po w=0.69 l=848.2 $ 0.8 Mohm, less drop than the NMOS half for headroom at 4.5 V
+xrpa1b rpa1 tpa vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xrpa2a spa2 rpa2 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xrpa2b rpa2 tpa vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 0.5 uA tail, set by the CMFB
+
+* b: NMOS half
+xnb1 outn bp snb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
+xnb2 outp bn snb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
+xrnb1a snb1 rnb1 vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xrnb1b rnb1 tnb vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xrnb2a snb2 rnb2 vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xrnb2b rnb2 tnb vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xtnb tnb ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as pair a
+* b: PMOS half
+xpb1 qn bp spb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=10 ad=58 as=58 pd=400.6 ps=400.6 $ as pair a
+xpb2 qp bn spb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=10 ad=58 as=58 pd=400.6 ps=400.6 $ as pair a
+xrpb1a spb1 rpb1 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xrpb1b rpb1 tpb vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xrpb2a spb2 rpb2 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xrpb2b rpb2 tpb vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xtpb tpb cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ as pair a
+
+* c: subtracted, so its positive input drives outp
+* c: NMOS half
+xnc1 outp cp snc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
+xnc2 outn cn snc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
+xrnc1a snc1 rnc1 vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xrnc1b rnc1 tnc vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xrnc2a snc2 rnc2 vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xrnc2b rnc2 tnc vss sky130_fd_pr__res_high_po w=0.69 l=1060.5
+xtnc tnc ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as pair a
+* c: PMOS half
+xpc1 qp cp spc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=10 ad=58 as=58 pd=400.6 ps=400.6 $ as pair a
+xpc2 qn cn spc2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=10 ad=58 as=58 pd=400.6 ps=400.6 $ as pair a
+xrpc1a spc1 rpc1 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xrpc1b rpc1 tpc vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xrpc2a spc2 rpc2 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xrpc2b rpc2 tpc vss sky130_fd_pr__res_high_po w=0.69 l=848.2
+xtpc tpc cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ as pair a
+
+* PMOS cascodes raise the output resistance of the PMOS halves
+xcsp outp vgc qp vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.75 uA
+xcsn outn vgc qn vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.75 uA
+
+* integrating capacitance, 2 Cd + Cg = 21 pF
+xcd1 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ six pieces, plates alternated
+xcd2 outn outp sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcd3 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcd4 outn outp sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcd5 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcd6 outn outp sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF a side steadies the output CM
+xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* CM sense, a difference pair for each output against vcm
+xsa1 smx outp ssa1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ outp against vcm
+xsa2 cms vcm ssa2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrsa1 ssa1 tca vss sky130_fd_pr__res_high_po w=0.35 l=602.1 $ 600k widens the linear range past 0.6 V
+xrsa2 ssa2 tca vss sky130_fd_pr__res_high_po w=0.35 l=602.1
+xsb1 smx outn ssb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ outn against vcm
+xsb2 cms vcm ssb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrsb1 ssb1 tcb vss sky130_fd_pr__res_high_po w=0.35 l=602.1
+xrsb2 ssb2 tcb vss sky130_fd_pr__res_high_po w=0.35 l=602.1
+xsmx smx smx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ output-side sum
+xsmy cms cms vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ vcm-side sum, 2:1 to each PMOS tail
+
+* hold: short the outputs together, the CMFB keeps them at vcm
+xhn outp hold outn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ L 1 for low leakage at 105 C
+xhp outp holdb outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* wire loads
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+cw_cms cms vss 5f
+cw_cmc cmc vss 10f
+cw_vgc vgc vss 10f
+.ends dda
