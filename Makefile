@@ -32,7 +32,7 @@ bench-%:
 
 # every block bench at the typical corner
 blocks:
-	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim signoff/mysdra.toml $$bench --corner $(CORNER); done
+	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CORNER); done
 
 clean:
 	rm -rf build spec
