@@ -4,8 +4,8 @@
 
 * mult_gain is the multiplier's design transconductance, i(iop) - i(ion) = mult_gain x y
 .param mult_gain=625u reference_peak=0.5 current_peak=500u
-* every filter output has 8 Mohm of taps against its 1 Mohm leg
-.param tap_attenuation={8/9}
+* every filter output has 12 Mohm of tap load against its 1 Mohm leg
+.param tap_attenuation={12/13}
 .param inphase_level={tap_attenuation*vctl_full/2}
 .param control_level={tap_attenuation*vctl_full}
 .param x_inphase={current_peak/(5*mult_gain*reference_peak)}

@@ -41,8 +41,9 @@ xsp2 selib seli vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.73 as=0.73
 xsn3 selrb selr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp3 selrb selr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
-* Every filter output gets the same 4 Mohm tap to a midpoint of its own group, so all
-* five filters are attenuated alike and the control and sensed levels keep their ratio.
+* Every filter output sees the same 12 Mohm of tap load against its group's midpoint, so
+* all five filters are attenuated alike and the control and sensed levels keep their ratio.
+* The 4 Mohm taps of a group make 12 Mohm because each tap's far end moves two thirds as far.
 * quadrature level, like-signed outputs of both quadrature filters
 xtq1 qp_p vq vss sky130_fd_pr__res_high_po w=0.35 l=4016
 xtq2 qn_p vq vss sky130_fd_pr__res_high_po w=0.35 l=4016
@@ -60,8 +61,8 @@ xtr2 vin vr vss sky130_fd_pr__res_high_po w=0.35 l=4016
 xtr3 vq vrq vss sky130_fd_pr__res_high_po w=0.35 l=4016
 xtr4 vqn vrq vss sky130_fd_pr__res_high_po w=0.35 l=4016
 * control filter, matching load only
-xtc1 c_p vc vss sky130_fd_pr__res_high_po w=0.35 l=8032
-xtc2 c_n vc vss sky130_fd_pr__res_high_po w=0.35 l=8032
+xtc1 c_p vc vss sky130_fd_pr__res_high_po w=0.35 l=12048
+xtc2 c_n vc vss sky130_fd_pr__res_high_po w=0.35 l=12048
 
 * mux, three transmission gates into the buffer
 xmqn vq selq tsel vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
