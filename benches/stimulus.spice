@@ -16,10 +16,16 @@ rcosp cosp_source cosp 200
 rcosn cosn_source cosn 200
 
 * clocks through 50 ohm, 1 ns edges, 2 ns gaps centred on the zero crossings
-vclki clki_source 0 pulse(0 {vdd} {gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
-vclkib clkib_source 0 pulse(0 {vdd} {period/2+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
-vclkq clkq_source 0 pulse(0 {vdd} {3*period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
-vclkqb clkqb_source 0 pulse(0 {vdd} {period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+* The clock levels follow vdd, as on-chip drivers would, so no pin rises above the
+* supply while it ramps and forward-biases the switch junctions into vdd.
+vclki clki_unit 0 pulse(0 1 {gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+vclkib clkib_unit 0 pulse(0 1 {period/2+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+vclkq clkq_unit 0 pulse(0 1 {3*period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+vclkqb clkqb_unit 0 pulse(0 1 {period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+bclki clki_source 0 v=v(vdd)*v(clki_unit)
+bclkib clkib_source 0 v=v(vdd)*v(clkib_unit)
+bclkq clkq_source 0 v=v(vdd)*v(clkq_unit)
+bclkqb clkqb_source 0 v=v(vdd)*v(clkqb_unit)
 rclki clki_source clki 50
 rclkib clkib_source clkib 50
 rclkq clkq_source clkq 50

@@ -18,10 +18,12 @@ xp6 ib_iamp_n pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48
 xp7 ib_cmfb pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xp8 ib_tbuf pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
-* vcm divider, 250 kohm a side for 10 uA at 5 V
-xrt vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=251
-xrb vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=251
-* 10 pF decoupling, 1.3 us with the divider so vcm is up within the 5 us ramp
+* vcm divider, 125 kohm a side for 20 uA at 5 V
+* The gates of dda_q's pair c put about 20 pF on vcm beside the decoupling, so the
+* divider is low enough to bring vcm up in 2 us and let the DDA common modes follow.
+xrt vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=125.5
+xrb vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=125.5
+* 10 pF decoupling
 xcd vcm vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * wire loads
