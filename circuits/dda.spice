@@ -6,14 +6,14 @@
 .subckt dda ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss
 
 * bias from the 10 uA into ib, 0.5 uA units
-xmib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units, 0.5 uA each
+xmib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units, 0.5 uA each
 xmbp vbp ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit for the PMOS tail bias
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ PMOS tail diode, W/L 20 for low saturation voltage
-xmca tca ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA CM sense tail
-xmcb tcb ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA CM sense tail
+xmca tca ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA CM sense tail
+xmcb tcb ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA CM sense tail
 
 * PMOS cascode gate, vcm level-shifted down about 0.75 V
-xmfs vgs ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA follower sink
+xmfs vgs ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA follower sink
 xmfo vdd vcm vgs vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ follower, carries 0.5 uA
 xmfu vgc vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.5 uA into the shift resistor
 xrfu vgc vgs vss sky130_fd_pr__res_high_po w=0.35 l=702.6 $ 700k, 0.35 V shift

@@ -6,11 +6,11 @@ xbias ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * 10 uA into the PMOS diode
 xbiasn pbias ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 5 uA units, L=2 for matching to the port sources
-xbiasp pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbiasp pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * positive FVF
 * 25 uA input bias, five units
-xsourcep dp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsourcep dp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one fifth of a squarer, sets the squarer quiescent
 xinputp dp xp sp vss sky130_fd_pr__nfet_g5v0d10v5 w=5.74 l=4 ad=1.66 as=1.66 pd=12.06 ps=12.06
 * level shift, narrow for a large Vgs
@@ -23,7 +23,7 @@ xfeedp sp fvip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 p
 xcompp dp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * negative FVF, a copy of the positive one
-xsourcen dn pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsourcen dn pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinputn dn xn sn vss sky130_fd_pr__nfet_g5v0d10v5 w=5.74 l=4 ad=1.66 as=1.66 pd=12.06 ps=12.06
 xshiftn vdd dn fvon vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailn fvon ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,8 +41,8 @@ xsquare4 iop yn sp vss sky130_fd_pr__nfet_g5v0d10v5 w=28.7 l=4 ad=8.32 as=8.32 p
 
 * quiescent subtraction
 * 235 uA, trimmed to leave about 25 uA of the squarer pair
-xsubtractp iop pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=47 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsubtractn ion pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=47 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubtractp iop pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=47 mult=47 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubtractn ion pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=47 mult=47 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 cw_sp sp vss 20f
