@@ -35,7 +35,7 @@ xrpa1a spa1 rpa1 vss sky130_fd_pr__res_high_po w=0.69 l=848.2 $ 0.8 Mohm, less d
 xrpa1b rpa1 tpa vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpa2a spa2 rpa2 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpa2b rpa2 tpa vss sky130_fd_pr__res_high_po w=0.69 l=848.2
-xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 0.5 uA tail, set by the CMFB
+xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.5 uA tail, set by the CMFB, L 4 so the 2:1 ratio to cms holds at every corner
 
 * b: NMOS half
 xnb1 outn bp snb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
@@ -52,7 +52,7 @@ xrpb1a spb1 rpb1 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpb1b rpb1 tpb vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpb2a spb2 rpb2 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpb2b rpb2 tpb vss sky130_fd_pr__res_high_po w=0.69 l=848.2
-xtpb tpb cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ as pair a
+xtpb tpb cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ as pair a
 
 * c: subtracted, so its positive input drives outp
 * c: NMOS half
@@ -70,11 +70,11 @@ xrpc1a spc1 rpc1 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpc1b rpc1 tpc vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpc2a spc2 rpc2 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpc2b rpc2 tpc vss sky130_fd_pr__res_high_po w=0.69 l=848.2
-xtpc tpc cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ as pair a
+xtpc tpc cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ as pair a
 
 * PMOS cascodes raise the output resistance of the PMOS halves
-xcsp outp vgc qp vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.75 uA
-xcsn outn vgc qn vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.75 uA
+xcsp outp vgc qp vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 0.75 uA, L 4 keeps impact ionization out of the output resistance at ss_cold
+xcsn outn vgc qn vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 0.75 uA, L 4 keeps impact ionization out of the output resistance at ss_cold
 
 * integrating capacitance, 2 Cd + Cg = 21 pF
 xcd1 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ six pieces, plates alternated
@@ -89,14 +89,14 @@ xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * CM sense, a difference pair for each output against vcm
 xsa1 smx outp ssa1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ outp against vcm
 xsa2 cms vcm ssa2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrsa1 ssa1 tca vss sky130_fd_pr__res_high_po w=0.35 l=602.1 $ 600k widens the linear range past 0.6 V
-xrsa2 ssa2 tca vss sky130_fd_pr__res_high_po w=0.35 l=602.1
+xrsa1 ssa1 tca vss sky130_fd_pr__res_high_po w=0.35 l=200.7 $ 200k, linear past 0.3 V, gain for a CM offset under 10 mV
+xrsa2 ssa2 tca vss sky130_fd_pr__res_high_po w=0.35 l=200.7
 xsb1 smx outn ssb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ outn against vcm
 xsb2 cms vcm ssb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrsb1 ssb1 tcb vss sky130_fd_pr__res_high_po w=0.35 l=602.1
-xrsb2 ssb2 tcb vss sky130_fd_pr__res_high_po w=0.35 l=602.1
+xrsb1 ssb1 tcb vss sky130_fd_pr__res_high_po w=0.35 l=200.7
+xrsb2 ssb2 tcb vss sky130_fd_pr__res_high_po w=0.35 l=200.7
 xsmx smx smx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ output-side sum
-xsmy cms cms vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ vcm-side sum, 2:1 to each PMOS tail
+xsmy cms cms vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ vcm-side sum, 2:1 to each PMOS tail
 
 * hold: short the outputs together, the CMFB keeps them at vcm
 xhn outp hold outn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ L 1 for low leakage at 105 C

@@ -5,8 +5,9 @@
 xrp inp outp vss sky130_fd_pr__res_high_po w=0.35 l=1004
 xrn inn outn vss sky130_fd_pr__res_high_po w=0.35 l=1004
 
-* 2 pF across the outputs, differential pole 1/(4 pi R C) near 40 kHz
-xc outp outn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 0.5 pF across the outputs. The DDA input gates add about 3.6 pF on each output,
+* so the differential pole sits near 36 kHz at tt, 2.7 times the loop crossover.
+xc outp outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * wire loads
 cw_inp inp vss 5f
