@@ -17,6 +17,8 @@ let sense = (v(replica_p) + v(replica_n)) / 2 / 500e-6
 let control = 4 * sense * 500e-6 / pi
 echo "vctl_v = $&control"
 alterparam vctl_full = $&control
+let mobility = ((@rload[temp] + 273.15) / 300.15)^(-1.5)
+alterparam mobility = $&mobility
 reset
 save i(vload) v(sinp) v(sinn)
 tran 2.5n 50u

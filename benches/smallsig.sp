@@ -1,7 +1,7 @@
 * Small-signal bench, output impedance and noise at 1 MHz with the drive held
 .include circuits/mysdra.spice
 .param freq=1e6 vctl_full=0.3183 ctl_initial=1 step_time=1 ramp=5u ramped=0
-.param held=0 share=1
+.param held=1 share=1
 .param period={1/freq} gap=2n edge=1n
 .include benches/operating.spice
 
@@ -19,10 +19,14 @@ rsinn sinn_source sinn 200
 rcosp cosp_source cosp 200
 rcosn cosn_source cosn 200
 
-* clocks, the in-phase pair static in its first phase when held
+* Clocks, both pairs static in their first phase when held. In the gap state only
+* leakage sets the quadrature filters' common mode, which has been seen 0.7 V low at
+* ff_hot, and that moves dda_q's output common mode and the cosine path's quiescent
+* current. In the first phase the filters sit at the sense nodes, dda_q stays shorted
+* by its reset and the cosine reference is zero, so the quadrature path adds no signal.
 vclki clki_source 0 pulse({vdd*held} {vdd} {gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
 vclkib clkib_source 0 pulse(0 {vdd*(1-held)} {period/2+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
-vclkq clkq_source 0 pulse(0 {vdd*(1-held)} {3*period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
+vclkq clkq_source 0 pulse({vdd*held} {vdd} {3*period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
 vclkqb clkqb_source 0 pulse(0 {vdd*(1-held)} {period/4+gap/2-edge/2} {edge} {edge} {period/2-gap-edge} {period})
 rclki clki_source clki 50
 rclkib clkib_source clkib 50
@@ -43,8 +47,8 @@ rtm1 tm1 0 1k
 
 xdut vdd 0 sinp sinn cosp cosn clki clkib clkq clkqb vctlp vctln ibias tm0 tm1 ioutp ioutn atest mysdra
 
-* floating load with a series AC source for the output impedance
-rload ioutp load 1k
+* The load is noiseless, so the noise across it is the driver's alone.
+rload ioutp load 1k noisy=0
 vload load ioutn dc 0 ac 1
 rmeter atest 0 10meg
 cmeter atest 0 100p
@@ -55,41 +59,163 @@ ireplica_p 0 replica_p 500u
 ireplica_n 0 replica_n 500u
 
 .control
+set num_threads=1
+set sqrnoise
+
+* control for 500 uA from the replica
 op
 let sense = (v(replica_p) + v(replica_n)) / 2 / 500e-6
 let control = 4 * sense * 500e-6 / pi
+echo "vctl_v = $&control"
+if abs(control) < 1
+else
+  echo "error: no replica sense resistance"
+  quit 1
+end
 alterparam vctl_full = $&control
-reset
+let mobility = ((@rload[temp] + 273.15) / 300.15)^(-1.5)
+alterparam mobility = $&mobility
 
-* running x from a short transient
-save v(xdut.xi_p) v(xdut.xi_n)
-tran 5n 40u
-meas tran x_running avg v(xdut.xi_p,xdut.xi_n) from=30u to=40u
-echo "x_running_v = $&x_running"
+* Newton fails on the held driver at ff_hot. The fallback is a transient with the
+* sources held, so it is made 1 ms long for the slow loops to settle.
+optran 1 1 1 1u 1m 0
+
+* Switches fully on when held. The kit gives a fully-on nfet negative thermal noise,
+* so their summed share of the output noise is printed for each point, and every
+* device's contribution goes to a file.
+set inphase_nfets = ( xchop_ip.xn1p xchop_ip.xn1n xchop_in.xn1p xchop_in.xn1n )
+set inphase_pfets = ( xchop_ip.xp1p xchop_ip.xp1n xchop_in.xp1p xchop_in.xp1n )
+set quadrature_nfets = ( xchop_qp.xn1p xchop_qp.xn1n xchop_qn.xn1p xchop_qn.xn1n xdda_q.xhn )
+set quadrature_pfets = ( xchop_qp.xp1p xchop_qp.xp1n xchop_qn.xp1p xchop_qn.xp1n xdda_q.xhp )
+set nfet = .msky130_fd_pr__nfet_g5v0d10v5
+set pfet = .msky130_fd_pr__pfet_g5v0d10v5
 
 * held at the peak, then at 20% of it
+set zout_worst = 1e30
+set noise_worst = 0
 foreach share 1 0.2
-  alterparam held = 1
+  if $share = 1
+    set point = peak
+    set zout_name = zout_peak_kohm
+    set noise_name = noise_peak_pa
+    set share_name = switch_share_peak_pct
+    set noise_file = smallsig_noise_peak.txt
+  else
+    set point = low
+    set zout_name = zout_low_kohm
+    set noise_name = noise_low_pa
+    set share_name = switch_share_low_pct
+    set noise_file = smallsig_noise_low.txt
+  end
   alterparam share = $share
   reset
+
+  * operating point
   op
   let x_held = v(xdut.xi_p) - v(xdut.xi_n)
-  let x_error = abs(x_held / x_running - 1) * 100
   let current = abs(i(vload)) * 1e6
-  echo "x_error_pct = $&x_error"
-  echo "held_current_ua = $&current"
-  if x_error > 2
-    echo "error: the held operating point misses the running x by $&x_error %"
+  if abs(x_held) < 10 and current < 1e10
+  else
+    echo "error: no held operating point at $share of the peak"
     quit 1
   end
+  echo "held_$point at $share of the peak, $&current uA, x $&x_held V"
+  if $share = 1
+    set x_held_peak = "$&x_held"
+  else
+    set x_held_low = "$&x_held"
+  end
+
+  * output impedance, the load and its series source removed
   ac lin 1 1meg 1meg
-  let zout = abs(1 / i(vload)) - 1000
-  let zout_kohm = zout / 1000
-  echo "zout_kohm = $&zout_kohm"
-  noise v(ioutp, ioutn) vctlp lin 1 1meg 1meg
-  setplot previous
-  let noise_pa = onoise_spectrum[0] / 1000 * 1e12
-  echo "noise_pa = $&noise_pa"
+  let zout = abs(-1 / i(vload) - 1000) / 1000
+  if zout < 1e10
+  else
+    echo "error: no output impedance at $share of the peak"
+    quit 1
+  end
+  echo "$zout_name = $&zout"
+  if zout < $zout_worst
+    set zout_worst = "$&zout"
+  end
+
+  * load current noise, an estimate with the choppers static
+  noise v(ioutp, load) vload lin 1 1meg 1meg 1
+  print all > $noise_file
+  let noise = sqrt(onoise_spectrum) / 1000 * 1e12
+  if onoise_spectrum > 0 and noise < 1e10
+  else
+    echo "error: no output noise at $share of the peak"
+    quit 1
+  end
+  echo "$noise_name = $&noise"
+  if noise > $noise_worst
+    set noise_worst = "$&noise"
+  end
+
+  * share of the switches that carry signal
+  let switch_power = 0
+  foreach device $inphase_nfets $quadrature_nfets
+    let switch_power = switch_power + "onoise.m.xdut.$device$nfet"
+  end
+  foreach device $inphase_pfets $quadrature_pfets
+    let switch_power = switch_power + "onoise.m.xdut.$device$pfet"
+  end
+  let switch_share = switch_power / onoise_spectrum * 100
+  if abs(switch_share) < 1e10
+  else
+    echo "error: no switch noise at $share of the peak"
+    quit 1
+  end
+  echo "$share_name = $&switch_share"
+end
+
+* Running x from a transient that starts at the held peak's x, because the .ic value
+* of x suits the tt multiplier and lies 30 to 50% away at ss_cold and ff_hot. The loops
+* ring near 14 kHz, and in the last window x is within 0.25% of its final value at
+* every corner, so the start does not bias the check. A 10 ns step keeps x within
+* 0.1% of a 5 ns run.
+optran 1 1 1 100n 10u 0
+alterparam held = 0
+alterparam x_inphase = $x_held_peak
+reset
+save v(xdut.xi_p) v(xdut.xi_n)
+tran 10n 60u
+let x = v(xdut.xi_p) - v(xdut.xi_n)
+let x_early = -1e30
+let x_late = -1e30
+meas tran x_early avg x from=40u to=50u
+meas tran x_late avg x from=50u to=60u
+let x_drift = abs(x_late / x_early - 1) * 100
+echo "x_running_v = $&x_late"
+echo "x_drift_pct = $&x_drift"
+if abs(x_early) < 10 and abs(x_late) < 10 and x_drift < 1e10
+else
+  echo "error: the running x was not measured"
+  quit 1
+end
+if x_drift > 0.2
+  echo "error: the running x has not settled, it moved $&x_drift % between windows"
+  quit 1
+end
+
+* held x against the running x
+let x_error_peak = abs($x_held_peak / x_late - 1) * 100
+let x_error_low = abs($x_held_low / x_late - 1) * 100
+let x_error = x_error_peak
+if x_error_low > x_error_peak
+  let x_error = x_error_low
+end
+echo "x_error_peak_pct = $&x_error_peak"
+echo "x_error_low_pct = $&x_error_low"
+echo "x_error_pct = $&x_error"
+
+* worst of the two points
+echo "zout_kohm = $zout_worst"
+echo "noise_pa = $noise_worst"
+if x_error > 2
+  echo "error: a held operating point misses the running x by $&x_error %, more than 2 %"
+  quit 1
 end
 .endc
 .end
