@@ -63,6 +63,7 @@ def drive(arguments):
 
     report("iout_ua", amplitude * 1e6)
     report("iout_80_ua", amplitude_before * 1e6)
+    report("startup_peak_ua", before.max() * 1e6)
     report("thd_dbc", thd)
     report("settle_us", settle * 1e6)
     report("overshoot_pct", overshoot)

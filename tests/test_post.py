@@ -97,3 +97,19 @@ def test_drive_figures(tmp_path, capsys):
     # 1 - exp(-x) cos(x) peaks at x = 3 pi / 4, 6.70% past the final value
     assert values["overshoot_pct"] == pytest.approx(6.70, abs=0.2)
     assert values["started"] == 1
+
+
+def test_drive_startup_peak(tmp_path, capsys):
+    frequency, step, stop = 1e6, 60e-6, 100e-6
+    time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
+    # 1 - exp(-x) cos(x) peaks 6.70% past its final value, here 400 uA
+    rise = np.where(time < step, 1 - np.exp(-time / 6e-6) * np.cos(time / 6e-6), 1)
+    envelope = np.where(time < step, 400e-6 * rise, 500e-6)
+    load = envelope * np.sin(2 * np.pi * frequency * time)
+    flat = np.full_like(time, 2.5)
+    write(tmp_path / "drive.txt", time, [load, np.full_like(time, -4e-3), flat, flat, flat, flat, flat, flat, flat,
+                                         2 * flat, 2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
+    assert post.main(["drive", "--folder", str(tmp_path), "--step", str(step), "--stop", str(stop)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["startup_peak_ua"] == pytest.approx(426.8, abs=1.5)
+    assert values["iout_80_ua"] == pytest.approx(400, rel=1e-3)

@@ -5,7 +5,13 @@ Each note gives the failure, its cause and the fix.
 | block | failure | cause | fix |
 |---|---|---|---|
 | mysdra | Both loops ran away in the first whole-driver run at tt. | The DDA outputs were wired to the multipliers' x inputs with the sign that adds to the error. | The outputs of dda_i and dda_q are crossed at the top level, and the next run settled both loops. |
-| mysdra | Supply current of 9.8 mA at tt, and the load current 4% short at a given control. | The DDA output common mode sits 150 mV below vcm, which raises the squarers' overdrive and so the multipliers' quiescent current. | Open. The DDA common-mode loop must hold its outputs at vcm. |
+| mysdra | Supply current of 9.8 mA at tt, and the load current 4% short at a given control. | The DDA output common mode sits 150 mV below vcm, which raises the squarers' overdrive and so the multipliers' quiescent current. | The DDA common-mode loop now holds its outputs within 10 mV of vcm at every corner (see the dda rows below), and the supply current is 4.2 mA at tt. |
+| mysdra | The load current settled 4.6% short of 500 uA at tt (477 uA). | The test taps loaded each in-phase filter with 12 Mohm and the control filter with 8 Mohm, so the loop balanced unequally attenuated levels. | The control filter's taps are 12 Mohm each, so all five filters see 12 Mohm, and the bench `.ic` values use 12/13. The current is 495 uA at tt. |
+| mysdra | A reverse supply current near 10 mA in the first microseconds of the drive bench, and the DDA common modes reached vcm 10.4 us after the start at tt. | The bench clocks were at 5 V while vdd ramped from 0 V, and the 250 kohm vcm divider also charges the 20 pF of dda_q's pair c gates. | The bench clocks follow vdd, and the divider is 125 kohm a side. |
+| mysdra | Phase, flatness and test-mode windows disagreed by up to 0.4 deg. | The envelope filter pole sat at 21 kHz, not the planned 40 kHz, because the DDA input gates add about 3.6 pF on each filter output, so the loops were underdamped and decayed with a 15 us time constant. The `.ic` values also ignored the multiplier's mobility and the cosine path's lag. | A 0.5 pF filter capacitor puts the pole at 36 kHz at tt. The `.ic` values scale with the mobility at the run temperature and start the cosine path at the mirror pole's lag. |
+| dda | DC gain of 43 dB and a CM loop gain of 38 dB at ss_cold, against 62 dB at tt. | The kit's impact-ionisation current in the L=2 PMOS cascodes (1.5 nA at 0.9 V) made the output resistance ten times lower at -40 C. | L=4 cascodes, 63 dB at ss_cold. |
+| dda | Output common mode 58 mV below vcm at ss_cold and 50 mV above it at ff_hot, which cut the iamp input current at the signal trough and gave -46 dBc of THD at ff_hot. | The 2:1 PMOS mirror from the CM sense to the tails runs at unequal drain voltages, and the 600k degenerated sense pair had too little gain to null the error. | L=4 mirror and tails and a 200k sense pair, under 10 mV at every corner and -66 dBc at ff_hot. |
+| dda | With input pairs of a quarter of the area, the output stage oscillated rail to rail for 70 us after enable at ff_hot. | The smaller PMOS input devices no longer lifted the outputs with the supply ramp, and the DDA outputs overshot vcm by 0.2 V. Above vcm the squarers' quiescent falls below the subtraction current, the iamp inputs cut off, and the output common mode, the filter common mode and the DDA halves then close a positive loop. | The input pairs keep their full area, and the filter capacitor was made smaller instead. The multiplier's quiescent still depends on the x common mode against y, which is noted for the multiplier's next revision. |
 | bias | Outputs gave 10.75 uA for 10 uA in. | Channel-length modulation of L=2 mirrors between the 1.4 V diode and the 3.75 V loads. | L=4 on both mirrors, now 10.5 uA. |
 | iamp | A plain L=0.5 cascode gave only 70 to 370 kohm and moved the 1:10 ratio by 2% with output voltage. | The 5 V PMOS at L=0.5 has an Early voltage near 2 V. | L=1 cascodes and a second output cascode, 4 to 5 Mohm on the PMOS side. |
 | iamp | The NMOS sink went into triode at ff_hot. | The cascode bias diodes did not track the sink's overdrive with temperature. | The upper bias diode is sized at the cascode's current density. |
