@@ -11,11 +11,11 @@
 .param control_level={tap_attenuation*vctl_full}
 .param x_inphase={current_peak/(5*mult_gain*mobility*reference_peak)}
 * The current amplifiers' mirror pole, gm of the input diode over the gates of its
-* eleven units, sits near 58 MHz at 300 K and moves with the root of the mobility.
+* eleven units, sits near 58 MHz at 300 K and moves about in step with the mobility.
 * It sets the uncompensated lag, which the cosine path cancels with
 * x_quadrature = x_inphase tan(lag).
 .param mirror_pole=58e6
-.param x_quadrature={x_inphase*freq/(mirror_pole*sqrt(mobility))}
+.param x_quadrature={x_inphase*freq/(mirror_pole*mobility)}
 
 .ic v(xdut.fip_p)={vdd/2+inphase_level/2} v(xdut.fip_n)={vdd/2-inphase_level/2}
 .ic v(xdut.fin_p)={vdd/2+inphase_level/2} v(xdut.fin_n)={vdd/2-inphase_level/2}

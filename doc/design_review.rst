@@ -57,3 +57,49 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - With a 5 kHz quadrature crossover, 0.62 degrees of a 6 degree error remained at 80 us, most of the model's tolerance.
      - Quadrature crossover at least 8 kHz, and phase, flat and testmode read their figures only when two windows 10 us apart agree within 0.03 degrees and 0.1%.
      - The window check in ``mysdra.post`` fails the run otherwise. Not yet run on the whole driver.
+   * - R10
+     - High
+     - The open list held one entry over every row, so a row met in one run could regress in the next without failing CI, and one line quoted a supply current that was no longer true.
+     - ``signoff/pending`` holds one line a row, with its worst figure, corner and run, and a row leaves the list as soon as it is met.
+     - The whole ``signoff run``. Done.
+   * - R11
+     - High
+     - The test taps loaded each in-phase filter output with 12 Mohm and the control filter with 8 Mohm. With 1 Mohm legs the loop balanced levels attenuated by 12/13 and 8/9, and the current settled 3.7% low (477 uA at tt).
+     - The control filter's taps are 12 Mohm each, so all five filters see the same load, and the ``.ic`` values use 12/13.
+     - function_tt and function rows. Met at every corner.
+   * - R12
+     - High
+     - The smallsig x check measured a vector that was never saved and went on with a stale value, and ``.noise`` named a node as its input source, so every noise run aborted.
+     - The check measures a saved vector and quits on any missing measure or vector, ``.noise`` takes the load's series source as its input, and the held points keep both clock pairs static.
+     - zout_1m and noise_1m rows with ``smallsig.x_error_pct`` beside them, at every corner.
+   * - R13
+     - Medium
+     - The bench clocks stood at 5 V while vdd ramped from 0 V and forward-biased the clock gates' junctions into vdd. The DDA common modes reached vcm 10.4 us (tt) and 14.8 us (ss_cold) after the start.
+     - The bench clocks follow vdd. The vcm divider is 125 kohm a side, and the DDA common-mode loop has more gain and longer mirrors.
+     - startup row (``drive.started`` with ``drive.dda_cm_us``) at every corner.
+   * - R14
+     - High
+     - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
+     - The DDA input gates had pulled the filter pole down to 21 kHz. A smaller filter capacitor puts it at 36 kHz, so both envelope loops are damped near 0.8 at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag.
+     - flatness, phase_2m and testmode_1m giving a value at every corner and sample.
+   * - R15
+     - Medium
+     - Arrays written as ``m=N`` on kit devices carried the mismatch of one unit.
+     - Every arrayed kit device carries ``mult=N`` beside ``m=N``. Finding the block that sets the remaining spread of the uncompensated delay is still open.
+     - phase_2m and testmode_1m over their samples. Partly done.
+   * - R16
+     - Medium
+     - Overshoot on the control step was 11.9% at ss_cold, and the amplitude peaked at 575 uA after enable.
+     - The higher filter pole damps the amplitude loop, and the drive bench prints the start-up peak as ``drive.startup_peak_ua``.
+     - overshoot row at every corner, and ``drive.startup_peak_ua``.
+   * - R17
+     - Medium
+     - THD fell to -47.9 dBc at ss_cold and -45.8 dBc at ff_hot.
+     - The DDA output common-mode offset, 50 to 60 mV, moved the squarers' quiescent current and cut the iamp input at the signal trough. The offset is now under 10 mV.
+     - thd_1m row at every corner.
+   * - R18
+     - High
+     - No stability bench existed.
+     - ``benches/stability.sp`` opens each local loop (output CMFB, DDA CMFB, both FVF loops at both ends of x, tbuf) with a zero-volt probe and a current injector and prints Middlebrook's margin of each, and the smallest as ``stability.margin_deg``. The envelope loops' margins are not yet in it.
+     - stability row at every corner. Partly done.
+
