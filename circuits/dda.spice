@@ -35,7 +35,7 @@ xrpa1a spa1 rpa1 vss sky130_fd_pr__res_high_po w=0.69 l=848.2 $ 0.8 Mohm, less d
 xrpa1b rpa1 tpa vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpa2a spa2 rpa2 vss sky130_fd_pr__res_high_po w=0.69 l=848.2
 xrpa2b rpa2 tpa vss sky130_fd_pr__res_high_po w=0.69 l=848.2
-xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.5 uA tail, set by the CMFB, L 4 so the 2:1 ratio to cms holds at every corner
+xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.5 uA tail, set by the CMFB, L 4 so the ratio to cms holds at every corner
 
 * b: NMOS half
 xnb1 outn bp snb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
@@ -83,20 +83,22 @@ xcd3 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
 xcd4 outn outp sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
 xcd5 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
 xcd6 outn outp sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
-xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF a side steadies the output CM
-xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF a side keeps the CM loop crossover below the PMOS input devices' source pole near 260 kHz
+xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * CM sense, a difference pair for each output against vcm
-xsa1 smx outp ssa1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ outp against vcm
-xsa2 cms vcm ssa2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrsa1 ssa1 tca vss sky130_fd_pr__res_high_po w=0.35 l=200.7 $ 200k, linear past 0.3 V, gain for a CM offset under 10 mV
-xrsa2 ssa2 tca vss sky130_fd_pr__res_high_po w=0.35 l=200.7
-xsb1 smx outn ssb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ outn against vcm
-xsb2 cms vcm ssb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrsb1 ssb1 tcb vss sky130_fd_pr__res_high_po w=0.35 l=200.7
-xrsb2 ssb2 tcb vss sky130_fd_pr__res_high_po w=0.35 l=200.7
+* The pairs are unbalanced 3:1, so the vcm side carries a quarter of its tail at
+* balance and can raise the PMOS tails fourfold when the outputs start far below vcm.
+xsa1 smx outp ssa1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ outp against vcm, 0.75 uA
+xsa2 cms vcm ssa2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ a third of the width, 0.25 uA
+xrsa1 ssa1 tca vss sky130_fd_pr__res_high_po w=0.35 l=133.7 $ 133k and 400k drop 0.1 V alike, linear past 0.3 V
+xrsa2 ssa2 tca vss sky130_fd_pr__res_high_po w=0.35 l=401.2
+xsb1 smx outn ssb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ outn against vcm
+xsb2 cms vcm ssb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xrsb1 ssb1 tcb vss sky130_fd_pr__res_high_po w=0.35 l=133.7
+xrsb2 ssb2 tcb vss sky130_fd_pr__res_high_po w=0.35 l=401.2
 xsmx smx smx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ output-side sum
-xsmy cms cms vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ vcm-side sum, 2:1 to each PMOS tail
+xsmy cms cms vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ vcm-side sum, 1:1 to each PMOS tail
 
 * hold: short the outputs together, the CMFB keeps them at vcm
 xhn outp hold outn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ L 1 for low leakage at 105 C
