@@ -75,12 +75,12 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R13
      - Medium
      - The bench clocks stood at 5 V while vdd ramped from 0 V and forward-biased the clock gates' junctions into vdd. The DDA common modes reached vcm 10.4 us (tt) and 14.8 us (ss_cold) after the start.
-     - The bench clocks follow vdd. The vcm divider is 125 kohm a side, and the DDA common-mode loop has more gain and longer mirrors.
+     - The bench clocks follow vdd. The vcm divider is 125 kohm a side, and the DDA common-mode sense is unbalanced 3:1, so it can raise the PMOS tails fourfold while the outputs are far below vcm.
      - startup row (``drive.started`` with ``drive.dda_cm_us``) at every corner.
    * - R14
      - High
      - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
-     - The DDA input gates had pulled the filter pole down to 21 kHz. A smaller filter capacitor puts it at 36 kHz, so both envelope loops are damped near 0.8 at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag.
+     - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz, 2.7 times the loop crossover at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping are not yet measured by the stability bench, and the amplitude crossover at ff_hot is near 9 kHz, below the 11 kHz of the plan.
      - flatness, phase_2m and testmode_1m giving a value at every corner and sample.
    * - R15
      - Medium

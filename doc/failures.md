@@ -12,6 +12,7 @@ Each note gives the failure, its cause and the fix.
 | dda | DC gain of 43 dB and a CM loop gain of 38 dB at ss_cold, against 62 dB at tt. | The kit's impact-ionisation current in the L=2 PMOS cascodes (1.5 nA at 0.9 V) made the output resistance ten times lower at -40 C. | L=4 cascodes, 63 dB at ss_cold. |
 | dda | Output common mode 58 mV below vcm at ss_cold and 50 mV above it at ff_hot, which cut the iamp input current at the signal trough and gave -46 dBc of THD at ff_hot. | The 2:1 PMOS mirror from the CM sense to the tails runs at unequal drain voltages, and the 600k degenerated sense pair had too little gain to null the error. | L=4 mirror and tails and a 200k sense pair, under 10 mV at every corner and -66 dBc at ff_hot. |
 | dda | With input pairs of a quarter of the area, the output stage oscillated rail to rail for 70 us after enable at ff_hot. | The smaller PMOS input devices no longer lifted the outputs with the supply ramp, and the DDA outputs overshot vcm by 0.2 V. Above vcm the squarers' quiescent falls below the subtraction current, the iamp inputs cut off, and the output common mode, the filter common mode and the DDA halves then close a positive loop. | The input pairs keep their full area, and the filter capacitor was made smaller instead. The multiplier's quiescent still depends on the x common mode against y, which is noted for the multiplier's next revision. |
+| dda | The CM loop kept only 37.5 degrees of margin at ff_hot once its sense pair had three times the gain. | The tail current reaches each output through the PMOS input devices, whose 4 pF gate capacitance and 6 uS source conductance put a pole near 260 kHz, right at the new crossover. | A 3 pF capacitor on each output brings the crossover to 165 kHz (53 degrees at ff_hot), and a 3:1 unbalanced sense pair raises the PMOS tails fourfold at start-up, so the outputs still reach vcm within 4 us of the supply. |
 | bias | Outputs gave 10.75 uA for 10 uA in. | Channel-length modulation of L=2 mirrors between the 1.4 V diode and the 3.75 V loads. | L=4 on both mirrors, now 10.5 uA. |
 | iamp | A plain L=0.5 cascode gave only 70 to 370 kohm and moved the 1:10 ratio by 2% with output voltage. | The 5 V PMOS at L=0.5 has an Early voltage near 2 V. | L=1 cascodes and a second output cascode, 4 to 5 Mohm on the PMOS side. |
 | iamp | The NMOS sink went into triode at ff_hot. | The cascode bias diodes did not track the sink's overdrive with temperature. | The upper bias diode is sized at the cascode's current density. |
