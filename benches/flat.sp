@@ -30,13 +30,13 @@ wrdata flat_100k.txt i(vload) v(sinp) v(sinn)
 * 1 MHz
 alterparam freq = 1e6
 reset
-tran 10n 70u
+tran 10n 90u
 wrdata flat_1m.txt i(vload) v(sinp) v(sinn)
 
 * 5 MHz
 alterparam freq = 5e6
 reset
-tran 2n 70u
+tran 2n 90u
 wrdata flat_5m.txt i(vload) v(sinp) v(sinn)
 .endc
 .end
