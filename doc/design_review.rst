@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The last column names the run that covers it and its status in the present schematic view.
+The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The last column names the run that covers it and its status in the schematic view, from the whole sign-off run that the README's results table quotes.
 
 .. list-table::
    :header-rows: 1
@@ -16,47 +16,47 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - The control entered the amplitude DDA directly while the sensed level passed the filter pole, so the step response had a zero. At a 60 degree margin it overshot by 14% at tt and 23% at ss_cold.
      - The control passes ``lpf_c``, a copy of the sense filter, before pair c of ``dda_i``. The crossover is held at most 0.46 of the filter pole. Overshoot is taken against the step.
-     - ``drive.overshoot_pct`` (overshoot row) at every corner. Not yet run on the whole driver.
+     - ``drive.overshoot_pct`` (overshoot row) at every corner. Met, at most 2.7% (ss_cold).
    * - R2
      - High
      - Squarer gain follows mobility, so the crossover spread 2.2 to 1 and 1% settling took 108 us at ff_hot. The DDA outputs also had to slew 2.25 V from 0 V at enable.
      - The DDA pairs are degenerated with res_high_po, so the crossover follows Gm/C of passives. The DDA common-mode loop brings its outputs to vcm within 5 us of enable.
-     - ``drive.settle_us`` (settle row) and ``drive.dda_cm_us`` at every corner. Not yet run on the whole driver.
+     - ``drive.settle_us`` (settle row) and ``drive.dda_cm_us`` at every corner. Met, settling in at most 69 us (ff_hot) and the DDA common modes at vcm by 8.7 us (ss_cold).
    * - R3
      - High
      - Two 250 kohm filter legs a node into grounded capacitors gave 98 kohm of output impedance at ff_hot with wiring, and averaging the in-phase filters joined the two output sides.
      - Filter legs of 1 Mohm with one capacitor across each filter. No filter joins the two sides, because ``dda`` has three pairs and sums the resistors itself.
-     - ``smallsig.zout_kohm`` (zout_1m row) in the schematic view. Not yet run on the whole driver.
+     - ``smallsig.zout_kohm`` (zout_1m row). At least 235 kohm on the schematic (ss_cold). The extracted core is not drawn yet.
    * - R4
      - Medium
      - In the non-overlap gap the demodulator outputs floated and kept the old sign, which moved the quadrature reference by half the gap.
      - Each ``chop`` shorts its outputs in the gap from a gap phase that ``clkbuf`` makes.
-     - ``chop.edge_ns`` (clkbuf and chop into their filters) at tt and ss_cold, ``phase.delay_deg`` and ``testmode.error_deg``. Not yet run on the whole driver.
+     - ``chop.edge_ns`` (clkbuf and chop into their filters) at tt and ss_cold, ``phase.delay_deg`` and ``testmode.error_deg``. The effective edge is 0.56 ns (tt) and 0.61 ns (ss_cold) after the gap centre, 0.4 deg at 2 MHz against the 0.3 deg budget of the clock path. The phase and test-mode rows are met.
    * - R5
      - Medium
      - The plan let 3% of 2f ripple through at 100 kHz, which moves the fundamental by 0.6% and takes flatness to 1.3%.
      - Ripple is budgeted by its effect on the fundamental, and flatness comes from the Fourier fundamental over whole periods.
-     - ``flat.flatness_pct`` (flatness row) at every corner. Not yet run on the whole driver.
+     - ``flat.flatness_pct`` (flatness row) at every corner. Met, at most 0.15% (ss_cold).
    * - R6
      - High
      - A control voltage fixed at tt gives 451 uA at ss_cold and 561 uA at ff_hot, while every row is held at 500 uA.
      - Every bench sets the control for 500 uA from a replica ``rsense`` measured in its own operating point.
-     - function_tt and function rows (``drive.iout_ua``). Not yet run on the whole driver.
+     - function_tt and function rows (``drive.iout_ua``). Met, 494.2 to 496.1 uA.
    * - R7
      - High on 2 cores
      - Eight mismatch samples and long runs at 5 MHz put CI at up to 148 minutes on 2 cores.
      - Only drive starts from enable. Phase, flat, smallsig and testmode start from ``.ic`` values of the filter and DDA outputs computed from the design equations (``benches/operating.spice``).
-     - CPU time of each bench at tt in the README. Not yet run on the whole driver.
+     - CPU time of each bench at tt in the README. CI took 21 minutes and 157 CPU-minutes on 8 cores.
    * - R8
      - Medium
      - ``.ac`` and ``.noise`` recompute the operating point, where the DDAs rail at a zero crossing, a static demodulator passes the peak instead of its 2/pi average, and a fully-on switch gives negative noise.
      - smallsig holds the drive at its peak and at 20% with the in-phase clocks static, the control scaled by pi/2 and ``dda_q`` in test-mode reset, and fails unless the held x is within 2% of the running x.
-     - ``smallsig.x_error_pct`` and the run's own failure, zout_1m and noise_1m rows. Not yet run on the whole driver.
+     - ``smallsig.x_error_pct`` and the run's own failure, zout_1m and noise_1m rows. The held x is within 1.7% of the running x at every corner.
    * - R9
      - Medium
      - With a 5 kHz quadrature crossover, 0.62 degrees of a 6 degree error remained at 80 us, most of the model's tolerance.
      - Quadrature crossover at least 8 kHz, and phase, flat and testmode read their figures only when two windows 10 us apart agree within 0.03 degrees and 0.1%.
-     - The window check in ``mysdra.post`` fails the run otherwise. Not yet run on the whole driver.
+     - The window check in ``mysdra.post`` fails the run otherwise. Every phase, flatness and test-mode run gave a value at every corner and sample.
    * - R10
      - High
      - The open list held one entry over every row, so a row met in one run could regress in the next without failing CI, and one line quoted a supply current that was no longer true.
@@ -71,17 +71,17 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - The smallsig x check measured a vector that was never saved and went on with a stale value, and ``.noise`` named a node as its input source, so every noise run aborted.
      - The check measures a saved vector and quits on any missing measure or vector, ``.noise`` takes the load's series source as its input, and the held points keep both clock pairs static.
-     - zout_1m and noise_1m rows with ``smallsig.x_error_pct`` beside them, at every corner.
+     - zout_1m and noise_1m rows with ``smallsig.x_error_pct`` beside them, at every corner. Met.
    * - R13
      - Medium
      - The bench clocks stood at 5 V while vdd ramped from 0 V and forward-biased the clock gates' junctions into vdd. The DDA common modes reached vcm 10.4 us (tt) and 14.8 us (ss_cold) after the start.
      - The bench clocks follow vdd. The vcm divider is 125 kohm a side, and the DDA common-mode sense is unbalanced 3:1, so it can raise the PMOS tails fourfold while the outputs are far below vcm.
-     - startup row (``drive.started`` with ``drive.dda_cm_us``) at every corner.
+     - startup row (``drive.started`` with ``drive.dda_cm_us``) at every corner. Met.
    * - R14
      - High
      - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
      - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz, 2.7 times the loop crossover at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping are not yet measured by the stability bench, and the amplitude crossover at ff_hot is near 9 kHz, below the 11 kHz of the plan.
-     - flatness, phase_2m and testmode_1m giving a value at every corner and sample.
+     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done, the envelope-loop measurement open.
    * - R15
      - Medium
      - Arrays written as ``m=N`` on kit devices carried the mismatch of one unit.
@@ -91,15 +91,15 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - Medium
      - Overshoot on the control step was 11.9% at ss_cold, and the amplitude peaked at 575 uA after enable.
      - The higher filter pole damps the amplitude loop, and the drive bench prints the start-up peak as ``drive.startup_peak_ua``.
-     - overshoot row at every corner, and ``drive.startup_peak_ua``.
+     - overshoot row at every corner, and ``drive.startup_peak_ua``. Met, 2.7% at ss_cold, where the start-up peak is 460 uA against the 400 uA level.
    * - R17
      - Medium
      - THD fell to -47.9 dBc at ss_cold and -45.8 dBc at ff_hot.
      - The DDA output common-mode offset, 50 to 60 mV, moved the squarers' quiescent current and cut the iamp input at the signal trough. The offset is now under 10 mV.
-     - thd_1m row at every corner.
+     - thd_1m row at every corner. Met, -62.5 dBc at worst (ss_cold).
    * - R18
      - High
      - No stability bench existed.
      - ``benches/stability.sp`` opens each local loop (output CMFB, DDA CMFB, both FVF loops at both ends of x, tbuf) with a zero-volt probe and a current injector and prints Middlebrook's margin of each, and the smallest as ``stability.margin_deg``. The envelope loops' margins are not yet in it.
-     - stability row at every corner. Partly done.
+     - stability row at every corner. Met, 45.8 deg at worst (positive FVF at ss_cold). Envelope loops open.
 

@@ -31,24 +31,53 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/mys
 
 ## Results
 
-All figures are from the schematic view. Only the drive bench has run on the whole driver so far, at tt, in a shortened 100 us form (enable, control step at 80 us). Every other row is open and listed in `signoff/pending`.
+All figures are from the schematic view, in one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone on 22 December 2026, with the circuits and benches of this commit. It ended SIGNOFF OPEN, with model_phase as its only open row. Rows with mismatch give the range over their 8 fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt (drive.iout_ua) | 485 to 515 uA | 413 uA, 16 us after the step and still rising | not run | not run | pending |
-| function (drive.iout_ua) | 475 to 525 uA | as above | not run | not run | pending |
-| supply_current (drive.idd_ma) | at most 8 mA | 9.8 mA | | | pending |
-| flatness, phase_2m, zout_1m, thd_1m, noise_1m, settle, overshoot, testmode_1m, stability, startup, model_phase | as the specification | not run | not run | not run | pending |
+| function_tt (drive.iout_ua) | 485 to 515 uA | 495.5 uA | | | met |
+| function (drive.iout_ua) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | met |
+| flatness (flat.flatness_pct) | at most 1% | 0.12% | 0.15% | 0.11% | met |
+| phase_2m (phase.delay_deg) | at most 3 deg | 0.16 to 0.68 deg | 0.18 to 0.66 deg | 0.14 to 0.71 deg | met |
+| zout_1m (smallsig.zout_kohm) | at least 100 kohm | 258 kohm | 235 kohm | 281 kohm | met on the schematic, extraction pending |
+| thd_1m (drive.thd_dbc) | at most -40 dBc | -64.1 dBc | -62.5 dBc | -66.1 dBc | met |
+| noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 91 pA/rtHz | met |
+| settle (drive.settle_us) | at most 100 us | 30 us | 42 us | 69 us | met |
+| overshoot (drive.overshoot_pct) | at most 10% | 0.02% | 2.7% | 0.21% | met |
+| testmode_1m (testmode.error_deg) | at most 1 deg | 0.12 to 0.24 deg | 0.12 to 0.24 deg | 0.13 to 0.26 deg | met |
+| supply_current (drive.idd_ma) | at most 8 mA | 4.19 mA | | | met |
+| stability (stability.margin_deg) | at least 45 deg | 46.4 deg | 45.8 deg | 47.0 deg | met |
+| startup (drive.started) | 1 | 1 | 1 | 1 | met |
+| model_phase (model.error_deg) | at most 0.3 deg | no bench | no bench | no bench | pending, the model is not built |
+| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.77 deg | 0.81 deg | 0.76 deg | met |
+| zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 258 kohm | 235 kohm | 281 kohm | missed |
 
-Both loops settle in that run: the in-phase level reached 384 uA at the 80% control (400 uA wanted) and the current's delay fell to 0.7 degree at 1 MHz as the quadrature loop closed.
+The benches also print figures of their own beside the rows. After enable the DDA common modes reach vcm within 0.1 V at 7.7 us (tt), 8.7 us (ss_cold) and 7.2 us (ff_hot), 5 us or less after the supply ramp, and the amplitude peaks at 399, 460 and 397 uA on its way to the 80% level of 400 uA. The uncompensated delay at 1 MHz spreads from 0.06 to 3.2 deg over the tt samples (-0.4 to 4.0 at ss_cold, 0.8 to 3.0 at ff_hot), and the block that sets that spread has not been identified yet. In smallsig the held operating point reproduces the running x within 1.7%, and the fully-on switches carry less than 1e-5 % of the output noise. The weakest loop is the positive FVF of the multiplier at x = 0.5 V (45.8 deg at ss_cold).
+
+## CPU time
+
+Each bench is one ngspice process on one thread. The times below are the run times of each bench at tt in that run, with 8 benches sharing 8 cores.
+
+| bench | simulated | CPU time at tt |
+|---|---|---|
+| drive | enable, 200 us at 1 MHz | 3.7 minutes |
+| phase | 80 us at 2 MHz, each of 8 samples | 2.3 minutes |
+| flat | 100 us at 100 kHz, 90 us at 1 MHz and 90 us at 5 MHz | 8.1 minutes |
+| testmode | 140 us at 1 MHz, each of 8 samples | 2.5 minutes |
+| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 1.1 minutes |
+| stability | .ac of nine local loops | 12 seconds |
+
+The whole `.ci/run` took 21 minutes on 8 cores, 157 CPU-minutes in all, against the 30 minutes that CI aims at.
 
 ## Test-mode procedure
 
 Drive the chip at its operating point, then hold tm1 low and tm0 high and read atest (V01), set tm1 high and tm0 low and read V10, then set both high and read V11. The uncompensated phase delay is minus the arctangent of (V01 - V11) / (V10 - V11). The buffer's offset and gain cancel in the ratio. In every test state the quadrature correction is held at zero, and it starts again from zero when you return to normal mode.
 
+Wait at least 30 us after each change of state before you read atest, and average over whole periods of the drive. At a 3 degree delay the quadrature reading lies only about 2 mV from the reference, so a reading must be good to about 0.1 mV for 0.3 degree of accuracy. The test-mode bench reads 5 periods at 1 MHz after 80 us in state 01 and 30 us in each of the others.
+
 ## Commands
 
-You need ngspice, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off.
+You need ngspice, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything which failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -57,4 +86,6 @@ You need ngspice, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest
 | `make bench-phase CORNER=ss_cold` | one bench at one corner |
 | `make blocks` | every block bench at tt |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. The CPU time of each bench at tt is not recorded yet, because only the shortened drive run has been timed (1 minute 47 seconds for 60 us of simulation).
+CI runs `.ci/run`, which installs make and the Python packages and calls `make check`. The block benches of `make blocks` are not part of CI.
+
+Mysdra holds no synthesised logic. Its only decoding is four 5 V gates in `tmux`, which every bench simulates as transistors.

@@ -19,7 +19,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, built from `sky1
 | rsense | outp ioutp ioutn outn vss | 500 ohm each side, 0.25 V peak at 500 uA |
 | chop | inp inn outp outn ph1 ph1b ph2 ph2b gap gapb vdd vss | straight in ph1, crossed in ph2, outputs shorted in the gap |
 | clkbuf | c1 c2 ph1 ph1b ph2 ph2b gap gapb vdd vss | pin to switch gate within 0.4 ns at ss_cold |
-| lpf | inp inn outp outn vss | 1 Mohm legs, differential MIM capacitor, pole near 40 kHz at tt |
+| lpf | inp inn outp outn vss | 1 Mohm legs, 0.5 pF differential MIM capacitor, pole near 36 kHz at tt with the DDA input gates as its load |
 | dda | ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss | integrator, unity-gain frequency near 14 kHz at tt, DC gain at least 54 dB, output common mode at vcm |
 | mult | xp xn yp yn iop ion ib vdd vss and the FVF loop-break pairs | differential sink current 100 uA peak (50 uA a port) at x = 0.32 V and y = 0.5 V peak |
 | iamp | iin out ctl ib vdd vss | output current 10 times the input current, at most 1 pF on the output |
