@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R14
      - High
      - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
-     - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz, 2.7 times the loop crossover at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping are not yet measured by the stability bench, and the amplitude crossover at ff_hot is near 9 kHz, below the 11 kHz of the plan.
+     - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz, about three times the loop crossover at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping are not yet measured by the stability bench, and the amplitude crossover at ff_hot is near 9 kHz, below the 11 kHz of the plan.
      - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done, the envelope-loop measurement open.
    * - R15
      - Medium

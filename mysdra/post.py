@@ -182,7 +182,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=200e-6)
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--window", type=float, default=10e-6, help="flat: window length in seconds")
-    parser.add_argument("--state-ends", type=float, nargs=3, default=[50e-6, 75e-6, 100e-6])
+    parser.add_argument("--state-ends", type=float, nargs=3, default=[80e-6, 110e-6, 140e-6])
     arguments = parser.parse_args(argv)
     try:
         {"drive": drive, "phase": phase, "flat": flat, "testmode": testmode}[arguments.bench](arguments)

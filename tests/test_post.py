@@ -62,7 +62,8 @@ def test_testmode_error_against_measured_delay(tmp_path, capsys):
     phi = np.radians(3.0)
     atest = np.where(time < 50e-6, 2.5 - 0.05 * np.sin(phi), np.where(time < 75e-6, 2.5 + 0.05 * np.cos(phi), 2.5))
     write(tmp_path / "testmode.txt", time, [load, sinp, sinn, atest])
-    assert post.main(["testmode", "--folder", str(tmp_path), "--frequency", "1e6", "--periods", "4"]) == 0
+    assert post.main(["testmode", "--folder", str(tmp_path), "--frequency", "1e6", "--periods", "4",
+                      "--state-ends", "50e-6", "75e-6", "100e-6"]) == 0
     values = figures(capsys.readouterr().out)
     assert values["estimate_deg"] == pytest.approx(3.0, abs=0.01)
     assert values["uncompensated_deg"] == pytest.approx(4.0, abs=0.01)
