@@ -4,14 +4,22 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := chop lpf bias tmux tbuf dda mult iamp cmfb
 
-.PHONY: drive check test signoff blocks bench-% clean
+.PHONY: drive check test signoff blocks layout bench-% clean
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS ?= mult iamp cmfb
+
+# the drawn core, build/layout/NAME.gds for each block
+layout:
+	@echo "== drawing $(BLOCKS)"
+	BLOCKS="$(BLOCKS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
 
 # main job, the drive bench at the typical corner
 drive:
 	signoff sim signoff/mysdra.toml drive --corner tt
 
 # every sign-off configuration and the tests
-check: test signoff
+check: test layout signoff
 
 test:
 	@echo "== measurement tests"
