@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := chop lpf bias tmux tbuf dda mult iamp cmfb
 
-.PHONY: drive check test signoff blocks layout bench-% clean
+.PHONY: drive check test signoff blocks crossings layout pictures bench-% clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS ?= mult iamp cmfb
@@ -13,6 +13,10 @@ BLOCKS ?= mult iamp cmfb
 layout:
 	@echo "== drawing $(BLOCKS)"
 	BLOCKS="$(BLOCKS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+
+# small pictures of the drawn blocks for the docs
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py $(BLOCKS)
 
 # main job, the drive bench at the typical corner
 drive:
@@ -41,6 +45,17 @@ bench-%:
 # every block bench at the typical corner
 blocks:
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CORNER); done
+
+# the crossings, once outside CI, each block bench and the driver at each crossing corner
+CROSSINGS := ss_cold_passive_low ff_hot_4v5 ff_hot_passive_high
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES) drive; do \
+		echo "== crossing $$bench $$corner"; \
+		signoff sim benches/blocks.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+			> build/crossings/$$bench.$$corner.log 2>&1 || echo "crossing $$bench $$corner failed"; \
+		tail -n 3 build/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build spec
