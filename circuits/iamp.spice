@@ -41,8 +41,4 @@ xmn_copy2_top vbp2 ib copy2_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad
 * overdrive near 1.3 V gives the first cascode 0.5 V
 xmp_bias2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
-* wire loads
-cw_out out vss 30f
-cw_iin iin vss 20f
-cw_ctl ctl vss 10f
 .ends iamp

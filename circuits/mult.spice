@@ -44,11 +44,4 @@ xsquare4 iop yn sp vss sky130_fd_pr__nfet_g5v0d10v5 w=28.7 l=4 ad=8.32 as=8.32 p
 xsubtractp iop pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=47 mult=47 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsubtractn ion pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=47 mult=47 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-cw_sp sp vss 20f
-cw_sn sn vss 20f
-cw_iop iop vss 30f
-cw_ion ion vss 30f
-cw_dp dp vss 5f
-cw_dn dn vss 5f
 .ends mult
