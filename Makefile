@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := chop lpf bias tmux tbuf dda mult iamp cmfb
 
-.PHONY: drive check test signoff blocks crossings layout pictures bench-% clean
+.PHONY: drive check test signoff blocks crossings layout merged pictures bench-% clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS ?= mult iamp cmfb
@@ -13,6 +13,15 @@ BLOCKS ?= mult iamp cmfb
 layout:
 	@echo "== drawing $(BLOCKS)"
 	BLOCKS="$(BLOCKS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+
+# extraction with parallel units merged, which the driver's benches simulate
+merged: layout
+	@mkdir -p build/merged
+	@set -e; for block in $(BLOCKS); do \
+		echo "== extracting $$block"; \
+		signoff extract signoff/$$block.toml $$block; \
+		$(PYTHON) -m mysdra.merge build/extracted/$$block.spice build/merged/$$block.spice; \
+	done
 
 # small pictures of the drawn blocks for the docs
 pictures: layout
@@ -23,7 +32,7 @@ drive:
 	signoff sim signoff/mysdra.toml drive --corner tt
 
 # every sign-off configuration and the tests
-check: test layout signoff
+check: test merged signoff
 
 test:
 	@echo "== measurement tests"

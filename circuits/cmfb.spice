@@ -45,7 +45,4 @@ xr_zero ctl zero vss sky130_fd_pr__res_high_po w=1.41 l=11.8
 * 5 pF puts the zero near 10 MHz
 xc_integrate zero vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* wire loads
-cw_ctl ctl vss 20f
-cw_return return vss 5f
 .ends cmfb
