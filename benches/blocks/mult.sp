@@ -26,23 +26,9 @@ vsinkn sinkn 0 {vdd-1.4}
 
 xdut xp xn yp yn sinkp sinkn ib vddm 0 fvp fvp fvn fvn mult
 
-* loop copies at x = 0.5, one FVF opened in each
-vloopxp lxp 0 {vdd/2+0.25}
-vloopxn lxn 0 {vdd/2-0.25}
-vloopy ly 0 {vdd/2}
-rloopyp ly lyp 200
-rloopyn ly lyn 200
-vloopsink lsink 0 {vdd-1.4}
-iloopp vsup lbp 10u
-iloopn vsup lbn 10u
-xloopp lxp lxn lyp lyn lsink lsink lbp vsup 0 lpo lpi lpn lpn mult
-lbreakp lpo lpi 1
-cinjectp lpi linjp 1u
-vinjectp linjp 0 dc 0 ac 1
-xloopn lxp lxn lyp lyn lsink lsink lbn vsup 0 lnp lnp lno lni mult
-lbreakn lno lni 1
-cinjectn lni linjn 1u
-vinjectn linjn 0 dc 0 ac 1
+* The FVF loop margins come from benches/stability.sp, whose probes load fvop
+* through the feedback gate as the circuit does. A single voltage break here
+* left fvop unloaded and read the margin about 24 degrees high.
 
 .control
 set num_threads=1
@@ -94,8 +80,6 @@ alter vyon dc = 0
 alter vxd dc = 0.16
 
 echo "mult: 1 MHz transient at x = 0.32 V, y = 0.5 V peak"
-* Use gear integration. The undamped break inductors of the loop copies stall trapezoidal steps.
-option method=gear
 tran 1n 6u 2u
 linearize
 let idiff = i(vsinkn)-i(vsinkp)
@@ -135,49 +119,6 @@ set phase1_text = "$&phase_1m_deg"
 set phase2_text = "$&phase_2m_deg"
 set phase5_text = "$&phase_5m_deg"
 
-echo "mult: FVF loop gains at x = 0.5 V"
-ac dec 20 100k 3g
-let gainp = -v(lpo)/v(lpi)
-let gainn = -v(lno)/v(lni)
-let gainpdb = db(gainp)
-let gainndb = db(gainn)
-let phasep = 180/pi*cph(gainp)
-let phasen = 180/pi*cph(gainn)
-let lowp = gainpdb[0]
-let lown = gainndb[0]
-echo "mult: FVF loop gains at 100 kHz $&lowp and $&lown dB"
-let crossp = -1
-let crossn = -1
-meas ac crossp when gainpdb=0 fall=1
-meas ac crossn when gainndb=0 fall=1
-if crossp < 0
-  echo "ERROR: positive FVF loop gain never falls through 0 dB"
-  let failed = 1
-end
-if crossn < 0
-  echo "ERROR: negative FVF loop gain never falls through 0 dB"
-  let failed = 1
-end
-let phase_at_crossp = -999
-let phase_at_crossn = -999
-meas ac phase_at_crossp find phasep at=crossp
-meas ac phase_at_crossn find phasen at=crossn
-let marginp = 180+phase_at_crossp
-let marginn = 180+phase_at_crossn
-if phase_at_crossp < -900
-  echo "ERROR: positive FVF loop phase not found"
-  let failed = 1
-end
-if phase_at_crossn < -900
-  echo "ERROR: negative FVF loop phase not found"
-  let failed = 1
-end
-echo "mult: FVF margins $&marginp and $&marginn degrees"
-let fvf_margin_deg = marginp
-if marginn < marginp
-  let fvf_margin_deg = marginn
-end
-
 if failed > 0
   echo "ERROR: a measurement failed"
   quit 1
@@ -191,6 +132,5 @@ echo "phase_5m_deg = $phase5_text"
 echo "iq_ua = $iq_text"
 echo "idd_ua = $idd_text"
 echo "lin_err_pct = $lin_text"
-echo "fvf_margin_deg = $&fvf_margin_deg"
 .endc
 .end

@@ -12,7 +12,7 @@ The first case is slow and cold at low supply with fast passives. The second is 
 
 ## Results
 
-The table gives each bench's main figures from one run of `make crossings` on the schematic, with the lock's three corners beside them from the same block benches run by the same commit with `--corner tt`, `ss_cold` and `ff_hot`. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples.
+The table gives each bench's main figures from one run of `make crossings` on the schematic, with the lock's three corners beside them from the same block benches run by the same commit with `--corner tt`, `ss_cold` and `ff_hot`. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench then also printed an FVF loop margin from a single voltage break, which read about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins.
 
 | bench | figure | tt | ss_cold | ff_hot | ss_cold_passive_low | ff_hot_4v5 | ff_hot_passive_high |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,6 @@ The table gives each bench's main figures from one run of `make crossings` on th
 | mult | gm_ua_per_v2 | 630.5 | 955.9 | 414.9 | 955.9 | 408.9 | 414.9 |
 | mult | iq_ua | 27.37 | 26.17 | 30.17 | 26.17 | 21.1 | 30.17 |
 | mult | thd_dbc | -58.55 | -54.45 | -60.82 | -54.98 | -60.15 | -59.83 |
-| mult | fvf_margin_deg | 77.4 | 78.03 | 76.72 | 74.81 | 76.97 | 79.55 |
 | mult | lin_err_pct | 0.4717 | 0.273 | 0.2772 | 0.273 | 0.3234 | 0.2772 |
 | iamp | zout_kohm | 528.4 | 591 | 490.5 | 593.3 | 452.6 | 488.9 |
 | iamp | phase_2m_deg | 1.995 | 1.735 | 2.575 | 1.689 | 2.613 | 2.636 |

@@ -21,3 +21,7 @@ Each note gives the failure, its cause and the fix.
 | mult | THD of -50.2 dBc at ss_cold. | Mobility degradation and velocity saturation in L=2 squarers. | L=4 squarers and 25 uA of FVF bias, -54.5 dBc. |
 | mult | The positive FVF input device had 0.21 V of saturation margin at ff_hot. | The level-shift follower's Vgs shrinks at fast and hot. | A narrower follower, 0.64 V of margin. |
 | mult | Quiescent current drifted to 40 uA a port. | The PMOS sources deliver 6 to 10% more at their higher Vds. | The subtraction source was resized, 26 to 30 uA over the corners. |
+| mult | The block bench read a 77 degree FVF margin where the stability bench read 53 degrees at the same point. | Its single voltage break left fvop unloaded by the feedback gate. | The FVF margins come from the stability bench alone, whose probes keep the loading. |
+| cmfb | The first drawn cmfb kept 33.8 degrees of CM-loop margin at ss_cold in its block bench, against 52.8 on the schematic. | About 38 fF of wiring on each sense source bypassed the degeneration resistor. | The sense tails sit in the middle of the tail row above short, narrow source tracks, which carry about 20 fF. The block bench reads 45.8 degrees and the driver's stability bench 64 degrees at ss_cold. |
+| cmfb | The drawn degeneration resistors simulate near 159 kohm where the schematic meant 135 kohm. | The extraction names the kit's res_high_po_0p35 model, which reads 13% above the generic model of the schematic, and each of the twelve segment joints adds about 0.8 kohm. | Open. The driver simulates the drawn value, and its rows are met with it. |
+| mysdra | The drive bench took 9.2 minutes on the extracted mult and iamp against 3.5 on the schematic. | The extraction lists every drawn unit and dummy as its own transistor, 576 in the two multipliers and current amplifiers against 76. | `python3 -m mysdra.merge` writes each set of equal parallel units as one `m=N mult=N` instance and drops the dummies. The drive bench then takes 4.1 minutes and its figures move by under 0.03 dB. |
