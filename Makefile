@@ -12,7 +12,14 @@ BLOCKS ?= mult iamp cmfb
 # the drawn core, build/layout/NAME.gds for each block
 layout:
 	@echo "== drawing $(BLOCKS)"
-	BLOCKS="$(BLOCKS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+	@mkdir -p build/layout
+	@for block in $(BLOCKS); do rm -f build/layout/$$block.gds build/layout/$$block.mag; done
+	@BLOCKS="$(BLOCKS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null \
+		> build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@for block in $(BLOCKS); do \
+		grep -q "^layout: wrote .*/$$block.gds" build/layout/magic.log || { echo "layout: $$block was not written, see build/layout/magic.log"; exit 1; }; \
+	done
 
 # extraction with parallel units merged, which the driver's benches simulate
 merged: layout

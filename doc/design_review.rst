@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The last column names the run that covers it and its status in the schematic view, from the whole sign-off run that the README's results table quotes.
+The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The last column names the run that covers it and its status, from the whole sign-off run that the README's results table quotes, with mult, iamp and cmfb extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - The control entered the amplitude DDA directly while the sensed level passed the filter pole, so the step response had a zero. At a 60 degree margin it overshot by 14% at tt and 23% at ss_cold.
      - The control passes ``lpf_c``, a copy of the sense filter, before pair c of ``dda_i``. The crossover is held at most 0.46 of the filter pole. Overshoot is taken against the step.
-     - ``drive.overshoot_pct`` (overshoot row) at every corner. Met, at most 2.7% (ss_cold).
+     - ``drive.overshoot_pct`` (overshoot row) at every corner. Met, at most 2.6% (ss_cold).
    * - R2
      - High
      - Squarer gain follows mobility, so the crossover spread 2.2 to 1 and 1% settling took 108 us at ff_hot. The DDA outputs also had to slew 2.25 V from 0 V at enable.
      - The DDA pairs are degenerated with res_high_po, so the crossover follows Gm/C of passives. The DDA common-mode loop brings its outputs to vcm within 5 us of enable.
-     - ``drive.settle_us`` (settle row) and ``drive.dda_cm_us`` at every corner. Met, settling in at most 69 us (ff_hot) and the DDA common modes at vcm by 8.7 us (ss_cold).
+     - ``drive.settle_us`` (settle row) and ``drive.dda_cm_us`` at every corner. Met, settling in at most 68 us (ff_hot) and the DDA common modes at vcm by 8.7 us (ss_cold).
    * - R3
      - High
      - Two 250 kohm filter legs a node into grounded capacitors gave 98 kohm of output impedance at ff_hot with wiring, and averaging the in-phase filters joined the two output sides.
      - Filter legs of 1 Mohm with one capacitor across each filter. No filter joins the two sides, because ``dda`` has three pairs and sums the resistors itself.
-     - ``smallsig.zout_kohm`` (zout_1m row). At least 235 kohm on the schematic (ss_cold). The extracted core is not drawn yet.
+     - ``smallsig.zout_kohm`` (zout_1m row). Met, at least 226 kohm (ss_cold) with the drawn mult, iamp and cmfb extracted.
    * - R4
      - Medium
      - In the non-overlap gap the demodulator outputs floated and kept the old sign, which moved the quadrature reference by half the gap.
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - Medium
      - The plan let 3% of 2f ripple through at 100 kHz, which moves the fundamental by 0.6% and takes flatness to 1.3%.
      - Ripple is budgeted by its effect on the fundamental, and flatness comes from the Fourier fundamental over whole periods.
-     - ``flat.flatness_pct`` (flatness row) at every corner. Met, at most 0.15% (ss_cold).
+     - ``flat.flatness_pct`` (flatness row) at every corner. Met, at most 0.16% (ss_cold).
    * - R6
      - High
      - A control voltage fixed at tt gives 451 uA at ss_cold and 561 uA at ff_hot, while every row is held at 500 uA.
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High on 2 cores
      - Eight mismatch samples and long runs at 5 MHz put CI at up to 148 minutes on 2 cores.
      - Only drive starts from enable. Phase, flat, smallsig and testmode start from ``.ic`` values of the filter and DDA outputs computed from the design equations (``benches/operating.spice``).
-     - CPU time of each bench at tt in the README. CI took 21 minutes and 157 CPU-minutes on 8 cores.
+     - CPU time of each bench at tt in the README. CI took 21.2 minutes and 156 CPU-minutes on 8 cores.
    * - R8
      - Medium
      - ``.ac`` and ``.noise`` recompute the operating point, where the DDAs rail at a zero crossing, a static demodulator passes the peak instead of its 2/pi average, and a fully-on switch gives negative noise.
@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R14
      - High
      - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
-     - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz, about three times the loop crossover at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping are not yet measured by the stability bench, and the amplitude crossover at ff_hot is near 9 kHz, below the 11 kHz of the plan.
+     - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz, about three times the loop crossover at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping are left to the model, and the amplitude crossover at ff_hot is near 9 kHz, below the 11 kHz of the plan.
      - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done, the envelope-loop measurement open.
    * - R15
      - Medium
@@ -91,15 +91,15 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - Medium
      - Overshoot on the control step was 11.9% at ss_cold, and the amplitude peaked at 575 uA after enable.
      - The higher filter pole damps the amplitude loop, and the drive bench prints the start-up peak as ``drive.startup_peak_ua``.
-     - overshoot row at every corner, and ``drive.startup_peak_ua``. Met, 2.7% at ss_cold, where the start-up peak is 460 uA against the 400 uA level.
+     - overshoot row at every corner, and ``drive.startup_peak_ua``. Met, 2.6% at ss_cold, where the start-up peak is 460 uA against the 400 uA level.
    * - R17
      - Medium
      - THD fell to -47.9 dBc at ss_cold and -45.8 dBc at ff_hot.
      - The DDA output common-mode offset, 50 to 60 mV, moved the squarers' quiescent current and cut the iamp input at the signal trough. The offset is now under 10 mV.
-     - thd_1m row at every corner. Met, -62.5 dBc at worst (ss_cold).
+     - thd_1m row at every corner. Met, -62.0 dBc at worst (ss_cold).
    * - R18
      - High
      - No stability bench existed.
-     - ``benches/stability.sp`` opens each local loop (output CMFB, DDA CMFB, both FVF loops at both ends of x, tbuf) with a zero-volt probe and a current injector and prints Middlebrook's margin of each, and the smallest as ``stability.margin_deg``. The envelope loops' margins are not yet in it.
-     - stability row at every corner. Met, 45.8 deg at worst (positive FVF at ss_cold). Envelope loops open.
+     - ``benches/stability.sp`` opens each local loop (output CMFB, DDA CMFB, both FVF loops at both ends of x, tbuf) with a zero-volt probe and a current injector and prints Middlebrook's margin of each, and the smallest as ``stability.margin_deg``. The envelope loops are chopped, so ``.ac`` cannot open them, and their crossover and damping come from the model.
+     - stability row at every corner. Met, 46.0 deg at worst (positive FVF at ss_cold). Envelope loops open until the model is built.
 

@@ -14,7 +14,7 @@ Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. 
       chop_ip, chop_in     chop_qp, chop_qn <-- clkbuf_i, clkbuf_q <-- clki, clkib, clkq, clkqb
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/mysdra.spice` wires them. The block ports and levels are in `doc/blocks.md`, the review of the plan in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
+Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/mysdra.spice` wires them. The block ports and levels are in `doc/blocks.md`, the review of the plan in `doc/design_review.rst`, the crossings of the corners in `doc/crossings.md`, and the design failures met so far in `doc/failures.md`.
 
 ## Ports
 
@@ -29,30 +29,53 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/mys
 | ioutp, ioutn | output | current into the floating load |
 | atest | output | analog test pin |
 
+## Drawn core
+
+The core of the output path, mult, iamp and cmfb, is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's device generators. `make layout` writes build/layout/NAME.gds for each block. Each block has its own sign-off configuration of kind analog, `signoff/NAME.toml`, which runs DRC in KLayout and Magic, LVS with netgen, and one row on that block alone at the three corners.
+
+| block | size | matching | own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| mult | 76.1 x 73.4 um | squarer quad in common centroid, FVF pairs side by side, 106 PMOS units in one interleaved array | x for 50 uA a port (mult_row.x_full_v), 0.15 to 0.5 V | 0.317 V | 0.210 V | 0.481 V |
+| iamp | 90.5 x 74.0 um | 1:10 mirror and cascodes as eleven units, the input unit in the middle | output impedance of one side at 1 MHz (iamp_row.zout_kohm), at least 158.6 kohm | 269 kohm | 312 kohm | 242 kohm |
+| cmfb | 134.2 x 85.6 um | tails and reference in one common-centroid row, ABBA sense pairs | CM-loop margin (cmfb.cmfb_margin_deg), at least 45 deg | 58.7 deg | 45.8 deg | 65.0 deg |
+
+The block figures are from the same CI run as the results below, where `signoff run signoff/NAME.toml` simulated each row on the extracted layout and each of the three configurations ended SIGNOFF PASS. All three have zero DRC errors and match in LVS. The pictures in doc/figures/layout_NAME.png are written by `make pictures`.
+
+The driver's benches simulate the three drawn blocks from their extraction, with capacitance only. Magic lists every drawn unit and dummy as its own transistor, which made the drive bench 2.6 times slower, so `make merged` extracts each block and `python3 -m mysdra.merge` writes each set of equal parallel units as one `m=N mult=N` instance and drops the dummies. The kit needs that form for the mismatch of an N-unit array. The other eight blocks are simulated from their schematics, and signoff marks every row's netlist as schematic for that reason.
+
 ## Results
 
-All figures are from the schematic view, in one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone on 22 December 2026, with the circuits and benches of this commit. It ended SIGNOFF OPEN, with model_phase as its only open row. Rows with mismatch give the range over their 8 fixed-seed samples.
+All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone on 22 December 2026, with the circuits, layout and benches of this commit and mult, iamp and cmfb extracted. It ended SIGNOFF OPEN, with model_phase as its only open row. Rows with mismatch give the range over their 8 fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_tt (drive.iout_ua) | 485 to 515 uA | 495.5 uA | | | met |
 | function (drive.iout_ua) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | met |
-| flatness (flat.flatness_pct) | at most 1% | 0.12% | 0.15% | 0.11% | met |
-| phase_2m (phase.delay_deg) | at most 3 deg | 0.16 to 0.68 deg | 0.18 to 0.66 deg | 0.14 to 0.71 deg | met |
-| zout_1m (smallsig.zout_kohm) | at least 100 kohm | 258 kohm | 235 kohm | 281 kohm | met on the schematic, extraction pending |
-| thd_1m (drive.thd_dbc) | at most -40 dBc | -64.1 dBc | -62.5 dBc | -66.1 dBc | met |
-| noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 91 pA/rtHz | met |
-| settle (drive.settle_us) | at most 100 us | 30 us | 42 us | 69 us | met |
-| overshoot (drive.overshoot_pct) | at most 10% | 0.02% | 2.7% | 0.21% | met |
-| testmode_1m (testmode.error_deg) | at most 1 deg | 0.12 to 0.24 deg | 0.12 to 0.24 deg | 0.13 to 0.26 deg | met |
-| supply_current (drive.idd_ma) | at most 8 mA | 4.19 mA | | | met |
-| stability (stability.margin_deg) | at least 45 deg | 46.4 deg | 45.8 deg | 47.0 deg | met |
+| flatness (flat.flatness_pct) | at most 1% | 0.13% | 0.16% | 0.12% | met |
+| phase_2m (phase.delay_deg) | at most 3 deg | 0.15 to 0.67 deg | 0.18 to 0.65 deg | 0.12 to 0.72 deg | met |
+| zout_1m (smallsig.zout_kohm) | at least 100 kohm | 247 kohm | 226 kohm | 271 kohm | met |
+| thd_1m (drive.thd_dbc) | at most -40 dBc | -63.8 dBc | -62.0 dBc | -65.0 dBc | met |
+| noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 92 pA/rtHz | met |
+| settle (drive.settle_us) | at most 100 us | 30 us | 42 us | 68 us | met |
+| overshoot (drive.overshoot_pct) | at most 10% | 0.02% | 2.6% | 0.21% | met |
+| testmode_1m (testmode.error_deg) | at most 1 deg | 0.14 to 0.19 deg | 0.14 to 0.19 deg | 0.13 to 0.20 deg | met |
+| supply_current (drive.idd_ma) | at most 8 mA | 4.18 mA | | | met |
+| stability (stability.margin_deg) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | met |
 | startup (drive.started) | 1 | 1 | 1 | 1 | met |
 | model_phase (model.error_deg) | at most 0.3 deg | no bench | no bench | no bench | pending, the model is not built |
-| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.77 deg | 0.81 deg | 0.76 deg | met |
-| zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 258 kohm | 235 kohm | 281 kohm | missed |
+| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.76 deg | 0.80 deg | 0.75 deg | met |
+| zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 247 kohm | 226 kohm | 271 kohm | missed |
 
-The benches also print figures of their own beside the rows. After enable the DDA common modes reach vcm within 0.1 V at 7.7 us (tt), 8.7 us (ss_cold) and 7.2 us (ff_hot), 5 us or less after the supply ramp, and the amplitude peaks at 399, 460 and 397 uA on its way to the 80% level of 400 uA. The uncompensated delay at 1 MHz spreads from 0.06 to 3.2 deg over the tt samples (-0.4 to 4.0 at ss_cold, 0.8 to 3.0 at ff_hot), and the block that sets that spread has not been identified yet. In smallsig the held operating point reproduces the running x within 1.7%, and the fully-on switches carry less than 1e-5 % of the output noise. The weakest loop is the positive FVF of the multiplier at x = 0.5 V (45.8 deg at ss_cold).
+The benches also print figures of their own beside the rows. After enable the DDA common modes reach vcm within 0.1 V at 7.7 us (tt), 8.7 us (ss_cold) and 7.2 us (ff_hot), 5 us or less after the supply ramp, and the amplitude peaks at 399, 460 and 397 uA on its way to the 80% level of 400 uA. The uncompensated delay at 1 MHz spreads from -1.3 to 2.7 deg over the tt samples (-2.3 to 3.2 at ss_cold, -0.2 to 2.8 at ff_hot). The block decks `mult_offset`, `dda_hold`, `iamp_delay` and `testmode_draws` in benches/blocks.toml trace that spread to the input offset of the cosine multiplier's FVF stage, mostly from its 5-unit PMOS sources. The test mode reads the real delay, so the spread does not reach testmode_1m. In smallsig the held operating point reproduces the running x within 1.7%, and the fully-on switches carry less than 1e-5 % of the output noise. The weakest loop is the positive FVF of the multiplier at x = 0.5 V (46.0 deg at ss_cold).
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. Both were caught in the CI run above.
+
+| fault | slip | caught by |
+|---|---|---|
+| dda_output_capacitor_slip | the DDA output capacitors written 3.8 um where 38 um was meant | the stability row in signoff/mysdra.toml, -57 deg at ff_hot |
+| iamp_missing_drain_via | one iamp output unit drawn without its drain vias | LVS in signoff/iamp.toml |
 
 ## CPU time
 
@@ -60,14 +83,14 @@ Each bench is one ngspice process on one thread. The times below are the run tim
 
 | bench | simulated | CPU time at tt |
 |---|---|---|
-| drive | enable, 200 us at 1 MHz | 3.7 minutes |
-| phase | 80 us at 2 MHz, each of 8 samples | 2.3 minutes |
-| flat | 100 us at 100 kHz, 90 us at 1 MHz and 90 us at 5 MHz | 8.1 minutes |
-| testmode | 140 us at 1 MHz, each of 8 samples | 2.5 minutes |
-| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 1.1 minutes |
-| stability | .ac of nine local loops | 12 seconds |
+| drive | enable, 200 us at 1 MHz | 3.9 minutes |
+| phase | 80 us at 2 MHz, each of 8 samples | 2.5 minutes |
+| flat | 100 us at 100 kHz, 90 us at 1 MHz and 90 us at 5 MHz | 7.9 minutes |
+| testmode | 140 us at 1 MHz, each of 8 samples | 2.4 minutes |
+| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 1.0 minutes |
+| stability | .ac of nine local loops | 7 seconds |
 
-The whole `.ci/run` took 21 minutes on 8 cores, 157 CPU-minutes in all, against the 30 minutes that CI aims at.
+The whole `.ci/run` took 21.2 minutes on 8 cores, 156 CPU-minutes in all, against the 30 minutes that CI aims at. Drawing, extracting and merging the core take under a minute of that.
 
 ## Test-mode procedure
 
@@ -77,15 +100,19 @@ Wait at least 30 us after each change of state before you read atest, and averag
 
 ## Commands
 
-You need ngspice, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything which failed stands in `signoff/pending`.
+You need ngspice, Magic, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. `make pictures` also needs the Python in $PYTHON_EXE, which has KLayout's module. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything which failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | the drive bench at tt, printing its figures |
-| `make check` | the measurement tests and `signoff run` on every configuration in `signoff/` |
+| `make check` | the measurement tests, the drawn core and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws mult, iamp and cmfb into build/layout |
+| `make merged` | draws, extracts and merges the core that the driver simulates |
+| `make pictures` | writes the block pictures in doc/figures |
+| `make crossings` | every block bench and the drive bench at the crossing corners of benches/blocks.toml |
 | `make bench-phase CORNER=ss_cold` | one bench at one corner |
 | `make blocks` | every block bench at tt |
 
-CI runs `.ci/run`, which installs make and the Python packages and calls `make check`. The block benches of `make blocks` are not part of CI.
+CI runs `.ci/run`, which installs make and the Python packages, checks for ngspice, Magic and signoff, and calls `make check`. The block benches of `make blocks` and the crossings are not part of CI.
 
 Mysdra holds no synthesised logic. Its only decoding is four 5 V gates in `tmux`, which every bench simulates as transistors.
