@@ -24,13 +24,14 @@ xmp_tail_nr source_nr tail_bias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 nf
 xmp_sense_p return outp source_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 * matches the sense device
 xmp_ref_p ctl vcm source_pr vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-* 135 kohm, linear beyond 1 V of differential swing
+* 135 um, about 132 kohm in this model at tt, linear beyond 1 V of differential swing.
+* The drawn twelve segments extract near 159 kohm, since the layout takes the kit's _0p35 model.
 xr_degen_p source_p source_pr vss sky130_fd_pr__res_high_po w=0.35 l=135
 * wide for low Vsg, the tail keeps 0.4 V at 2.91 V out, ss, 4.5 V
 xmp_sense_n return outn source_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 * matches the sense device
 xmp_ref_n ctl vcm source_nr vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-* 135 kohm, linear beyond 1 V of differential swing
+* as the p side, about 132 kohm here and near 159 kohm as drawn
 xr_degen_n source_n source_nr vss sky130_fd_pr__res_high_po w=0.35 l=135
 
 * mirror load

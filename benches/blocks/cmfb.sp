@@ -1,4 +1,6 @@
 Output common-mode loop gain and ripple
+.include circuits/iamp.spice
+.include circuits/rsense.spice
 .param iq=105u
 
 * supplies and bias
@@ -64,13 +66,29 @@ set cm_dc = "$&cm_dc"
 echo "cmfb: operating point done, ctl at $&ctl_v V, CM offset $&cm_dc mV"
 
 * loop gain
+* A failed meas keeps its old value, so each starts from an impossible one.
 ac dec 40 1k 2g
 let loop = -v(ctl_c)/v(ctl_i)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+let ugf = -1
+let phase_at_ugf = 1e9
+let gain_1m = 1e9
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_deg at=ugf
 meas ac gain_1m find loop_db at=1e6
+if ugf le 0
+  echo "cmfb: no unity-gain crossing"
+  quit 1
+end
+if phase_at_ugf gt 1e8
+  echo "cmfb: no phase at the crossing"
+  quit 1
+end
+if gain_1m gt 1e8
+  echo "cmfb: no loop gain at 1 MHz"
+  quit 1
+end
 let ugf_mhz = ugf/1e6
 let margin = 180 + phase_at_ugf
 set ugf_mhz = "$&ugf_mhz"
@@ -81,8 +99,18 @@ echo "cmfb: loop gain measured"
 * CM ripple for 20 uA at 2f
 * Each output takes 1 A, so v(cm) in volts is the CM impedance in ohms.
 let zcm = mag((v(outp2) + v(outn2))/2)
+let zcm_10m = -1
+let zcm_max = -1
 meas ac zcm_10m find zcm at=10e6
 meas ac zcm_max max zcm from=200e3 to=10e6
+if zcm_10m lt 0
+  echo "cmfb: no CM impedance at 10 MHz"
+  quit 1
+end
+if zcm_max lt 0
+  echo "cmfb: no CM impedance peak"
+  quit 1
+end
 let peaks = vector(2)
 let peaks[0] = zcm_max
 let peaks[1] = zcm_10m

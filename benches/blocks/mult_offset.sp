@@ -2,7 +2,7 @@ Multiplier feedthrough of y at x = 0
 * In test mode dda_q holds the cosine multiplier's x at zero, so any output in phase
 * with its y is a quadrature current at the load. The deck refers that output to an
 * equivalent x offset and to the delay it adds against the sine path's x of 0.32 V.
-* A positive offset leads, so delay_shift_deg is minus its angle.
+* A positive offset advances the phase, so delay_shift_deg is minus its angle.
 
 .param freq=1meg
 

@@ -116,7 +116,7 @@ let cosine_re = real(i(vload))
 let cosine_im = imag(i(vload))
 echo "testmode_draws: cosine response done"
 
-* The cosine leads the sine by 90 degrees, so the load phasor is Hs + j Hc.
+* The cosine is 90 degrees ahead of the sine, so the load phasor is Hs + j Hc.
 let sine_re = $sine_re_text
 let sine_im = $sine_im_text
 let sine_mag = sqrt(sine_re^2+sine_im^2)
