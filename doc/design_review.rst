@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High on 2 cores
      - Eight mismatch samples and long runs at 5 MHz put CI at up to 148 minutes on 2 cores.
      - Only drive starts from enable. Phase, flat, smallsig and testmode start from ``.ic`` values of the filter and DDA outputs computed from the design equations (``benches/operating.spice``).
-     - CPU time of each bench at tt in the README. CI took 21.2 minutes and 156 CPU-minutes on 8 cores.
+     - CPU time of each bench at tt in the README. CI took 20.6 minutes and 150 CPU-minutes on 8 cores.
    * - R8
      - Medium
      - ``.ac`` and ``.noise`` recompute the operating point, where the DDAs rail at a zero crossing, a static demodulator passes the peak instead of its 2/pi average, and a fully-on switch gives negative noise.

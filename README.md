@@ -90,7 +90,7 @@ Each bench is one ngspice process on one thread. The times below are the run tim
 | smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 1.0 minutes |
 | stability | .ac of nine local loops | 7 seconds |
 
-The whole `.ci/run` took 21.2 minutes on 8 cores, 156 CPU-minutes in all, against the 30 minutes that CI aims at. Drawing, extracting and merging the core take under a minute of that.
+The whole `.ci/run` took 20.6 minutes on 8 cores, 150 CPU-minutes in all, against the 30 minutes that CI aims at. Drawing, extracting and merging the core take under a minute of that.
 
 ## Test-mode procedure
 
