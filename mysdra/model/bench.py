@@ -1,0 +1,94 @@
+"""Model bench, parameters from block runs and the model against the transistors.
+
+signoff runs this once for each corner, as the command of the bench `model`. It runs
+the block decks through the corner's header and netlist, fills the model's parameters
+from their figures, runs the whole-driver phase deck at 2 MHz on the same netlist, and
+prints the model's delay, the transistors' delay and error_deg, the magnitude of their
+difference. Any failed run or missing figure stops it with exit 1.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .. import measure
+from .. import post
+from . import delay, envelope, extract
+from .parameters import Parameters, save
+
+FREQUENCY = 2e6
+LOAD = 1000.0
+CURRENT = 500e-6
+PHASE_STOP = 80e-6
+PHASE_PERIODS = 10
+ROTATION_FREQUENCY = 5e6
+
+ENVELOPE = ["tap_attenuation", "filter_pole", "integrator_gain", "integrator_unity",
+            "inphase_offset", "quadrature_offset"]
+CARRIER = ["sense_resistance", "multiplier_gain", "multiplier_pole", "multiplier_offset", "current_gain",
+           "current_pole", "pin_capacitance", "reference_resistance", "reference_capacitance",
+           "side_resistance", "side_capacitance", "multiplier_noise", "current_noise", "noise_corner"]
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def block_parameters(env):
+    """The model's parameters at this corner, from the block decks."""
+    envelope_figures, _ = extract.run_deck("benches/model/envelope.sp", "envelope", env, ENVELOPE)
+    carrier_figures, _ = extract.run_deck("benches/model/carrier.sp", "carrier", env, CARRIER)
+    edge_figures, _ = extract.run_deck("benches/model/demodulator.sp", "demodulator", env, ["edge_delay"])
+    values = {name: envelope_figures[name] for name in ENVELOPE}
+    values.update({name: carrier_figures[name] for name in CARRIER})
+    values.update(corner=env["SIGNOFF_CORNER"], temperature=float(env["SIGNOFF_TEMP"]),
+                  supply=float(env["SIGNOFF_VDD"]), reference_peak=0.5,
+                  edge_delay=edge_figures["edge_delay"])
+    return Parameters(**values)
+
+
+def transistor_delay(env):
+    """Signed delay of the whole driver at 2 MHz, read as the phase bench reads it."""
+    _, folder = extract.run_deck("benches/phase.sp", "phase", env, ["vctl_v"])
+    time, wave = measure.read_wrdata(str(folder / "phase.txt"), ["iload", "sinp", "sinn"])
+    _, signed = post.steady(time, wave["iload"], wave["sinp"] - wave["sinn"], FREQUENCY,
+                            PHASE_STOP, PHASE_PERIODS, "model: driver")
+    return signed
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    arguments.add_argument("--blocks", action="store_true",
+                           help="block decks only, for sampled parameters; no driver run")
+    blocks_only = arguments.parse_args(argv).blocks
+    try:
+        env = extract.environment()
+        parameters = block_parameters(env)
+        save(parameters, Path(env["SIGNOFF_DIR"]) / "parameters.json")
+        print(f"model: parameters written to {Path(env['SIGNOFF_DIR']) / 'parameters.json'}", flush=True)
+        if blocks_only:
+            report("edge_ns", parameters.edge_delay * 1e9)
+            report("quadrature_offset_mv", parameters.quadrature_offset * 1e3)
+            report("inphase_offset_mv", parameters.inphase_offset * 1e3)
+            report("multiplier_offset_mv", parameters.multiplier_offset * 1e3)
+            report("model_delay_deg", delay.closed_loop_delay(parameters, FREQUENCY, LOAD, CURRENT))
+            return 0
+        terms = delay.delay_terms(parameters, FREQUENCY, LOAD, CURRENT)
+        for name, value in terms.items():
+            report(f"term_{name}_deg", value)
+        model = delay.closed_loop_delay(parameters, FREQUENCY, LOAD, CURRENT)
+        # the envelope loops with the other loop closed and the 5 MHz rotation
+        for name, value in envelope.margins(parameters, ROTATION_FREQUENCY).items():
+            report(f"loop_{name}", value)
+        transistors = transistor_delay(env)
+    except (extract.RunError, measure.MeasureError, ValueError) as error:
+        print(f"model: ERROR {error}", file=sys.stderr, flush=True)
+        return 1
+    report("model_delay_deg", model)
+    report("driver_delay_deg", transistors)
+    report("error_deg", abs(model - transistors))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
