@@ -72,6 +72,8 @@ def main(argv=None):
             report("inphase_offset_mv", parameters.inphase_offset * 1e3)
             report("multiplier_offset_mv", parameters.multiplier_offset * 1e3)
             report("model_delay_deg", delay.closed_loop_delay(parameters, FREQUENCY, LOAD, CURRENT))
+            for name, value in envelope.margins(parameters, ROTATION_FREQUENCY).items():
+                report(f"loop_{name}", value)
             return 0
         terms = delay.delay_terms(parameters, FREQUENCY, LOAD, CURRENT)
         for name, value in terms.items():
