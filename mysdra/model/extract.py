@@ -6,6 +6,7 @@ includes made absolute. Each deck runs in its own folder under the run's directo
 and its figures are read from the `name = number` lines that it prints.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -80,11 +81,15 @@ def run_deck(deck, name, env, required):
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise RunError(f"{deck} failed at {env['SIGNOFF_CORNER']}: {detail}, see {folder / 'run.log'}")
-    figures = parse_figures(text)
-    missing = [key for key in required if key not in figures]
+    return require(parse_figures(text), required, f"{deck}, see {folder / 'run.log'}"), folder
+
+
+def require(figures, required, source):
+    """The figures, once every required one is there and finite."""
+    missing = [key for key in required if key not in figures or not math.isfinite(figures[key])]
     if missing:
-        raise RunError(f"{deck} printed no {', '.join(missing)}, see {folder / 'run.log'}")
-    return figures, folder
+        raise RunError(f"no {', '.join(missing)} from {source}")
+    return figures
 
 
 def parse_figures(text):
