@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - Medium
      - In the non-overlap gap the demodulator outputs floated and kept the old sign, which moved the quadrature reference by half the gap.
      - Each ``chop`` shorts its outputs in the gap from a gap phase that ``clkbuf`` makes.
-     - ``chop.edge_ns`` (clkbuf and chop into their filters) at tt and ss_cold, ``phase.delay_deg`` and ``testmode.error_deg``. The effective edge is 0.56 ns (tt) and 0.61 ns (ss_cold) after the gap centre, 0.4 deg at 2 MHz against the 0.3 deg budget of the clock path. The phase and test-mode rows are met.
+     - ``chop.edge_ns`` (clkbuf and chop into their filters) at tt and ss_cold, ``phase.delay_deg`` and ``testmode.error_deg``. The effective edge is 0.56 ns (tt) and 0.61 ns (ss_cold) after the gap centre for a DC level. With the driver's sine, ``benches/model/demodulator.sp`` puts the quadrature null 0.339 deg (tt) to 0.346 deg (ss_cold) late at 2 MHz, against the 0.3 deg budget of the clock path. The phase and test-mode rows are met.
    * - R5
      - Medium
      - The plan let 3% of 2f ripple through at 100 kHz, which moves the fundamental by 0.6% and takes flatness to 1.3%.
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
      - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz, about three times the loop crossover at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping are left to the model, and the amplitude crossover at ff_hot is near 9 kHz, below the 11 kHz of the plan.
-     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done, the envelope-loop measurement open.
+     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done. The model bench now gives the envelope loops' crossover, 11.0 kHz (tt), 14.8 kHz (ss_cold) and 7.9 kHz (ff_hot), so ff_hot stays below the plan's 11 kHz and is listed in ``signoff/pending`` as envelope_margins.
    * - R15
      - Medium
      - Arrays written as ``m=N`` on kit devices carried the mismatch of one unit.
@@ -101,5 +101,5 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - No stability bench existed.
      - ``benches/stability.sp`` opens each local loop (output CMFB, DDA CMFB, both FVF loops at both ends of x, tbuf) with a zero-volt probe and a current injector and prints Middlebrook's margin of each, and the smallest as ``stability.margin_deg``. The envelope loops are chopped, so ``.ac`` cannot open them, and their crossover and damping come from the model.
-     - stability row at every corner. Met, 46.0 deg at worst (positive FVF at ss_cold). Envelope loops open until the model is built.
+     - stability row at every corner. Met, 46.0 deg at worst (positive FVF at ss_cold). The envelope loops' margins come from the model bench, with the other loop closed and the 5 MHz rotation: at least 63.4 deg and a damping of 0.74 (ss_cold).
 

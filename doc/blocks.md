@@ -39,4 +39,4 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, built from `sky1
 | outp, outn | vdd/2 plus or minus 0.5 V at 1 kohm |
 | filter levels | 0.16 V differential from each in-phase filter, 0.32 V control |
 
-The loop factor from the sine mult's x to the sum of the two in-phase levels is (4/pi) Rs times the transconductance from x to the peak load current, about 1.0 at tt. The amplitude loop's crossover is therefore the DDA's unity-gain frequency.
+The loop factor from the sine mult's x to the sum of the two in-phase levels is (4/pi) Rs times the tap attenuation times the transconductance from x to the peak load current. The model bench measures it at 0.90 at tt, 1.49 at ss_cold and 0.52 at ff_hot, because the squarers' gain follows the carrier mobility. The amplitude loop's crossover is about the DDA's unity-gain frequency times that factor, 11.0, 14.8 and 7.9 kHz in the model runs of 22 December 2026.

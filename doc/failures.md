@@ -25,3 +25,5 @@ Each note gives the failure, its cause and the fix.
 | cmfb | The first drawn cmfb kept 33.8 degrees of CM-loop margin at ss_cold in its block bench, against 52.8 on the schematic. | About 38 fF of wiring on each sense source bypassed the degeneration resistor. | The sense tails sit in the middle of the tail row above short, narrow source tracks, which carry about 20 fF. The block bench reads 45.8 degrees and the driver's stability bench 64 degrees at ss_cold. |
 | cmfb | The drawn degeneration resistors simulate near 159 kohm where the schematic meant 135 kohm. | The extraction names the kit's res_high_po_0p35 model, which reads 13% above the generic model of the schematic, and each of the twelve segment joints adds about 0.8 kohm. | Open. The driver simulates the drawn value, and its rows are met with it. |
 | mysdra | The drive bench took 9.2 minutes on the extracted mult and iamp against 3.5 on the schematic. | The extraction lists every drawn unit and dummy as its own transistor, 576 in the two multipliers and current amplifiers against 76. | `python3 -m mysdra.merge` writes each set of equal parallel units as one `m=N mult=N` instance and drops the dummies. The drive bench then takes 4.1 minutes and its figures move by under 0.03 dB. |
+| model | The first model put the delay at 2 MHz 0.095 deg above the driver's at tt (0.411 against 0.316 deg). | Its demodulator edge came from the chop block bench, which reads the area around one edge of a DC level. In the driver the switches' charge and the gap act on a sine whose slope matters over the 100 ns that the charge takes to bleed away through the filter legs. | `benches/model/demodulator.sp` drives the sense resistors with a sine timed on the clocks' source and finds the sensed lag at which the quadrature level is zero. The model is then within 0.027 deg of the driver at every corner. |
+| model | The carrier deck read the pin capacitance as -28 nF. | In ngspice's .ac plot a vector named `load` is the node voltage v(load), which shadowed the deck's own `let load = 1000`. | The deck names its value `load_ohms`. |
