@@ -16,11 +16,17 @@ vtm0 tm0 0 0
 vtm1 tm1 0 0
 
 * demodulator outputs around vcm, the same ac drive on both in-phase filters as in
-* the driver, where the taps between them then carry no current
+* the driver, where the taps between them then carry no current. The DC level is set
+* in .control to the demodulated level at 500 uA, since the pairs compress at it.
 vdip_p dip_p 0 dc {vdd/2} ac 0.5
 vdip_n dip_n 0 dc {vdd/2} ac 0.5 180
 vdin_p din_p 0 dc {vdd/2} ac 0.5
 vdin_n din_n 0 dc {vdd/2} ac 0.5 180
+
+* replica sense pair at 500 uA, for that level
+xreplica replica_p 0 replica_n 0 0 rsense
+ireplica_p 0 replica_p 500u
+ireplica_n 0 replica_n 500u
 vdqn_p dqn_p 0 {vdd/2}
 vdqn_n dqn_n 0 {vdd/2}
 
@@ -56,7 +62,17 @@ cxq_n xq_n 0 0.1p
 
 .control
 set num_threads=1
-echo "envelope: operating point"
+echo "envelope: operating point at the running level"
+op
+* each demodulator gives (2/pi) Rs I at 500 uA
+let half = 0.5 * 2 / pi * (v(replica_p) + v(replica_n)) / 2
+let rail = v(vdd) / 2
+let high = rail + half
+let low = rail - half
+alter vdip_p dc = $&high
+alter vdip_n dc = $&low
+alter vdin_p dc = $&high
+alter vdin_n dc = $&low
 op
 let hold_v = v(hold)
 if hold_v > 1
@@ -64,12 +80,14 @@ if hold_v > 1
   quit 1
 end
 * The driver takes x from the DDA's outputs crossed, so x = -A (a + b - c + offset).
-* The servo closes x back with the loop's own sign, which leaves
-* offset = -x (1 + A tap) / A, an offset that adds to the sum of the levels.
+* The servo closes x back with the loop's own sign, which leaves, for dda_q with no
+* input, offset = -x (1 + A tap) / A, an offset that adds to the sum of the levels.
 let x_i_dc = v(xi_p) - v(xi_n)
 let x_q_dc = v(xq_p) - v(xq_n)
+let sum_i = v(fip_p) - v(fip_n) + v(fin_p) - v(fin_n) - v(fc_p) + v(fc_n)
 set x_i_text = "$&x_i_dc"
 set x_q_text = "$&x_q_dc"
+set sum_i_text = "$&sum_i"
 
 echo "envelope: open loop .ac"
 ac dec 20 1 10meg
@@ -93,7 +111,10 @@ if tap_attenuation <= 0 or filter_pole <= 0 or integrator_gain <= 0 or integrato
 end
 let x_i_dc = $x_i_text
 let x_q_dc = $x_q_text
-let inphase_offset = -x_i_dc * (1 + integrator_gain * tap_attenuation) / integrator_gain
+* At the running level x_i holds the sensed sum against the control, so the offset is
+* what the sum lacks, less the small input that x itself needs.
+let sum_i = $sum_i_text
+let inphase_offset = -x_i_dc / integrator_gain - sum_i
 let quadrature_offset = -x_q_dc * (1 + integrator_gain * tap_attenuation) / integrator_gain
 echo "tap_attenuation = $&tap_attenuation"
 echo "filter_pole = $&filter_pole"
