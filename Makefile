@@ -4,7 +4,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := chop lpf bias tmux tbuf dda mult iamp cmfb
 
-.PHONY: drive check test signoff blocks crossings layout merged pictures bench-% clean
+.PHONY: drive check test signoff blocks crossings layout merged pictures bench-% clean \
+	parameters sweep-frequency sweep-load sigma
+
+# make alone runs the drive bench
+.DEFAULT_GOAL := drive
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS ?= mult iamp cmfb
@@ -72,6 +76,43 @@ crossings:
 			> build/crossings/$$bench.$$corner.log 2>&1 || echo "crossing $$bench $$corner failed"; \
 		tail -n 3 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# the model's long sweeps and sigma run, outside CI
+MODEL_CORNERS := tt ss_cold ff_hot
+SIGMA_SAMPLES := 16
+MODEL_SOURCES := $(wildcard circuits/*.spice benches/model/*.sp) benches/phase.sp benches/operating.spice \
+	benches/stimulus.spice mysdra/model/bench.py mysdra/model/extract.py mysdra/model/parameters.py
+model_parameters = build/model/$(1)/spec/model/$(1)/parameters.json
+
+# the model's nominal parameters and its delay against the driver, one run a corner
+parameters: $(foreach corner,$(MODEL_CORNERS),$(call model_parameters,$(corner)))
+
+build/model/%/parameters.json: $(MODEL_SOURCES)
+	@corner=$(firstword $(subst /, ,$*)); mkdir -p build/model; \
+	echo "== model parameters at $$corner"; \
+	{ signoff sim signoff/mysdra.toml model --corner $$corner --out build/model/$$corner 2>&1; \
+		echo $$? > build/model/$$corner.status; } | tee build/model/$$corner.log; \
+	if [ "$$(cat build/model/$$corner.status)" != 0 ]; then \
+		echo "parameters: the model run at $$corner failed, see build/model/$$corner.log"; rm -f $@; exit 1; fi; \
+	test -s $@ || { echo "parameters: the model run at $$corner wrote no $@"; exit 1; }
+
+# model sweep from 100 kHz to 5 MHz, doc/sweep_frequency.md
+sweep-frequency: parameters
+	$(PYTHON) -m mysdra.model.sweep frequency --folder build
+
+# model sweep from 100 ohm to 1 kohm, doc/sweep_load.md
+sweep-load: parameters
+	$(PYTHON) -m mysdra.model.sweep load --folder build
+
+# sampled model parameters at each corner, then doc/sigma.md
+sigma: parameters
+	@mkdir -p build/sigma; status=0; for corner in $(MODEL_CORNERS); do \
+		echo "== sampled model parameters at $$corner"; \
+		{ signoff sim benches/blocks.toml model_blocks --corner $$corner --samples $(SIGMA_SAMPLES) -j 2 \
+			--out build/sigma/$$corner 2>&1; echo $$? > build/sigma/$$corner.status; } | tee build/sigma/$$corner.log; \
+		[ "$$(cat build/sigma/$$corner.status)" = 0 ] || { echo "sigma: the sampled run at $$corner failed, see build/sigma/$$corner.log"; status=1; }; \
+	done; \
+	$(PYTHON) -m mysdra.model.sweep sigma --folder build --samples $(SIGMA_SAMPLES) && exit $$status
 
 clean:
 	rm -rf build spec

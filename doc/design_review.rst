@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R14
      - High
      - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
-     - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz, about three times the loop crossover at tt. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping are left to the model, and the amplitude crossover at ff_hot is near 9 kHz, below the 11 kHz of the plan.
-     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done. The model bench now gives the envelope loops' crossover, 11.0 kHz (tt), 14.8 kHz (ss_cold) and 7.9 kHz (ff_hot), so ff_hot stays below the plan's 11 kHz and is listed in ``signoff/pending`` as envelope_margins.
+     - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz by hand, and the model's envelope deck, with the DDA gates and the test taps, reads 41.8 kHz at tt, almost four times the loop crossover. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping come from the model.
+     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done. The model bench now gives the envelope loops' crossover, 10.9 kHz (tt), 14.7 kHz (ss_cold) and 7.8 kHz (ff_hot) in the model runs of 23 December 2026, so ff_hot stays below the plan's 11 kHz and is listed in ``signoff/pending`` as envelope_margins.
    * - R15
      - Medium
      - Arrays written as ``m=N`` on kit devices carried the mismatch of one unit.
