@@ -43,6 +43,18 @@ The block figures are from the same CI run as the results below, where `signoff 
 
 The driver's benches simulate the three drawn blocks from their extraction, with capacitance only. Magic lists every drawn unit and dummy as its own transistor, which made the drive bench 2.6 times slower, so `make merged` extracts each block and `python3 -m mysdra.merge` writes each set of equal parallel units as one `m=N mult=N` instance and drops the dummies. The kit needs that form for the mismatch of an N-unit array. The other eight blocks are simulated from their schematics, and signoff marks every row's netlist as schematic for that reason.
 
+## Model
+
+`mysdra/model/` is a Python model of the driver's errors and noise, in numpy and scipy, one function a mechanism: the amplitude and quadrature loops on the envelope (`envelope`), the 2f ripple and its effect on the fundamental (`ripple`), each phase-delay term (`delay`), amplitude against frequency and load (`flatness`), output impedance (`impedance`) and output current noise (`noise`). Its parameters come from block decks run at the same corner on the same netlist as the driver.
+
+| deck | blocks | parameters |
+|---|---|---|
+| `benches/model/envelope.sp` | the five filters, both DDAs, tmux | filter pole and tap attenuation, integrator unity-gain frequency and DC gain, both DDAs' input offsets |
+| `benches/model/carrier.sp` | both multipliers, both iamps, cmfb, rsense, the four demodulators and their filters, bias | sense resistance, multiplier gain, pole and offset, current gain and pole, capacitance on the load pins, the reference pins' lag, each side's output impedance, the noise of the multipliers and the current amplifiers |
+| `benches/model/demodulator.sp` | both clock buffers, the four demodulators and their filters, rsense | the sensed lag at which the quadrature level is zero at 2 MHz |
+
+The command bench `model` in signoff/mysdra.toml runs `python3 -m mysdra.model.bench`, which runs these decks, writes the parameters to parameters.json in its run folder, runs the phase deck on the whole driver at 2 MHz, and prints each delay term, the envelope loops' figures, the model's delay, the driver's delay and `error_deg`, the magnitude of their difference. It exits 1 when a run fails or a figure is missing. `make sweep-frequency`, `make sweep-load` and `make sigma` run the model over the long sweeps outside CI and write doc/sweep_frequency.md, doc/sweep_load.md and doc/sigma.md with their plots in doc/figures/.
+
 ## Results
 
 All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone on 22 December 2026, with the circuits, layout and benches of this commit and mult, iamp and cmfb extracted. It ended SIGNOFF OPEN, with model_phase as its only open row. Rows with mismatch give the range over their 8 fixed-seed samples.
@@ -70,12 +82,13 @@ The benches also print figures of their own beside the rows. After enable the DD
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. Both were caught in the CI run above.
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project.
 
 | fault | slip | caught by |
 |---|---|---|
 | dda_output_capacitor_slip | the DDA output capacitors written 3.8 um where 38 um was meant | the stability row in signoff/mysdra.toml, -57 deg at ff_hot |
 | iamp_missing_drain_via | one iamp output unit drawn without its drain vias | LVS in signoff/iamp.toml |
+| dda_degeneration_half_length | every DDA degeneration resistor drawn at half its length, which raises the integrators' unity-gain frequency 1.8 times and, in the model, the amplitude loop's crossover at ss_cold from 14.8 to 23.7 kHz with 12.5% of overshoot | the overshoot row in signoff/mysdra.toml, 12.6% at ss_cold in a trial run of the drive bench |
 
 ## CPU time
 
@@ -100,7 +113,7 @@ Wait at least 30 us after each change of state before you read atest, and averag
 
 ## Commands
 
-You need ngspice, Magic, the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. `make pictures` also needs the Python in $PYTHON_EXE, which has KLayout's module. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything which failed stands in `signoff/pending`.
+You need ngspice, Magic, the sky130A kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command. `make pictures` also needs the Python in $PYTHON_EXE, which has KLayout's module. Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything which failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -112,7 +125,11 @@ You need ngspice, Magic, the sky130A kit under PDK_ROOT, Python 3 with numpy and
 | `make crossings` | every block bench and the drive bench at the crossing corners of benches/blocks.toml |
 | `make bench-phase CORNER=ss_cold` | one bench at one corner |
 | `make blocks` | every block bench at tt |
+| `make parameters` | the model bench at each corner, which writes build/model/CORNER/spec/model/CORNER/parameters.json |
+| `make sweep-frequency` | the model from 100 kHz to 5 MHz at each corner, doc/sweep_frequency.md and its plot |
+| `make sweep-load` | the model from 100 ohm to 1 kohm at each corner, doc/sweep_load.md and its plot |
+| `make sigma` | the block decks with 16 mismatch samples at each corner, then the 3-sigma delay and the untrimmed amplitude spread in doc/sigma.md |
 
-CI runs `.ci/run`, which installs make and the Python packages, checks for ngspice, Magic and signoff, and calls `make check`. The block benches of `make blocks` and the crossings are not part of CI.
+CI runs `.ci/run`, which installs make and the Python packages, checks for ngspice, Magic and signoff, and calls `make check`. The block benches of `make blocks`, the crossings and the model's sweeps are not part of CI.
 
 Mysdra holds no synthesised logic. Its only decoding is four 5 V gates in `tmux`, which every bench simulates as transistors.

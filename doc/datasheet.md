@@ -1,0 +1,226 @@
+# Mysdra datasheet
+
+Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. It drives a sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, at any carrier from 100 kHz to 5 MHz, and holds the phase of that current to the references and clocks that you supply. Every device is a g5v0d10v5 MOSFET, a res_high_po resistor or a cap_mim_m3_1 capacitor, and nothing is trimmed.
+
+The carrier path is open loop. Two four-quadrant multipliers built from flipped-voltage-follower squarers scale your sine and cosine references by their DC x inputs. Their sink currents add in a pair of cascoded 1:10 current amplifiers, one for each side of the load, and an output common-mode loop holds both outputs at vdd/2. Two matched 500 ohm sense resistors sit in series with the load.
+
+Two slow loops act on the envelope of the carrier. The amplitude loop demodulates the voltage across each sense resistor with the in-phase clock, filters it, and integrates its difference from the filtered control voltage in a differential difference amplifier (DDA) whose output is the sine multiplier's x. The quadrature loop demodulates the same voltages with the quadrature clock and integrates the quadrature level toward zero through the cosine multiplier's x. Because the loops correct only the envelope, the carrier path needs no gain at the carrier frequency. The phase of the load current is set by the instant at which the quadrature demodulator switches, not by the poles of the transconductor, so the quadrature clock edges that you supply are the phase reference of the driver.
+
+Each demodulator shorts its outputs during the non-overlap gap of its clock, which keeps the effective edge at the centre of the gap. The control voltage passes a copy of the sense filter, so a control step sees the same pole as the sensed level and the amplitude settles without a zero in its step response.
+
+```
+ sinp,sinn --> mult_s --+                              +- rsense -> ioutp -+
+                        +--> iamp_p, iamp_n (1:10) ----+                  load
+ cosp,cosn --> mult_c --+        ^ cmfb                +- rsense <- ioutn -+
+                ^ x       ^ x
+              dda_i     dda_q <-- hold -- tmux <-- tm0, tm1
+             ^  ^  ^    ^  ^                 |
+       lpf_ip lpf_in lpf_c  lpf_qp lpf_qn    tbuf --> atest
+             ^  ^              ^  ^
+      chop_ip, chop_in     chop_qp, chop_qn <-- clkbuf_i, clkbuf_q <-- clki, clkib, clkq, clkqb
+```
+
+Mysdra holds no synthesised logic. Its only decoding is four 5 V gates in tmux, which every bench simulates as transistors, so no logic bench, reset test or digital flow applies to it.
+
+## Functions
+
+Mysdra does the following for you:
+
+- It drives a differential sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz, on one 4.5 to 5.5 V supply.
+- It sets the amplitude from a differential DC control voltage, whose sign sets the polarity.
+- It holds the phase of the load current to your quadrature clock edges, within 0.72 deg at 2 MHz over mismatch and corners.
+- It keeps the amplitude flat within 0.16% from 100 kHz to 5 MHz, so you need not retune it when you change the carrier.
+- It lets a production tester read the driver's uncompensated phase with a DC meter on one pin.
+- It offers a differential output impedance of at least 226 kohm and a THD of -62 dBc or better at 1 MHz.
+
+## Ports
+
+| port | direction | level | description |
+|---|---|---|---|
+| vdd | supply | 4.5 to 5.5 V | positive supply of every block |
+| vss | supply | 0 V | ground and NMOS bodies |
+| sinp, sinn | input | vdd/2 plus or minus 0.25 V each, 0.5 V peak differential | sine reference, the phase reference of the load current |
+| cosp, cosn | input | as sinp and sinn | cosine reference, 90 deg ahead of the sine |
+| clki, clkib | input | 5 V CMOS | in-phase demodulator pair, clki high while the sine is positive |
+| clkq, clkqb | input | 5 V CMOS | quadrature demodulator pair, clkq high while the cosine is positive |
+| vctlp, vctln | input | DC, differential around vdd/2, about 0.32 V at tt | amplitude control, whose sign sets the polarity |
+| ibias | input | 10 uA into the pin | bias current for every block |
+| tm0, tm1 | input | 5 V CMOS | test mode, both low for normal mode |
+| ioutp, ioutn | output | common mode at vdd/2, 0.5 V peak across 1 kohm | differential current into the floating load |
+| atest | output | DC, into at most 10 Mohm and 100 pF | analog test pin, buffered by tbuf |
+
+## Modes
+
+| tm1 | tm0 | mode | quadrature correction | atest carries |
+|---|---|---|---|---|
+| 0 | 0 | normal | active | reference tap |
+| 0 | 1 | test | held at zero, dda_q reset | quadrature level (V01) |
+| 1 | 0 | test | held at zero, dda_q reset | in-phase level (V10) |
+| 1 | 1 | test | held at zero, dda_q reset | reference tap (V11) |
+
+In every test state the quadrature loop is held, so the load current carries its uncompensated phase while you measure it. The amplitude loop keeps running. When you return to normal mode the quadrature loop starts again from zero, as it does at enable.
+
+To read the uncompensated phase delay with a DC meter on atest, follow these steps:
+
+1. Drive the chip at its operating point in normal mode, with the carrier and load that you want to characterise.
+2. Set tm1 low and tm0 high, wait, and average atest over whole periods of the carrier. This is V01.
+3. Set tm1 high and tm0 low, wait, and average atest in the same way. This is V10.
+4. Set both high, wait, and average atest again. This is V11.
+5. Take the uncompensated delay, positive for a lagging current, as minus the arctangent of (V01 - V11) / (V10 - V11).
+6. Set both low to return to normal mode, and allow the settling time of the table below before you rely on the phase again.
+
+The offset and gain of the test buffer cancel in the ratio. Wait at least 30 us after each change of state. The procedure is verified in the test-mode bench, which averages 5 periods at 1 MHz after 80 us in state 01 and after 30 us in each of the other states, so use at least those waits. At a 3 deg delay the quadrature reading lies only about 2 mV from the reference, so your meter must resolve about 0.1 mV for 0.3 deg of accuracy.
+
+## Operating conditions
+
+| condition | value | note |
+|---|---|---|
+| supply | 4.5 to 5.5 V | the corners run 4.5 V (ss_cold), 5.0 V (tt) and 5.5 V (ff_hot) |
+| temperature | -40 to 105 C | -40 C at ss_cold, 27 C at tt, 105 C at ff_hot |
+| load | 100 ohm to 1 kohm, floating | every figure below is taken at 1 kohm |
+| carrier | 100 kHz to 5 MHz | |
+| bias | 10 uA into ibias | |
+| references | 0.5 V peak differential around vdd/2 | verified through 200 ohm source resistors |
+| clocks | 5 V CMOS, 2 ns gaps, 1 ns edges | verified through 50 ohm source resistors |
+| control | about pi Vctl / (4 Rs) of peak current | verified through 1 kohm source resistors |
+| pin capacitance | at most 0.3 pF on each of ioutp and ioutn | lies outside the loops |
+
+The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 5.5 V, 105 C, resistors and capacitors low). Three crossings of these pairings (slow and cold with fast passives, fast and hot at 4.5 V, fast and hot with slow passives) were run once outside CI, and the drive bench met its rows at all three (Crossings, section Findings).
+
+### Clocks
+
+You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.47 ns after the gap centre at the clock source at tt in the model runs of 23 December 2026, which is 0.34 deg at 2 MHz. The chop block bench reads 0.56 ns (tt) and 0.61 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
+
+### Control voltage
+
+The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model runs of 23 December 2026 give Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
+
+If you fix the control at 0.32167 V, the value that gives 500 uA with the model's nominal tt parameters, the model gives 452.4 uA at ss_cold and 560.2 uA at ff_hot, 9.5% low and 12.0% high, while mismatch adds at most 0.91% (3 sigma) within a corner (Model sigma run, section Untrimmed amplitude at 1 MHz).
+
+## Electrical characteristics
+
+Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of 22 December 2026 come from the one whole `signoff run signoff/mysdra.toml` that CI made on a clean clone (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other eight blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model runs of 23 December 2026 come from `signoff sim signoff/mysdra.toml model --corner C --out build/model/C` at each corner, which ran the model's block decks on the same netlists as CI and the phase bench beside them. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma`. The sigma run's 16 mismatch samples a corner use the schematics of every block.
+
+| parameter | condition | limit | typ (tt) | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|---|
+| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA | | | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.13% | 0.16% | 0.12% | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.15 to 0.67 deg | 0.18 to 0.65 deg | 0.12 to 0.72 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.76 deg | 0.80 deg | 0.75 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 247 kohm | 226 kohm | 271 kohm | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 247 kohm, missed | 226 kohm, missed | 271 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -63.8 dBc | -62.0 dBc | -65.0 dBc | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| output current noise | 1 MHz, .noise estimate with the loops held (noise_1m) | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 92 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| settling from enable | to 1% of final (settle) | at most 100 us | 30 us | 42 us | 68 us | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.02% | 2.6% | 0.21% | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| amplitude peak at start-up | on the way to the 80% level of 400 uA | | 399 uA | 460 uA | 397 uA | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp | | 7.7 us | 8.7 us | 7.2 us | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.14 to 0.19 deg | 0.14 to 0.19 deg | 0.13 to 0.20 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| uncompensated delay | 1 MHz, quadrature loop held, 8 samples | | -1.3 to 2.7 deg | -2.3 to 3.2 deg | -0.2 to 2.8 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.18 mA | | | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| local loop phase margin | worst of nine local loops (stability) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| DC output current | test-mode bench, 75 to 80 us, 8 samples a corner | under 5 uA (plan) | | -20.6 uA, not met | | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| output common mode | iamp pair with cmfb at 100 kHz, 1 MHz and 5 MHz, largest excursion from vdd/2 | within 100 mV (plan) | 11.5 mV | 8.8 mV | 25.3 mV | schematic, iamp block bench | crossings run (Crossings, section Results) |
+| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.016 deg | 0.011 deg | 0.027 deg | model against schematic with mult, iamp and cmfb extracted | model runs of 23 December 2026 |
+| delay at 2 MHz, model | no mismatch | | 0.332 deg | 0.344 deg | 0.328 deg | model | model runs of 23 December 2026 |
+| delay at 2 MHz, driver | phase bench, no mismatch | | 0.316 deg | 0.333 deg | 0.301 deg | schematic with mult, iamp and cmfb extracted | model runs of 23 December 2026 |
+| envelope loop crossover | both loops | | 10.9 kHz | 14.7 kHz | 7.8 kHz | model | model runs of 23 December 2026 |
+| amplitude loop phase margin | alone | | 75.4 deg | 68.6 deg | 80.6 deg | model | model runs of 23 December 2026 |
+| coupled phase margin | both loops closed, 5 MHz carrier rotation | | 69.3 deg | 63.4 deg | 72.7 deg | model | model runs of 23 December 2026 |
+| amplitude loop damping | alone | | 0.96 | 0.77 | 1.00 | model | model runs of 23 December 2026 |
+| coupled damping | both loops closed, 5 MHz carrier rotation | | 0.93 | 0.74 | 0.98 | model | model runs of 23 December 2026 |
+| overshoot, model | control step, share of the step | | 0.001% | 2.2% | 0% | model | model runs of 23 December 2026 |
+| settling, model | control step, to 1% | | 44.5 us | 42.8 us | 77.6 us | model | model runs of 23 December 2026 |
+| amplitude flatness, model | 47 frequencies from 100 kHz to 5 MHz | at most 1% | 0.091% | 0.116% | 0.071% | model | Model frequency sweep, 23 December 2026 |
+| peak load current, model | 1 MHz, control set for 500 uA as the benches set it | 475 to 525 uA | 495.13 uA | 495.90 uA | 494.35 uA | model | Model frequency sweep, 23 December 2026 |
+| phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.830 deg | 0.861 deg | 0.819 deg | model | Model frequency sweep, 23 December 2026 |
+| uncompensated delay, model | 1 MHz, quadrature loop held, no mismatch | | 1.387 deg | 1.210 deg | 1.744 deg | model | Model frequency sweep, 23 December 2026 |
+| differential output impedance, model | 1 MHz | at least 100 kohm | 406 kohm | 409 kohm | 426 kohm | model | Model frequency sweep, 23 December 2026 |
+| output current noise, model | 1 MHz | at most 300 pA/rtHz | 75.9 pA/rtHz | 75.8 pA/rtHz | 76.8 pA/rtHz | model | Model frequency sweep, 23 December 2026 |
+| output current noise, model | 100 kHz | | 145.9 pA/rtHz | 153.0 pA/rtHz | 140.6 pA/rtHz | model | Model frequency sweep, 23 December 2026 |
+| amplitude spread over load, model | 100 ohm to 1 kohm, at 1 MHz and at 5 MHz | | 0.000% | at most 0.001% | 0.000% | model | Model load sweep, 23 December 2026 |
+| delay over load, model | 100 ohm to 1 kohm, 1 MHz | | 0.135 to 0.166 deg | 0.138 to 0.172 deg | 0.136 to 0.164 deg | model | Model load sweep, 23 December 2026 |
+| delay over load, model | 100 ohm to 1 kohm, 5 MHz | | 0.676 to 0.830 deg | 0.692 to 0.861 deg | 0.682 to 0.819 deg | model | Model load sweep, 23 December 2026 |
+| delay at 2 MHz, model, mean -+ 3 sigma | 16 samples a corner | at most 3 deg | -0.024 to 0.689 deg | 0.022 to 0.670 deg | -0.070 to 0.724 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
+| uncompensated delay, model, mean -+ 3 sigma | 1 MHz, quadrature loop held, 16 samples a corner | | -0.450 to 3.048 deg | -1.207 to 3.644 deg | 0.335 to 2.830 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
+| untrimmed current, model | 1 MHz, control fixed at 0.32167 V, mean of 16 samples | | 500.0 uA | 452.4 uA | 560.2 uA | model, schematic block decks | Model sigma run, 23 December 2026 |
+| untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 0.83% | 0.77% | 0.91% | model, schematic block decks | Model sigma run, 23 December 2026 |
+
+The DC output current spreads from -20.6 uA (ss_cold) to +5.8 uA over the 8 samples at each corner, against the 5 uA that the electrodes allow. Mismatch between the two current amplifiers sets it, and no circuit holds the differential DC yet, so this figure is not met and stands as an open item. Only the worst sample's corner was recorded, so the other cells are empty.
+
+The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and a quadrature crossover of at least 8 kHz at every corner (Mysdra architecture, section Budgets). The model puts both loops at 7.8 kHz at ff_hot, so both targets are missed there and stand as an open item. The loop factor follows the squarers' mobility and spreads 2.8 to 1 from ss_cold to ff_hot, and raising ff_hot to 11 kHz would put ss_cold above 0.46 of its filter pole. At ss_cold the crossover is 0.39 of the 37.5 kHz filter pole, and the coupled damping of 0.74 and coupled margin of 63 deg meet the plan.
+
+At 2 MHz the model's delay is the sum of the terms below, at tt. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
+
+| term at 2 MHz, tt | delay |
+|---|---|
+| quadrature demodulator edge | 0.339 deg |
+| pin capacitance, 0.19 pF on each output into 1 kohm | 0.068 deg |
+| loop residual | 0.002 deg |
+| quadrature offset and 2f ripple | under 0.001 deg |
+| sine pins behind their sources | -0.077 deg |
+| total, model | 0.332 deg |
+
+The model holds the transistors' delay within 0.03 deg at 2 MHz and within 0.08 deg at 5 MHz. Its 3-sigma delay at 2 MHz stays inside the 3 deg limit at every corner, as the 8 transistor samples do. Its sampled uncompensated delay at tt spreads from 0.15 to 2.16 deg, narrower than the -1.3 to 2.7 deg of the transistor samples, so for the spread that a tester will read you should use the transistor range. It gives 1.6 to 1.8 times the transistors' output impedance and 0.70 to 0.83 times their noise at 1 MHz. The model's output impedance holds only the current amplifiers' outputs and the sense resistors, so for output impedance and noise you should use the transistor rows.
+
+
+## Typical curves
+
+The curves are the model's, from the model sweeps of 23 December 2026, with the control set for 500 uA into 1 kohm at each corner.
+
+![Model amplitude and delay against frequency](figures/sweep_frequency.png)
+
+Against frequency the amplitude spreads by at most 0.12% and falls only below about 500 kHz, where the 2f ripple of the loops moves the fundamental. The absolute level in this plot predates the offset fix described above and reads about 0.9% high. The delay grows almost in proportion to frequency, because the quadrature edge term 360 f t sets most of it, and is nearly the same at the three corners (Model frequency sweep, 23 December 2026).
+
+![Model amplitude and delay against load](figures/sweep_load.png)
+
+Against load the amplitude does not move (its level again reads about 0.9% high), because the loops sense the current itself, and the delay grows linearly with the load, because the pin capacitance beyond the sense point adds a lag of atan(w C_pin R_L / 2) (Model load sweep, 23 December 2026).
+
+![Model delays and untrimmed current over mismatch samples](figures/sigma.png)
+
+Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between 0.08 and 0.55 deg, the uncompensated delay spreads over at most 2.8 deg in a corner, and a control fixed at the tt value gives three separate clusters, one a corner, each about 1% wide (Model sigma run, 23 December 2026).
+
+## Layout
+
+The output path's core, mult, iamp and cmfb, is drawn by one Magic Tcl script from the kit's device generators. Each block passed DRC in KLayout and Magic with zero errors, matched in LVS with netgen, and met its own row on its extraction at the three corners in the CI run of 22 December 2026. The driver's benches simulate these three blocks from their extraction, with capacitance only and each set of equal parallel units merged into one instance.
+
+| block | size | matching | own row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| mult | 76.1 x 73.4 um | squarer quad in common centroid, FVF pairs side by side, 106 PMOS units in one interleaved array | x for 50 uA a port | 0.15 to 0.5 V | 0.317 V | 0.210 V | 0.481 V |
+| iamp | 90.5 x 74.0 um | 1:10 mirror and cascodes as eleven units, the input unit in the middle | output impedance of one side at 1 MHz | at least 158.6 kohm | 269 kohm | 312 kohm | 242 kohm |
+| cmfb | 134.2 x 85.6 um | tails and reference in one common-centroid row, ABBA sense pairs | CM-loop margin | at least 45 deg | 58.7 deg | 45.8 deg | 65.0 deg |
+
+The multiplier, with its PMOS array at the top and its two compensation capacitors in the middle row:
+
+![mult layout](figures/layout_mult.png)
+
+The current amplifier, with the mirror row at the bottom, the cascodes above it and the NMOS row at the top:
+
+![iamp layout](figures/layout_iamp.png)
+
+The output common-mode loop, with its integrating capacitor as four MIM units at the lower right:
+
+![cmfb layout](figures/layout_cmfb.png)
+
+The other eight blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf and bias) are not drawn, and neither is the top level that joins the blocks, so no floorplan, routing between blocks or pin placement exists yet. The drawn cmfb degeneration resistors extract near 159 kohm where the schematic meant 135 kohm, because the extraction names the kit's res_high_po_0p35 model and each segment joint adds resistance. The driver simulates the drawn value and meets its rows with it (Design failures, cmfb).
+
+## What is not checked
+
+- ngspice has no periodic noise analysis, so the noise figure is a .noise estimate with the loops held at their operating point, not a measurement of the running, clocked driver.
+- Only mult, iamp and cmfb are drawn. The other eight blocks are simulated from their schematics with estimated wire loads, and the extraction holds capacitance only, with no wire resistance. Antenna and density rules are not run.
+- The DC output current reaches -20.6 uA at ss_cold against the 5 uA that the electrodes allow, and no circuit holds it yet.
+- The stretch output impedance of 300 kohm is missed, 226 kohm at ss_cold, and the loads that set it are not yet split.
+- The model puts both envelope loops at 7.8 kHz at ff_hot, against the plan's 11 kHz for the amplitude loop and 8 kHz for the quadrature loop.
+- The quadrature demodulator's null at 2 MHz lies 0.339 deg (tt), 0.346 deg (ss_cold) and 0.339 deg (ff_hot) late in the model runs of 23 December 2026, against the 0.3 deg budget of the clock path. phase_2m is met with it.
+- The tmux block bench prints decode_ok = 0 at ss_cold because its two reference states differ by 0.15 mV against its 0.1 mV check. The decode is right there and testmode_1m is met.
+- The planted circuit fault that moves a figure of the model (the DDA degeneration at half length) is listed in the sign-off configuration but has not yet been through a CI run.
+- The model_phase row is met in the model runs of 23 December 2026 at each corner but has not yet passed through a whole CI run, whose run of 22 December 2026 ended with it open.
+- The crossings ran once outside CI, on the schematic, before the core was drawn.
+- The model's mismatch samples run the block decks on the schematics of every block, the drawn core included, and their uncompensated delay spreads less than the transistors'.
+- The frequency and load sweeps were made before the model read the in-phase offset at the running level, and have not been run again since.
+- The model is compared with the transistors only on the delay at 2 MHz. Its figures at other frequencies and loads are compared with the transistors only where a CI row gives a figure (flatness and delay at 5 MHz into 1 kohm, output impedance and noise at 1 MHz).
+- In the CI run the flat and smallsig benches found their operating points only through ngspice's transient fallback. smallsig checks its held point against the running x (within 1.7%), and flat reads its figures only once two windows agree.
+- The whole driver's output common mode is printed by the drive bench but was not recorded from the CI run, so the output common mode above is the iamp block bench's figure.
+- Supply current is checked at tt alone, as the specification asks.
