@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R15
      - Medium
      - Arrays written as ``m=N`` on kit devices carried the mismatch of one unit.
-     - Every arrayed kit device carries ``mult=N`` beside ``m=N``. The remaining spread of the uncompensated delay, 0.07 to 3.2 deg over the tt samples, comes from the cosine multiplier's FVF input offset, up to 12 mV against an x of 0.32 V. ``benches/blocks/testmode_draws.sp`` reproduces each sample's delay within 0.09 deg with the same mismatch draws, and the hold switches, the current amplifiers and the sine path add under 0.03 deg of spread. Most of the offset is the current mismatch of the 5-unit PMOS sources. Four times their area would roughly halve the spread, which the test mode reads and so does not need.
+     - Every arrayed kit device carries ``mult=N`` beside ``m=N``. The remaining spread of the uncompensated delay, -1.3 to 2.7 deg over the tt samples of the CI run, comes from the cosine multiplier's FVF input offset, up to 12 mV against an x of 0.32 V. ``benches/blocks/testmode_draws.sp`` reproduces each sample's delay within 0.09 deg with the same mismatch draws, and the hold switches, the current amplifiers and the sine path add under 0.03 deg of spread. Most of the offset is the current mismatch of the 5-unit PMOS sources. Four times their area would roughly halve the spread, which the test mode reads and so does not need.
      - phase_2m and testmode_1m over their samples, and the block decks mult_offset, dda_hold, iamp_delay and testmode_draws with 8 samples at tt. Done.
    * - R16
      - Medium

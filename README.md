@@ -55,9 +55,23 @@ The driver's benches simulate the three drawn blocks from their extraction, with
 
 The command bench `model` in signoff/mysdra.toml runs `python3 -m mysdra.model.bench`, which runs these decks, writes the parameters to parameters.json in its run folder, runs the phase deck on the whole driver at 2 MHz, and prints each delay term, the envelope loops' figures, the model's delay, the driver's delay and `error_deg`, the magnitude of their difference. It exits 1 when a run fails or a figure is missing. `make sweep-frequency`, `make sweep-load` and `make sigma` run the model over the long sweeps outside CI and write doc/sweep_frequency.md, doc/sweep_load.md and doc/sigma.md with their plots in doc/figures/.
 
+The model bench in the CI run of 23 December 2026 printed the figures below. The loop figures hold with the other loop closed and the carrier's rotation at 5 MHz. The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and a quadrature crossover of at least 8 kHz, so ff_hot stands in `signoff/pending` as envelope_margins. The drive bench's own overshoot, 0.02%, 2.6% and 0.21%, agrees with the model's.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model's delay at 2 MHz | 0.332 deg | 0.344 deg | 0.328 deg |
+| driver's delay at 2 MHz, no mismatch | 0.316 deg | 0.333 deg | 0.301 deg |
+| model.error_deg (model_phase, at most 0.3 deg) | 0.016 deg | 0.011 deg | 0.027 deg |
+| envelope loop crossover | 10.9 kHz | 14.7 kHz | 7.8 kHz |
+| coupled phase margin | 69.3 deg | 63.4 deg | 72.7 deg |
+| coupled damping | 0.93 | 0.74 | 0.98 |
+| overshoot on a control step | 0.001% | 2.2% | 0% |
+
+The model's output impedance and noise are read with each current amplifier at its quiescent current, and come out 1.6 to 1.8 times and 0.7 to 0.8 times the smallsig rows, so the rows below are the figures to use for both. doc/datasheet.md gathers every figure for a user.
+
 ## Results
 
-All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone on 22 December 2026, with the circuits, layout and benches of this commit and mult, iamp and cmfb extracted. It ended SIGNOFF OPEN, with model_phase as its only open row. Rows with mismatch give the range over their 8 fixed-seed samples.
+All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone on 23 December 2026, with the circuits, layout and benches of this commit and mult, iamp and cmfb extracted. It ended SIGNOFF PASS, and so did signoff/mult.toml, iamp.toml and cmfb.toml. Rows with mismatch give the range over their 8 fixed-seed samples. The transistor figures equal those of the run of 22 December 2026, since no device changed between the two.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -74,7 +88,7 @@ All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/ru
 | supply_current (drive.idd_ma) | at most 8 mA | 4.18 mA | | | met |
 | stability (stability.margin_deg) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | met |
 | startup (drive.started) | 1 | 1 | 1 | 1 | met |
-| model_phase (model.error_deg) | at most 0.3 deg | no bench | no bench | no bench | pending, the model is not built |
+| model_phase (model.error_deg) | at most 0.3 deg | 0.016 deg | 0.011 deg | 0.027 deg | met |
 | phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.76 deg | 0.80 deg | 0.75 deg | met |
 | zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 247 kohm | 226 kohm | 271 kohm | missed |
 
@@ -82,13 +96,13 @@ The benches also print figures of their own beside the rows. After enable the DD
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project.
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. All three were caught in the CI run above.
 
 | fault | slip | caught by |
 |---|---|---|
 | dda_output_capacitor_slip | the DDA output capacitors written 3.8 um where 38 um was meant | the stability row in signoff/mysdra.toml, -57 deg at ff_hot |
 | iamp_missing_drain_via | one iamp output unit drawn without its drain vias | LVS in signoff/iamp.toml |
-| dda_degeneration_half_length | every DDA degeneration resistor drawn at half its length, which raises the integrators' unity-gain frequency 1.8 times and, in the model, the amplitude loop's crossover at ss_cold from 14.8 to 23.7 kHz with 12.5% of overshoot | the overshoot row in signoff/mysdra.toml, 12.6% at ss_cold in a trial run of the drive bench |
+| dda_degeneration_half_length | every DDA degeneration resistor drawn at half its length, which raises the integrators' unity-gain frequency 1.8 times and, in the model, the amplitude loop's crossover at ss_cold from 14.8 to 23.7 kHz with 12.5% of overshoot | the overshoot row in signoff/mysdra.toml, 12.6% at ss_cold |
 
 ## CPU time
 
@@ -96,14 +110,15 @@ Each bench is one ngspice process on one thread. The times below are the run tim
 
 | bench | simulated | CPU time at tt |
 |---|---|---|
-| drive | enable, 200 us at 1 MHz | 3.9 minutes |
-| phase | 80 us at 2 MHz, each of 8 samples | 2.5 minutes |
-| flat | 100 us at 100 kHz, 90 us at 1 MHz and 90 us at 5 MHz | 7.9 minutes |
-| testmode | 140 us at 1 MHz, each of 8 samples | 2.4 minutes |
+| drive | enable, 200 us at 1 MHz | 3.4 minutes |
+| phase | 80 us at 2 MHz, each of 8 samples | 2.2 minutes |
+| flat | 100 us at 100 kHz, 90 us at 1 MHz and 90 us at 5 MHz | 8.1 minutes |
+| testmode | 140 us at 1 MHz, each of 8 samples | 2.6 minutes |
 | smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 1.0 minutes |
-| stability | .ac of nine local loops | 7 seconds |
+| stability | .ac of nine local loops | 8 seconds |
+| model | the three model decks, then 80 us of the driver at 2 MHz | 4.5 minutes |
 
-The whole `.ci/run` took 20.6 minutes on 8 cores, 150 CPU-minutes in all, against the 30 minutes that CI aims at. Drawing, extracting and merging the core take under a minute of that.
+The whole `.ci/run` took 29.7 minutes on 8 cores, 187 CPU-minutes in all, against the 30 minutes that CI aims at and the 150 CPU-minutes of the plan's budget. The model bench adds about 14 CPU-minutes and the fault that reruns the drive bench at three corners about 12. Drawing, extracting and merging the core take under a minute.
 
 ## Test-mode procedure
 

@@ -99,29 +99,29 @@ If you fix the control at 0.32167 V, the value that gives 500 uA with the model'
 
 ## Electrical characteristics
 
-Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of 22 December 2026 come from the one whole `signoff run signoff/mysdra.toml` that CI made on a clean clone (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other eight blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model runs of 23 December 2026 come from `signoff sim signoff/mysdra.toml model --corner C --out build/model/C` at each corner, which ran the model's block decks on the same netlists as CI and the phase bench beside them. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma`. The sigma run's 16 mismatch samples a corner use the schematics of every block.
+Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of 23 December 2026 come from the one whole `signoff run signoff/mysdra.toml` that CI made on a clean clone (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other eight blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model runs of 23 December 2026 come from `signoff sim signoff/mysdra.toml model --corner C --out build/model/C` at each corner, which ran the model's block decks on the same netlists as CI and the phase bench beside them. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma`. The sigma run's 16 mismatch samples a corner use the schematics of every block.
 
 | parameter | condition | limit | typ (tt) | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|---|
-| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA | | | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.13% | 0.16% | 0.12% | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.15 to 0.67 deg | 0.18 to 0.65 deg | 0.12 to 0.72 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.76 deg | 0.80 deg | 0.75 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 247 kohm | 226 kohm | 271 kohm | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 247 kohm, missed | 226 kohm, missed | 271 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -63.8 dBc | -62.0 dBc | -65.0 dBc | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| output current noise | 1 MHz, .noise estimate with the loops held (noise_1m) | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 92 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| settling from enable | to 1% of final (settle) | at most 100 us | 30 us | 42 us | 68 us | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.02% | 2.6% | 0.21% | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| amplitude peak at start-up | on the way to the 80% level of 400 uA | | 399 uA | 460 uA | 397 uA | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp | | 7.7 us | 8.7 us | 7.2 us | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.14 to 0.19 deg | 0.14 to 0.19 deg | 0.13 to 0.20 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| uncompensated delay | 1 MHz, quadrature loop held, 8 samples | | -1.3 to 2.7 deg | -2.3 to 3.2 deg | -0.2 to 2.8 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.18 mA | | | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| local loop phase margin | worst of nine local loops (stability) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
-| DC output current | test-mode bench, 75 to 80 us, 8 samples a corner | under 5 uA (plan) | | -20.6 uA, not met | | schematic with mult, iamp and cmfb extracted | CI run of 22 December 2026 |
+| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA | | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.13% | 0.16% | 0.12% | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.15 to 0.67 deg | 0.18 to 0.65 deg | 0.12 to 0.72 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.76 deg | 0.80 deg | 0.75 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 247 kohm | 226 kohm | 271 kohm | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 247 kohm, missed | 226 kohm, missed | 271 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -63.8 dBc | -62.0 dBc | -65.0 dBc | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| output current noise | 1 MHz, .noise estimate with the loops held (noise_1m) | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 92 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| settling from enable | to 1% of final (settle) | at most 100 us | 30 us | 42 us | 68 us | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.02% | 2.6% | 0.21% | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| amplitude peak at start-up | on the way to the 80% level of 400 uA | | 399 uA | 460 uA | 397 uA | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp | | 7.7 us | 8.7 us | 7.2 us | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.14 to 0.19 deg | 0.14 to 0.19 deg | 0.13 to 0.20 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| uncompensated delay | 1 MHz, quadrature loop held, 8 samples | | -1.3 to 2.7 deg | -2.3 to 3.2 deg | -0.2 to 2.8 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.18 mA | | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| local loop phase margin | worst of nine local loops (stability) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| DC output current | test-mode bench, 75 to 80 us, 8 samples a corner | under 5 uA (plan) | | -20.6 uA, not met | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | output common mode | iamp pair with cmfb at 100 kHz, 1 MHz and 5 MHz, largest excursion from vdd/2 | within 100 mV (plan) | 11.5 mV | 8.8 mV | 25.3 mV | schematic, iamp block bench | crossings run (Crossings, section Results) |
 | model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.016 deg | 0.011 deg | 0.027 deg | model against schematic with mult, iamp and cmfb extracted | model runs of 23 December 2026 |
 | delay at 2 MHz, model | no mismatch | | 0.332 deg | 0.344 deg | 0.328 deg | model | model runs of 23 December 2026 |
@@ -184,7 +184,7 @@ Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between 0
 
 ## Layout
 
-The output path's core, mult, iamp and cmfb, is drawn by one Magic Tcl script from the kit's device generators. Each block passed DRC in KLayout and Magic with zero errors, matched in LVS with netgen, and met its own row on its extraction at the three corners in the CI run of 22 December 2026. The driver's benches simulate these three blocks from their extraction, with capacitance only and each set of equal parallel units merged into one instance.
+The output path's core, mult, iamp and cmfb, is drawn by one Magic Tcl script from the kit's device generators. Each block passed DRC in KLayout and Magic with zero errors, matched in LVS with netgen, and met its own row on its extraction at the three corners in the CI run of 23 December 2026. The driver's benches simulate these three blocks from their extraction, with capacitance only and each set of equal parallel units merged into one instance.
 
 | block | size | matching | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -215,8 +215,8 @@ The other eight blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf and bias) are
 - The model puts both envelope loops at 7.8 kHz at ff_hot, against the plan's 11 kHz for the amplitude loop and 8 kHz for the quadrature loop.
 - The quadrature demodulator's null at 2 MHz lies 0.339 deg (tt), 0.346 deg (ss_cold) and 0.339 deg (ff_hot) late in the model runs of 23 December 2026, against the 0.3 deg budget of the clock path. phase_2m is met with it.
 - The tmux block bench prints decode_ok = 0 at ss_cold because its two reference states differ by 0.15 mV against its 0.1 mV check. The decode is right there and testmode_1m is met.
-- The planted circuit fault that moves a figure of the model (the DDA degeneration at half length) is listed in the sign-off configuration but has not yet been through a CI run.
-- The model_phase row is met in the model runs of 23 December 2026 at each corner but has not yet passed through a whole CI run, whose run of 22 December 2026 ended with it open.
+- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (12.6%) in the CI run of 23 December 2026, where the model predicts 12.5%. It is one fault, not a search over slips.
+- The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
 - The crossings ran once outside CI, on the schematic, before the core was drawn.
 - The model's mismatch samples run the block decks on the schematics of every block, the drawn core included, and their uncompensated delay spreads less than the transistors'.
 - The frequency and load sweeps were made before the model read the in-phase offset at the running level, and have not been run again since.

@@ -28,3 +28,4 @@ Each note gives the failure, its cause and the fix.
 | model | The first model put the delay at 2 MHz 0.095 deg above the driver's at tt (0.411 against 0.316 deg). | Its demodulator edge came from the chop block bench, which reads the area around one edge of a DC level. In the driver the switches' charge and the gap act on a sine whose slope matters over the 100 ns that the charge takes to bleed away through the filter legs. | `benches/model/demodulator.sp` drives the sense resistors with a sine timed on the clocks' source and finds the sensed lag at which the quadrature level is zero. The model is then within 0.027 deg of the driver at every corner. |
 | model | The carrier deck read the pin capacitance as -28 nF. | In ngspice's .ac plot a vector named `load` is the node voltage v(load), which shadowed the deck's own `let load = 1000`. | The deck names its value `load_ohms`. |
 | model | The model put the load current at 499.6 uA at tt where the driver gives 495.5 uA. | The envelope deck read the DDA offsets with every input at vcm. At the running level pair c carries the whole control, 0.29 V, while pairs a and b carry half each, and the degenerated pairs compress unequally. In the driver's phase run the sensed sum settles 2.4 mV short of the filtered control. | The envelope deck drives the in-phase filters at the demodulated level of 500 uA, from a replica sense pair, and reads the offset there, 2.63 mV at tt. |
+| model | The model gives 406 to 426 kohm of output impedance and 76 pA/rtHz of noise at 1 MHz, where the smallsig rows read 226 to 271 kohm and 92 to 109 pA/rtHz. | The carrier deck reads both with the sine at mid-rail, where each current amplifier carries its quiescent current, while smallsig takes the worse of the held peak and 20% points. An operating point with the sine held at its peak found a second state with both current amplifiers off. | Open. The datasheet gives the transistor rows for both figures and the model's for their shape against frequency. |
