@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - Medium
      - In the non-overlap gap the demodulator outputs floated and kept the old sign, which moved the quadrature reference by half the gap.
      - Each ``chop`` shorts its outputs in the gap from a gap phase that ``clkbuf`` makes.
-     - ``chop.edge_ns`` (clkbuf and chop into their filters) at tt and ss_cold, ``phase.delay_deg`` and ``testmode.error_deg``. The effective edge is 0.56 ns (tt) and 0.61 ns (ss_cold) after the gap centre for a DC level. With the driver's sine, ``benches/model/demodulator.sp`` puts the quadrature null 0.339 deg (tt) to 0.346 deg (ss_cold) late at 2 MHz, against the 0.3 deg budget of the clock path. The phase and test-mode rows are met.
+     - ``chop.edge_ns`` (clkbuf and chop into their filters) at tt and ss_cold, ``phase.delay_deg`` and ``testmode.error_deg``. With a clock buffer whose first stage is four times as wide, the effective edge is 0.40 ns (tt) and 0.43 ns (ss_cold) after the gap centre for a DC level. With the driver's sine, ``benches/model/demodulator.sp`` puts the quadrature null 0.246 deg (tt) and 0.244 deg (ss_cold) late at 2 MHz, within the 0.3 deg budget of the clock path. The phase and test-mode rows are met.
    * - R5
      - Medium
      - The plan let 3% of 2f ripple through at 100 kHz, which moves the fundamental by 0.6% and takes flatness to 1.3%.

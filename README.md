@@ -59,11 +59,11 @@ The model bench in the CI run of 23 December 2026 printed the figures below. The
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model's delay at 2 MHz | 0.332 deg | 0.344 deg | 0.328 deg |
-| driver's delay at 2 MHz, no mismatch | 0.316 deg | 0.333 deg | 0.301 deg |
-| model.error_deg (model_phase, at most 0.3 deg) | 0.016 deg | 0.011 deg | 0.027 deg |
+| model's delay at 2 MHz | 0.239 deg | 0.242 deg | 0.241 deg |
+| driver's delay at 2 MHz, no mismatch | 0.217 deg | 0.222 deg | 0.217 deg |
+| model.error_deg (model_phase, at most 0.3 deg) | 0.022 deg | 0.020 deg | 0.024 deg |
 | envelope loop crossover | 10.9 kHz | 14.7 kHz | 7.8 kHz |
-| coupled phase margin | 69.3 deg | 63.4 deg | 72.7 deg |
+| coupled phase margin | 69.1 deg | 63.2 deg | 72.5 deg |
 | coupled damping | 0.93 | 0.74 | 0.98 |
 | overshoot on a control step | 0.001% | 2.2% | 0% |
 
@@ -71,25 +71,25 @@ The model's output impedance and noise are read with each current amplifier at i
 
 ## Results
 
-All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone on 23 December 2026, with the circuits, layout and benches of this commit and mult, iamp and cmfb extracted. It ended SIGNOFF PASS, and so did signoff/mult.toml, iamp.toml and cmfb.toml. Rows with mismatch give the range over their 8 fixed-seed samples. The transistor figures equal those of the run of 22 December 2026, since no device changed between the two.
+All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone of commit 3d48f11 on 23 December 2026, with the circuits, layout and benches of this commit and mult, iamp and cmfb extracted. It ended SIGNOFF PASS, and so did signoff/mult.toml, iamp.toml and cmfb.toml. Rows with mismatch give the range over their 8 fixed-seed samples. The clock buffers were widened in that commit, which moved the delay and test-mode rows by about 0.1 deg and the supply current from 4.18 to 4.36 mA.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_tt (drive.iout_ua) | 485 to 515 uA | 495.5 uA | | | met |
 | function (drive.iout_ua) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | met |
-| flatness (flat.flatness_pct) | at most 1% | 0.13% | 0.16% | 0.12% | met |
-| phase_2m (phase.delay_deg) | at most 3 deg | 0.15 to 0.67 deg | 0.18 to 0.65 deg | 0.12 to 0.72 deg | met |
+| flatness (flat.flatness_pct) | at most 1% | 0.13% | 0.15% | 0.12% | met |
+| phase_2m (phase.delay_deg) | at most 3 deg | 0.05 to 0.57 deg | 0.07 to 0.55 deg | 0.03 to 0.63 deg | met |
 | zout_1m (smallsig.zout_kohm) | at least 100 kohm | 247 kohm | 226 kohm | 271 kohm | met |
 | thd_1m (drive.thd_dbc) | at most -40 dBc | -63.8 dBc | -62.0 dBc | -65.0 dBc | met |
 | noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 92 pA/rtHz | met |
 | settle (drive.settle_us) | at most 100 us | 30 us | 42 us | 68 us | met |
 | overshoot (drive.overshoot_pct) | at most 10% | 0.02% | 2.6% | 0.21% | met |
-| testmode_1m (testmode.error_deg) | at most 1 deg | 0.14 to 0.19 deg | 0.14 to 0.19 deg | 0.13 to 0.20 deg | met |
-| supply_current (drive.idd_ma) | at most 8 mA | 4.18 mA | | | met |
+| testmode_1m (testmode.error_deg) | at most 1 deg | 0.08 to 0.14 deg | 0.09 to 0.14 deg | 0.11 to 0.18 deg | met |
+| supply_current (drive.idd_ma) | at most 8 mA | 4.36 mA | | | met |
 | stability (stability.margin_deg) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | met |
 | startup (drive.started) | 1 | 1 | 1 | 1 | met |
-| model_phase (model.error_deg) | at most 0.3 deg | 0.016 deg | 0.011 deg | 0.027 deg | met |
-| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.76 deg | 0.80 deg | 0.75 deg | met |
+| model_phase (model.error_deg) | at most 0.3 deg | 0.022 deg | 0.020 deg | 0.024 deg | met |
+| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.53 deg | 0.52 deg | 0.52 deg | met |
 | zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 247 kohm | 226 kohm | 271 kohm | missed |
 
 The benches also print figures of their own beside the rows. After enable the DDA common modes reach vcm within 0.1 V at 7.7 us (tt), 8.7 us (ss_cold) and 7.2 us (ff_hot), 5 us or less after the supply ramp, and the amplitude peaks at 399, 460 and 397 uA on its way to the 80% level of 400 uA. The uncompensated delay at 1 MHz spreads from -1.3 to 2.7 deg over the tt samples (-2.3 to 3.2 at ss_cold, -0.2 to 2.8 at ff_hot). The block decks `mult_offset`, `dda_hold`, `iamp_delay` and `testmode_draws` in benches/blocks.toml trace that spread to the input offset of the cosine multiplier's FVF stage, mostly from its 5-unit PMOS sources. The test mode reads the real delay, so the spread does not reach testmode_1m. In smallsig the held operating point reproduces the running x within 1.7%, and the fully-on switches carry less than 1e-5 % of the output noise. The weakest loop is the positive FVF of the multiplier at x = 0.5 V (46.0 deg at ss_cold).
@@ -110,15 +110,15 @@ Each bench is one ngspice process on one thread. The times below are the run tim
 
 | bench | simulated | CPU time at tt |
 |---|---|---|
-| drive | enable, 200 us at 1 MHz | 3.4 minutes |
-| phase | 80 us at 2 MHz, each of 8 samples | 2.2 minutes |
-| flat | 100 us at 100 kHz, 90 us at 1 MHz and 90 us at 5 MHz | 8.1 minutes |
-| testmode | 140 us at 1 MHz, each of 8 samples | 2.6 minutes |
-| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 1.0 minutes |
-| stability | .ac of nine local loops | 8 seconds |
-| model | the three model decks, then 80 us of the driver at 2 MHz | 4.5 minutes |
+| drive | enable, 200 us at 1 MHz | 3.8 minutes |
+| phase | 80 us at 2 MHz, each of 8 samples | 2.6 minutes |
+| flat | 100 us at 100 kHz, 90 us at 1 MHz and 90 us at 5 MHz | 9.3 minutes |
+| testmode | 140 us at 1 MHz, each of 8 samples | 2.9 minutes |
+| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 1.2 minutes |
+| stability | .ac of nine local loops | 10 seconds |
+| model | the three model decks, then 80 us of the driver at 2 MHz | 4.3 minutes |
 
-The whole `.ci/run` took 29.7 minutes on 8 cores, 187 CPU-minutes in all, against the 30 minutes that CI aims at and the 150 CPU-minutes of the plan's budget. The model bench adds about 14 CPU-minutes and the fault that reruns the drive bench at three corners about 12. Drawing, extracting and merging the core take under a minute.
+The whole `.ci/run` took 30.8 minutes on 8 cores, 178 CPU-minutes in all, against the 30 minutes that CI aims at and the 150 CPU-minutes of the plan's budget. The model bench adds about 14 CPU-minutes and the fault that reruns the drive bench at three corners about 12. Drawing, extracting and merging the core take under a minute.
 
 ## Test-mode procedure
 

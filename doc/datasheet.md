@@ -89,25 +89,25 @@ The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors
 
 ### Clocks
 
-You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.47 ns after the gap centre at the clock source at tt in the model runs of 23 December 2026, which is 0.34 deg at 2 MHz. The chop block bench reads 0.56 ns (tt) and 0.61 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
+You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.34 ns after the gap centre at the clock source at tt in the model bench of the CI run of 23 December 2026, which is 0.25 deg at 2 MHz. The chop block bench reads 0.40 ns (tt) and 0.43 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
 
 ### Control voltage
 
-The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model runs of 23 December 2026 give Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
+The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model bench of the CI run of 23 December 2026 gives Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
 
 If you fix the control at 0.32167 V, the value that gives 500 uA with the model's nominal tt parameters, the model gives 452.4 uA at ss_cold and 560.2 uA at ff_hot, 9.5% low and 12.0% high, while mismatch adds at most 0.91% (3 sigma) within a corner (Model sigma run, section Untrimmed amplitude at 1 MHz).
 
 ## Electrical characteristics
 
-Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of 23 December 2026 come from the one whole `signoff run signoff/mysdra.toml` that CI made on a clean clone (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other eight blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model runs of 23 December 2026 come from `signoff sim signoff/mysdra.toml model --corner C --out build/model/C` at each corner, which ran the model's block decks on the same netlists as CI and the phase bench beside them. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma`. The sigma run's 16 mismatch samples a corner use the schematics of every block.
+Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of 23 December 2026 come from the one whole `signoff run signoff/mysdra.toml` that CI made on a clean clone (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other eight blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model bench of the CI run of 23 December 2026 come from the bench `model` of that same run at each corner, which ran the model's block decks on the same netlists and the phase deck beside them. `make parameters` repeats it outside CI. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma`. The sigma run's 16 mismatch samples a corner use the schematics of every block.
 
 | parameter | condition | limit | typ (tt) | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|---|
 | peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA | | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.13% | 0.16% | 0.12% | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.15 to 0.67 deg | 0.18 to 0.65 deg | 0.12 to 0.72 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.76 deg | 0.80 deg | 0.75 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.13% | 0.15% | 0.12% | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.05 to 0.57 deg | 0.07 to 0.55 deg | 0.03 to 0.63 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.53 deg | 0.52 deg | 0.52 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 247 kohm | 226 kohm | 271 kohm | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 247 kohm, missed | 226 kohm, missed | 271 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -63.8 dBc | -62.0 dBc | -65.0 dBc | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
@@ -117,32 +117,32 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | amplitude peak at start-up | on the way to the 80% level of 400 uA | | 399 uA | 460 uA | 397 uA | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp | | 7.7 us | 8.7 us | 7.2 us | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.14 to 0.19 deg | 0.14 to 0.19 deg | 0.13 to 0.20 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.08 to 0.14 deg | 0.09 to 0.14 deg | 0.11 to 0.18 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | uncompensated delay | 1 MHz, quadrature loop held, 8 samples | | -1.3 to 2.7 deg | -2.3 to 3.2 deg | -0.2 to 2.8 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.18 mA | | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.36 mA | | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | local loop phase margin | worst of nine local loops (stability) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | DC output current | test-mode bench, 75 to 80 us, 8 samples a corner | under 5 uA (plan) | | -20.6 uA, not met | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
 | output common mode | iamp pair with cmfb at 100 kHz, 1 MHz and 5 MHz, largest excursion from vdd/2 | within 100 mV (plan) | 11.5 mV | 8.8 mV | 25.3 mV | schematic, iamp block bench | crossings run (Crossings, section Results) |
-| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.016 deg | 0.011 deg | 0.027 deg | model against schematic with mult, iamp and cmfb extracted | model runs of 23 December 2026 |
-| delay at 2 MHz, model | no mismatch | | 0.332 deg | 0.344 deg | 0.328 deg | model | model runs of 23 December 2026 |
-| delay at 2 MHz, driver | phase bench, no mismatch | | 0.316 deg | 0.333 deg | 0.301 deg | schematic with mult, iamp and cmfb extracted | model runs of 23 December 2026 |
-| envelope loop crossover | both loops | | 10.9 kHz | 14.7 kHz | 7.8 kHz | model | model runs of 23 December 2026 |
-| amplitude loop phase margin | alone | | 75.4 deg | 68.6 deg | 80.6 deg | model | model runs of 23 December 2026 |
-| coupled phase margin | both loops closed, 5 MHz carrier rotation | | 69.3 deg | 63.4 deg | 72.7 deg | model | model runs of 23 December 2026 |
-| amplitude loop damping | alone | | 0.96 | 0.77 | 1.00 | model | model runs of 23 December 2026 |
-| coupled damping | both loops closed, 5 MHz carrier rotation | | 0.93 | 0.74 | 0.98 | model | model runs of 23 December 2026 |
-| overshoot, model | control step, share of the step | | 0.001% | 2.2% | 0% | model | model runs of 23 December 2026 |
-| settling, model | control step, to 1% | | 44.5 us | 42.8 us | 77.6 us | model | model runs of 23 December 2026 |
+| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.022 deg | 0.020 deg | 0.024 deg | model against schematic with mult, iamp and cmfb extracted | model bench of the CI run of 23 December 2026 |
+| delay at 2 MHz, model | no mismatch | | 0.239 deg | 0.242 deg | 0.241 deg | model | model bench of the CI run of 23 December 2026 |
+| delay at 2 MHz, driver | phase bench, no mismatch | | 0.217 deg | 0.222 deg | 0.217 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of 23 December 2026 |
+| envelope loop crossover | both loops | | 10.9 kHz | 14.7 kHz | 7.8 kHz | model | model bench of the CI run of 23 December 2026 |
+| amplitude loop phase margin | alone | | 75.4 deg | 68.6 deg | 80.6 deg | model | model bench of the CI run of 23 December 2026 |
+| coupled phase margin | both loops closed, 5 MHz carrier rotation | | 69.1 deg | 63.2 deg | 72.5 deg | model | model bench of the CI run of 23 December 2026 |
+| amplitude loop damping | alone | | 0.96 | 0.77 | 1.00 | model | model bench of the CI run of 23 December 2026 |
+| coupled damping | both loops closed, 5 MHz carrier rotation | | 0.93 | 0.74 | 0.98 | model | model bench of the CI run of 23 December 2026 |
+| overshoot, model | control step, share of the step | | 0.001% | 2.2% | 0% | model | model bench of the CI run of 23 December 2026 |
+| settling, model | control step, to 1% | | 44.5 us | 42.8 us | 77.6 us | model | model bench of the CI run of 23 December 2026 |
 | amplitude flatness, model | 47 frequencies from 100 kHz to 5 MHz | at most 1% | 0.091% | 0.116% | 0.071% | model | Model frequency sweep, 23 December 2026 |
 | peak load current, model | 1 MHz, control set for 500 uA as the benches set it | 475 to 525 uA | 495.13 uA | 495.90 uA | 494.35 uA | model | Model frequency sweep, 23 December 2026 |
-| phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.830 deg | 0.861 deg | 0.819 deg | model | Model frequency sweep, 23 December 2026 |
+| phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.597 deg | 0.604 deg | 0.602 deg | model | Model frequency sweep, 23 December 2026 |
 | uncompensated delay, model | 1 MHz, quadrature loop held, no mismatch | | 1.387 deg | 1.210 deg | 1.744 deg | model | Model frequency sweep, 23 December 2026 |
 | differential output impedance, model | 1 MHz | at least 100 kohm | 406 kohm | 409 kohm | 426 kohm | model | Model frequency sweep, 23 December 2026 |
 | output current noise, model | 1 MHz | at most 300 pA/rtHz | 75.9 pA/rtHz | 75.8 pA/rtHz | 76.8 pA/rtHz | model | Model frequency sweep, 23 December 2026 |
 | output current noise, model | 100 kHz | | 145.9 pA/rtHz | 153.0 pA/rtHz | 140.6 pA/rtHz | model | Model frequency sweep, 23 December 2026 |
 | amplitude spread over load, model | 100 ohm to 1 kohm, at 1 MHz and at 5 MHz | | 0.000% | at most 0.001% | 0.000% | model | Model load sweep, 23 December 2026 |
-| delay over load, model | 100 ohm to 1 kohm, 1 MHz | | 0.135 to 0.166 deg | 0.138 to 0.172 deg | 0.136 to 0.164 deg | model | Model load sweep, 23 December 2026 |
-| delay over load, model | 100 ohm to 1 kohm, 5 MHz | | 0.676 to 0.830 deg | 0.692 to 0.861 deg | 0.682 to 0.819 deg | model | Model load sweep, 23 December 2026 |
+| delay over load, model | 100 ohm to 1 kohm, 1 MHz | | 0.089 to 0.119 deg | 0.087 to 0.121 deg | 0.093 to 0.120 deg | model | Model load sweep, 23 December 2026 |
+| delay over load, model | 100 ohm to 1 kohm, 5 MHz | | 0.444 to 0.597 deg | 0.435 to 0.604 deg | 0.465 to 0.602 deg | model | Model load sweep, 23 December 2026 |
 | delay at 2 MHz, model, mean -+ 3 sigma | 16 samples a corner | at most 3 deg | -0.024 to 0.689 deg | 0.022 to 0.670 deg | -0.070 to 0.724 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
 | uncompensated delay, model, mean -+ 3 sigma | 1 MHz, quadrature loop held, 16 samples a corner | | -0.450 to 3.048 deg | -1.207 to 3.644 deg | 0.335 to 2.830 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
 | untrimmed current, model | 1 MHz, control fixed at 0.32167 V, mean of 16 samples | | 500.0 uA | 452.4 uA | 560.2 uA | model, schematic block decks | Model sigma run, 23 December 2026 |
@@ -156,14 +156,14 @@ At 2 MHz the model's delay is the sum of the terms below, at tt. The quadrature 
 
 | term at 2 MHz, tt | delay |
 |---|---|
-| quadrature demodulator edge | 0.339 deg |
+| quadrature demodulator edge | 0.246 deg |
 | pin capacitance, 0.19 pF on each output into 1 kohm | 0.068 deg |
 | loop residual | 0.002 deg |
 | quadrature offset and 2f ripple | under 0.001 deg |
 | sine pins behind their sources | -0.077 deg |
-| total, model | 0.332 deg |
+| total, model | 0.239 deg |
 
-The model holds the transistors' delay within 0.03 deg at 2 MHz and within 0.08 deg at 5 MHz. Its 3-sigma delay at 2 MHz stays inside the 3 deg limit at every corner, as the 8 transistor samples do. Its sampled uncompensated delay at tt spreads from 0.15 to 2.16 deg, narrower than the -1.3 to 2.7 deg of the transistor samples, so for the spread that a tester will read you should use the transistor range. It gives 1.6 to 1.8 times the transistors' output impedance and 0.70 to 0.83 times their noise at 1 MHz. The model's output impedance holds only the current amplifiers' outputs and the sense resistors, so for output impedance and noise you should use the transistor rows.
+The model holds the transistors' delay within 0.03 deg at 2 MHz and within 0.09 deg at 5 MHz. Its 3-sigma delay at 2 MHz stays inside the 3 deg limit at every corner, as the 8 transistor samples do. Its sampled uncompensated delay at tt spreads from 0.15 to 2.16 deg, narrower than the -1.3 to 2.7 deg of the transistor samples, so for the spread that a tester will read you should use the transistor range. It gives 1.6 to 1.8 times the transistors' output impedance and 0.70 to 0.83 times their noise at 1 MHz. The model's output impedance holds only the current amplifiers' outputs and the sense resistors, so for output impedance and noise you should use the transistor rows.
 
 
 ## Typical curves
@@ -213,7 +213,6 @@ The other eight blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf and bias) are
 - The DC output current reaches -20.6 uA at ss_cold against the 5 uA that the electrodes allow, and no circuit holds it yet.
 - The stretch output impedance of 300 kohm is missed, 226 kohm at ss_cold, and the loads that set it are not yet split.
 - The model puts both envelope loops at 7.8 kHz at ff_hot, against the plan's 11 kHz for the amplitude loop and 8 kHz for the quadrature loop.
-- The quadrature demodulator's null at 2 MHz lies 0.339 deg (tt), 0.346 deg (ss_cold) and 0.339 deg (ff_hot) late in the model runs of 23 December 2026, against the 0.3 deg budget of the clock path. phase_2m is met with it.
 - The tmux block bench prints decode_ok = 0 at ss_cold because its two reference states differ by 0.15 mV against its 0.1 mV check. The decode is right there and testmode_1m is met.
 - The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (12.6%) in the CI run of 23 December 2026, where the model predicts 12.5%. It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.

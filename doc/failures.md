@@ -29,3 +29,4 @@ Each note gives the failure, its cause and the fix.
 | model | The carrier deck read the pin capacitance as -28 nF. | In ngspice's .ac plot a vector named `load` is the node voltage v(load), which shadowed the deck's own `let load = 1000`. | The deck names its value `load_ohms`. |
 | model | The model put the load current at 499.6 uA at tt where the driver gives 495.5 uA. | The envelope deck read the DDA offsets with every input at vcm. At the running level pair c carries the whole control, 0.29 V, while pairs a and b carry half each, and the degenerated pairs compress unequally. In the driver's phase run the sensed sum settles 2.4 mV short of the filtered control. | The envelope deck drives the in-phase filters at the demodulated level of 500 uA, from a replica sense pair, and reads the offset there, 2.63 mV at tt. |
 | model | The model gives 406 to 426 kohm of output impedance and 76 pA/rtHz of noise at 1 MHz, where the smallsig rows read 226 to 271 kohm and 92 to 109 pA/rtHz. | The carrier deck reads both with the sine at mid-rail, where each current amplifier carries its quiescent current, while smallsig takes the worse of the held peak and 20% points. An operating point with the sine held at its peak found a second state with both current amplifiers off. | Open. The datasheet gives the transistor rows for both figures and the model's for their shape against frequency. |
+| clkbuf | The quadrature null at 2 MHz fell 0.339 deg (tt) to 0.346 deg (ss_cold) late, against the 0.3 deg budget of the clock path. | The first inverters, 1 and 2.5 um wide, drove output stages twice their size, so most of the 0.32 ns from pin to switch gate sat in the first stage. Output drivers twice as wide alone moved the null by only 0.002 deg. | The first stage is four times as wide and the drivers twice. The demodulator deck puts the null 0.246 deg (tt) and 0.244 deg (ss_cold) late, and the chop block bench reads 0.23 ns from pin to gate and an edge of 0.40 ns at tt. |
