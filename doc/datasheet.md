@@ -143,7 +143,7 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | amplitude spread over load, model | 100 ohm to 1 kohm, at 1 MHz and at 5 MHz | | 0.000% | at most 0.001% | 0.000% | model | Model load sweep, 23 December 2026 |
 | delay over load, model | 100 ohm to 1 kohm, 1 MHz | | 0.089 to 0.119 deg | 0.087 to 0.121 deg | 0.093 to 0.120 deg | model | Model load sweep, 23 December 2026 |
 | delay over load, model | 100 ohm to 1 kohm, 5 MHz | | 0.444 to 0.597 deg | 0.435 to 0.604 deg | 0.465 to 0.602 deg | model | Model load sweep, 23 December 2026 |
-| delay at 2 MHz, model, mean -+ 3 sigma | 16 samples a corner | at most 3 deg | -0.024 to 0.689 deg | 0.022 to 0.670 deg | -0.070 to 0.724 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
+| delay at 2 MHz, model, mean -+ 3 sigma | 16 samples a corner | at most 3 deg | -0.117 to 0.596 deg | -0.080 to 0.567 deg | -0.157 to 0.636 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
 | uncompensated delay, model, mean -+ 3 sigma | 1 MHz, quadrature loop held, 16 samples a corner | | -0.450 to 3.048 deg | -1.207 to 3.644 deg | 0.335 to 2.830 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
 | untrimmed current, model | 1 MHz, control fixed at 0.32167 V, mean of 16 samples | | 500.0 uA | 452.4 uA | 560.2 uA | model, schematic block decks | Model sigma run, 23 December 2026 |
 | untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 0.83% | 0.77% | 0.91% | model, schematic block decks | Model sigma run, 23 December 2026 |
@@ -180,7 +180,7 @@ Against load the amplitude does not move (its level again reads about 0.9% high)
 
 ![Model delays and untrimmed current over mismatch samples](figures/sigma.png)
 
-Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between 0.08 and 0.55 deg, the uncompensated delay spreads over at most 2.8 deg in a corner, and a control fixed at the tt value gives three separate clusters, one a corner, each about 1% wide (Model sigma run, 23 December 2026).
+Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between -0.005 and 0.46 deg, the uncompensated delay spreads over at most 2.8 deg in a corner, and a control fixed at the tt value gives three separate clusters, one a corner, each about 1% wide (Model sigma run, 23 December 2026).
 
 ## Layout
 

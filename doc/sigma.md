@@ -11,7 +11,7 @@ Parameter runs:
     signoff sim benches/blocks.toml model_blocks --corner ss_cold --samples 16 -j 2 --out build/sigma/ss_cold
     signoff sim benches/blocks.toml model_blocks --corner ff_hot --samples 16 -j 2 --out build/sigma/ff_hot
 
-Run on 23 December 2026 at 01:18 UTC, from parameter files written on 23 December 2026 from 00:17 to 01:14 UTC.
+Run on 23 December 2026 at 03:37 UTC, from parameter files written on 23 December 2026 from 02:32 to 03:37 UTC.
 
 Each corner has 16 fixed-seed mismatch samples of the block decks in benches/blocks.toml, on the schematics of every block. The delays are taken against the sine pins into 1 kohm with the control set for 500 uA. Sigma is the sample standard deviation. The plot is doc/figures/sigma.png.
 
@@ -19,9 +19,9 @@ Each corner has 16 fixed-seed mismatch samples of the block decks in benches/blo
 
 | corner | samples | mean (deg) | sigma (deg) | mean -+ 3 sigma (deg) | least (deg) | greatest (deg) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 0.333 | 0.119 | -0.024 to 0.689 | 0.117 | 0.532 |
-| ss_cold | 16 | 0.346 | 0.108 | 0.022 to 0.670 | 0.154 | 0.527 |
-| ff_hot | 16 | 0.327 | 0.132 | -0.070 to 0.724 | 0.082 | 0.547 |
+| tt | 16 | 0.239 | 0.119 | -0.117 to 0.596 | 0.024 | 0.438 |
+| ss_cold | 16 | 0.244 | 0.108 | -0.080 to 0.567 | 0.051 | 0.424 |
+| ff_hot | 16 | 0.240 | 0.132 | -0.157 to 0.636 | -0.005 | 0.460 |
 
 ## Test-mode delay at 1 MHz
 
@@ -49,7 +49,7 @@ Each cell gives the mean and the sigma over the samples. The in-phase offset low
 
 | corner | samples | in-phase offset (mV) | quadrature offset (mV) | multiplier offset (mV) | edge delay (ns) |
 |---|---|---|---|---|---|
-| tt | 16 | 2.571, 0.627 | -0.020, 0.612 | -0.795, 3.364 | 0.472, 0.001 |
-| ss_cold | 16 | 2.466, 0.675 | -0.018, 0.616 | -0.756, 3.098 | 0.482, 0.002 |
-| ff_hot | 16 | 2.511, 0.565 | -0.023, 0.607 | -0.830, 3.646 | 0.471, 0.001 |
+| tt | 16 | 2.571, 0.627 | -0.020, 0.612 | -0.795, 3.364 | 0.342, 0.001 |
+| ss_cold | 16 | 2.466, 0.675 | -0.018, 0.616 | -0.756, 3.098 | 0.339, 0.002 |
+| ff_hot | 16 | 2.511, 0.565 | -0.023, 0.607 | -0.830, 3.646 | 0.351, 0.001 |
 
