@@ -118,7 +118,7 @@ alter @vcosp[acmag] = 0.25
 alter @vcosn[acmag] = 0.25
 ac lin 1 100k 100k
 let cosine_gain = (i(vmult_p) - i(vmult_n)) / (v(cosp) - v(cosn))
-* The cosine leads the sine, so an offset of the sine path's sign advances the phase.
+* The cosine is 90 degrees ahead of the sine, so an offset of the sine path's sign advances the phase.
 let multiplier_offset = xinphase * real(cosine_gain) / $sine_gain_text
 set offset_text = "$&multiplier_offset"
 

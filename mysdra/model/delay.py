@@ -50,11 +50,11 @@ def quadrature_offset_term(parameters, current=envelope.NOMINAL_CURRENT):
     return math.degrees(math.asin(parameters.quadrature_offset / level))
 
 
-def offset_lead(parameters, current=envelope.NOMINAL_CURRENT):
-    """Lead from the cosine multiplier's x offset, atan(x_os / x_i).
+def offset_advance(parameters, current=envelope.NOMINAL_CURRENT):
+    """Advance from the cosine multiplier's x offset, atan(x_os / x_i).
 
     With x_q at zero the cosine path still carries g_x x_os cos(w t), which
-    leads for a positive x_os, as the mult_offset deck defines it.
+    is ahead for a positive x_os, as the mult_offset deck defines it.
     """
     return math.degrees(math.atan(parameters.multiplier_offset / envelope.inphase_x(parameters, current)))
 
@@ -68,7 +68,7 @@ def uncompensated_phase(parameters, frequency, current=envelope.NOMINAL_CURRENT)
     frequency = np.asarray(frequency, dtype=float)
     poles = np.degrees(np.arctan(frequency / parameters.current_pole)
                        + np.arctan(frequency / parameters.multiplier_pole))
-    return poles - offset_lead(parameters, current)
+    return poles - offset_advance(parameters, current)
 
 
 def loop_rotation(parameters, frequency):

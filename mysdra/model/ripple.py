@@ -23,7 +23,7 @@ A square demodulator passes harmonic n at 1/n of its weight, the quadrature one
 with the sign (-1)^((n-1)/2). The amplitude loop holds sum A_n / n at the
 control level and the quadrature loop holds sum (-1)^((n-1)/2) B_n / n at
 zero, where A_n and B_n are the sine and cosine parts. The fundamental moves by
-A_1 / sum(A_n / n) - 1 and leads by B_1 / A_1.
+A_1 / sum(A_n / n) - 1 and moves ahead by B_1 / A_1.
 
 With m = 2 alone the amplitude loop moves the fundamental by +eps/6 = fp fc / (36 f^2)
 and the quadrature loop by -eps/3, so the two partly cancel. The quadrature
