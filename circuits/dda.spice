@@ -1,5 +1,5 @@
 * Differential difference integrator
-* d(outp-outn)/dt = (ap-an + bp-bn - (cp-cn)) / (Reff C), about 12.7 kHz unity gain at tt.
+* d(outp-outn)/dt = (ap-an + bp-bn - (cp-cn)) / (Reff C), about 19 kHz unity gain at tt.
 * Each input pair is complementary: an NMOS half and a PMOS half, each degenerated
 * with res_high_po and each with its own tail. The halves' bias currents meet at the
 * outputs and cancel, so no load current source adds offset. CMFB sets the PMOS tails.
@@ -76,13 +76,13 @@ xtpc tpc cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80
 xcsp outp vgc qp vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 0.75 uA, L 4 keeps impact ionization out of the output resistance at ss_cold
 xcsn outn vgc qn vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 0.75 uA, L 4 keeps impact ionization out of the output resistance at ss_cold
 
-* integrating capacitance, 2 Cd + Cg with the device capacitance near 23 pF
-xcd1 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ six pieces, plates alternated
-xcd2 outn outp sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
-xcd3 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
-xcd4 outn outp sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
-xcd5 outp outn sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
-xcd6 outn outp sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+* integrating capacitance, 2 Cd + Cg with the device capacitance near 15 pF
+xcd1 outp outn sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 $ six pieces, plates alternated, 0.8 pF each
+xcd2 outn outp sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+xcd3 outp outn sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+xcd4 outn outp sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+xcd5 outp outn sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+xcd6 outn outp sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF a side keeps the CM loop crossover below the PMOS input devices' source pole near 260 kHz
 xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 

@@ -5,9 +5,8 @@
 xrp inp outp vss sky130_fd_pr__res_high_po w=0.35 l=1004
 xrn inn outn vss sky130_fd_pr__res_high_po w=0.35 l=1004
 
-* 0.5 pF across the outputs. The DDA input gates add about 3.6 pF on each output,
-* so the differential pole sits near 36 kHz at tt, about three times the loop crossover.
-xc outp outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* No capacitor of its own. The DDA input gates, about 3.6 pF on each output, set the
+* differential pole near 50 kHz at tt, so the loops can cross at 11 kHz at ff_hot.
 
 * wire loads
 cw_inp inp vss 5f
