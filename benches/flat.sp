@@ -24,19 +24,19 @@ save i(vload) v(sinp) v(sinn)
 * 100 kHz
 alterparam freq = 1e5
 reset
-tran 50n 100u
+tran 50n 70u
 wrdata flat_100k.txt i(vload) v(sinp) v(sinn)
 
 * 1 MHz
 alterparam freq = 1e6
 reset
-tran 10n 90u
+tran 10n 70u
 wrdata flat_1m.txt i(vload) v(sinp) v(sinn)
 
 * 5 MHz
 alterparam freq = 5e6
 reset
-tran 2n 90u
+tran 2n 70u
 wrdata flat_5m.txt i(vload) v(sinp) v(sinn)
 .endc
 .end

@@ -21,7 +21,7 @@ let mobility = ((@rload[temp] + 273.15) / 300.15)^(-1.5)
 alterparam mobility = $&mobility
 reset
 save i(vload) v(sinp) v(sinn)
-tran 5n 80u
+tran 5n 60u
 wrdata phase.txt i(vload) v(sinp) v(sinn)
 .endc
 .end

@@ -138,9 +138,15 @@ def testmode(arguments):
     if not measure.agree(first, estimate, PHASE_AGREEMENT_DEG):
         raise measure.MeasureError(f"test estimate moved from {first:.4f} to {estimate:.4f} deg between windows")
     measured = float(np.mean(delays))
+
+    # DC load current over the first state's last whole periods
+    end = arguments.state_ends[0]
+    window = (time >= end - periods / frequency) & (time <= end)
+    direct = average(time[window], wave["iload"][window])
     report("estimate_deg", estimate)
     report("uncompensated_deg", measured)
     report("error_deg", abs(estimate - measured))
+    report("dc_ua", direct * 1e6)
 
 
 def test_mode_delay(quadrature, inphase, reference):
@@ -182,7 +188,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=200e-6)
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--window", type=float, default=10e-6, help="flat: window length in seconds")
-    parser.add_argument("--state-ends", type=float, nargs=3, default=[80e-6, 110e-6, 140e-6])
+    parser.add_argument("--state-ends", type=float, nargs=3, default=[60e-6, 90e-6, 120e-6])
     arguments = parser.parse_args(argv)
     try:
         {"drive": drive, "phase": phase, "flat": flat, "testmode": testmode}[arguments.bench](arguments)

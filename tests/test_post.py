@@ -68,6 +68,19 @@ def test_testmode_error_against_measured_delay(tmp_path, capsys):
     assert values["estimate_deg"] == pytest.approx(3.0, abs=0.01)
     assert values["uncompensated_deg"] == pytest.approx(4.0, abs=0.01)
     assert values["error_deg"] == pytest.approx(1.0, abs=0.02)
+    assert values["dc_ua"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("direct", [3e-6, -7e-6])
+def test_testmode_dc_current_keeps_its_sign(tmp_path, capsys, direct):
+    time, load, sinp, sinn = sine_record(1e6, 100e-6, 4.0)
+    load = load + np.where(time < 50e-6, direct, 0.0)
+    phi = np.radians(3.0)
+    atest = np.where(time < 50e-6, 2.5 - 0.05 * np.sin(phi), np.where(time < 75e-6, 2.5 + 0.05 * np.cos(phi), 2.5))
+    write(tmp_path / "testmode.txt", time, [load, sinp, sinn, atest])
+    assert post.main(["testmode", "--folder", str(tmp_path), "--frequency", "1e6", "--periods", "4",
+                      "--state-ends", "50e-6", "75e-6", "100e-6"]) == 0
+    assert figures(capsys.readouterr().out)["dc_ua"] == pytest.approx(direct * 1e6, rel=0.01)
 
 
 def test_flat_spread_and_5m_delay(tmp_path, capsys):

@@ -19,7 +19,7 @@ from .parameters import Parameters, save
 FREQUENCY = 2e6
 LOAD = 1000.0
 CURRENT = 500e-6
-PHASE_STOP = 80e-6
+PHASE_STOP = 60e-6
 PHASE_PERIODS = 10
 ROTATION_FREQUENCY = 5e6
 
