@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := chop lpf bias tmux tbuf dda mult iamp cmfb
 
 .PHONY: drive check test signoff blocks crossings layout merged pictures bench-% clean \
-	parameters sweep-frequency sweep-load sigma
+	parameters sweep-frequency sweep-load sigma zout-split
 
 # make alone runs the drive bench
 .DEFAULT_GOAL := drive
@@ -76,6 +76,10 @@ crossings:
 			> build/crossings/$$bench.$$corner.log 2>&1 || echo "crossing $$bench $$corner failed"; \
 		tail -n 3 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# output admittance split at 1 MHz on the drawn core, outside CI
+zout-split: merged
+	signoff sim benches/analysis.toml zout_split --corner ss_cold --out build/zout_split
 
 # the model's long sweeps and sigma run, outside CI
 MODEL_CORNERS := tt ss_cold ff_hot
