@@ -30,3 +30,6 @@ Each note gives the failure, its cause and the fix.
 | model | The model put the load current at 499.6 uA at tt where the driver gives 495.5 uA. | The envelope deck read the DDA offsets with every input at vcm. At the running level pair c carries the whole control, 0.29 V, while pairs a and b carry half each, and the degenerated pairs compress unequally. In the driver's phase run the sensed sum settles 2.4 mV short of the filtered control. | The envelope deck drives the in-phase filters at the demodulated level of 500 uA, from a replica sense pair, and reads the offset there, 2.63 mV at tt. |
 | model | The model gives 406 to 426 kohm of output impedance and 76 pA/rtHz of noise at 1 MHz, where the smallsig rows read 226 to 271 kohm and 92 to 109 pA/rtHz. | The carrier deck reads both with the sine at mid-rail, where each current amplifier carries its quiescent current, while smallsig takes the worse of the held peak and 20% points. An operating point with the sine held at its peak found a second state with both current amplifiers off. | Open. The datasheet gives the transistor rows for both figures and the model's for their shape against frequency. |
 | clkbuf | The quadrature null at 2 MHz fell 0.339 deg (tt) to 0.346 deg (ss_cold) late, against the 0.3 deg budget of the clock path. | The first inverters, 1 and 2.5 um wide, drove output stages twice their size, so most of the 0.32 ns from pin to switch gate sat in the first stage. Output drivers twice as wide alone moved the null by only 0.002 deg. | The first stage is four times as wide and the drivers twice. The demodulator deck puts the null 0.246 deg (tt) and 0.244 deg (ss_cold) late, and the chop block bench reads 0.23 ns from pin to gate and an edge of 0.40 ns at tt. |
+| mysdra | The model put both envelope loops at 7.8 kHz at ff_hot, against the plan's 11 kHz for the amplitude loop and 8 kHz for the quadrature loop. | The squarers' gain follows the carrier mobility, so the loop factor spreads 2.3 to 1 from ss_cold to ff_hot, and the degenerated DDA's res_high_po takes back only 1.4 to 1 of that. The 0.5 pF filter capacitor held the ss_cold filter pole at 37.5 kHz, so a faster integrator would have crossed above 0.46 of it there. | The lpf has no capacitor of its own, so the DDA input gates set its pole near 56 kHz at tt, and the DDA integrating capacitors are 0.8 pF a piece instead of 1.3 pF. The model puts the crossover at 11.6 kHz at ff_hot and at 21.7 kHz at ss_cold, 0.42 of its 51.5 kHz pole, with damping 0.74 and a coupled margin of 61.8 deg (`make parameters`). The drive bench reads 3.8% overshoot at ss_cold. |
+| tmux | The tmux block bench read its two reference states 0.15 mV apart at ss_cold, against its 0.1 mV check. | The bench read each state from a DC operating point, and ngspice's default solver returned a wrong solution for state 11, with 0.13 uA flowing into tsel and no way out. KLU or a transient put the tap within 1 uV. | The bench steps through the four states in one transient, 30 us a state, reads each level over the state's last 3 us and checks that it has settled. The circuit is unchanged, and the bench passes at the three corners and the three crossings. |
+| mysdra | The output impedance at 1 MHz stays at 226 kohm at ss_cold against the 300 kohm stretch goal. | The split deck (`make zout-split`) gives 2.95 uS and 529 fF at the held peak at ss_cold. The envelope filter legs carry 1.78 uS, because the DDA input gates hold the filter outputs at AC ground, so each 1 Mohm leg sees the whole output swing. The current amplifiers carry 1.09 uS and 379 fF at their 1.93 mA peak, where their cascodes run close to saturation. | Attempt 1, demodulator switches at half width, reads 229.3 kohm, because the switches are only 24 fF. Attempt 2, a copy with the iamp's second cascode bias at L 12 and its bias diode at twice the width, not drawn, reads 247.6 kohm. Attempt 3, the same copy with 2 Mohm filter legs, reads 276.0 kohm but halves the filter pole, which brings back underdamped loops. All three are smallsig runs at ss_cold, and none is kept. 300 kohm needs DDA inputs whose common mode follows the filter inputs at 1 MHz. |
