@@ -8,42 +8,42 @@ Parameter runs:
     signoff sim signoff/mysdra.toml model --corner ss_cold --out build/model/ss_cold
     signoff sim signoff/mysdra.toml model --corner ff_hot --out build/model/ff_hot
 
-Run on 23 December 2026 at 03:03 UTC, from parameter files written on 23 December 2026 from 02:32 to 02:42 UTC.
+Run on 23 December 2026 at 05:23 UTC, from parameter files written on 23 December 2026 from 05:20 to 05:20 UTC.
 
 The model drives 1 kohm from 100 kHz to 5 MHz at 47 log-spaced frequencies, with the control voltage set for 500 uA at each corner as the benches set it, from the sense resistance alone. The in-phase offset therefore leaves the current a little under 500 uA, as in the function rows. The delays are taken against the sine pins, the closed-loop one with both loops running and the test-mode one with the quadrature correction held at zero. The output impedance is differential and the noise is the load current's. The nominal parameters come from the block decks of signoff/mysdra.toml, where mult, iamp and cmfb are extracted. The plot is doc/figures/sweep_frequency.png.
 
 | corner | frequency | amplitude (uA) | closed-loop delay (deg) | test-mode delay (deg) | output impedance (kohm) | noise (pA/rtHz) |
 |---|---|---|---|---|---|---|
-| tt | 100 kHz | 494.68 | -0.003 | 0.139 | 2289 | 145.9 |
-| tt | 200 kHz | 495.02 | 0.022 | 0.278 | 1646 | 112.5 |
-| tt | 500 kHz | 495.12 | 0.060 | 0.694 | 786 | 86.5 |
-| tt | 1 MHz | 495.13 | 0.119 | 1.387 | 406 | 75.9 |
-| tt | 2 MHz | 495.13 | 0.239 | 2.774 | 204 | 70.0 |
-| tt | 3 MHz | 495.13 | 0.358 | 4.158 | 137 | 68.0 |
-| tt | 4 MHz | 495.13 | 0.478 | 5.540 | 102 | 66.9 |
-| tt | 5 MHz | 495.13 | 0.597 | 6.919 | 82 | 66.2 |
-| ss_cold | 100 kHz | 495.33 | -0.005 | 0.121 | 2326 | 153.0 |
-| ss_cold | 200 kHz | 495.75 | 0.022 | 0.242 | 1665 | 116.6 |
-| ss_cold | 500 kHz | 495.88 | 0.060 | 0.605 | 793 | 87.8 |
-| ss_cold | 1 MHz | 495.90 | 0.121 | 1.210 | 409 | 75.8 |
-| ss_cold | 2 MHz | 495.90 | 0.242 | 2.420 | 206 | 69.0 |
-| ss_cold | 3 MHz | 495.90 | 0.363 | 3.629 | 138 | 66.6 |
-| ss_cold | 4 MHz | 495.90 | 0.483 | 4.836 | 103 | 65.4 |
-| ss_cold | 5 MHz | 495.90 | 0.604 | 6.040 | 83 | 64.6 |
-| ff_hot | 100 kHz | 494.00 | -0.001 | 0.174 | 3404 | 140.6 |
-| ff_hot | 200 kHz | 494.26 | 0.022 | 0.349 | 1998 | 109.8 |
-| ff_hot | 500 kHz | 494.34 | 0.060 | 0.872 | 845 | 86.2 |
+| tt | 100 kHz | 494.28 | -0.026 | 0.139 | 2289 | 145.9 |
+| tt | 200 kHz | 494.90 | 0.019 | 0.278 | 1646 | 112.5 |
+| tt | 500 kHz | 495.10 | 0.059 | 0.694 | 786 | 86.5 |
+| tt | 1 MHz | 495.13 | 0.118 | 1.387 | 406 | 75.9 |
+| tt | 2 MHz | 495.14 | 0.236 | 2.774 | 204 | 70.0 |
+| tt | 3 MHz | 495.14 | 0.355 | 4.159 | 137 | 68.0 |
+| tt | 4 MHz | 495.14 | 0.473 | 5.540 | 102 | 66.9 |
+| tt | 5 MHz | 495.14 | 0.591 | 6.919 | 82 | 66.2 |
+| ss_cold | 100 kHz | 494.79 | -0.033 | 0.121 | 2326 | 153.0 |
+| ss_cold | 200 kHz | 495.60 | 0.018 | 0.242 | 1665 | 116.6 |
+| ss_cold | 500 kHz | 495.86 | 0.059 | 0.605 | 793 | 87.8 |
+| ss_cold | 1 MHz | 495.89 | 0.119 | 1.210 | 409 | 75.8 |
+| ss_cold | 2 MHz | 495.90 | 0.238 | 2.420 | 206 | 69.0 |
+| ss_cold | 3 MHz | 495.90 | 0.358 | 3.629 | 138 | 66.6 |
+| ss_cold | 4 MHz | 495.90 | 0.477 | 4.836 | 103 | 65.4 |
+| ss_cold | 5 MHz | 495.90 | 0.596 | 6.040 | 83 | 64.6 |
+| ff_hot | 100 kHz | 493.71 | -0.019 | 0.174 | 3404 | 140.6 |
+| ff_hot | 200 kHz | 494.18 | 0.020 | 0.349 | 1998 | 109.8 |
+| ff_hot | 500 kHz | 494.32 | 0.059 | 0.872 | 845 | 86.2 |
 | ff_hot | 1 MHz | 494.35 | 0.120 | 1.744 | 426 | 76.8 |
-| ff_hot | 2 MHz | 494.35 | 0.241 | 3.486 | 214 | 71.6 |
-| ff_hot | 3 MHz | 494.35 | 0.361 | 5.224 | 142 | 69.8 |
-| ff_hot | 4 MHz | 494.35 | 0.482 | 6.957 | 107 | 68.8 |
-| ff_hot | 5 MHz | 494.35 | 0.602 | 8.681 | 86 | 68.3 |
+| ff_hot | 2 MHz | 494.35 | 0.240 | 3.486 | 214 | 71.6 |
+| ff_hot | 3 MHz | 494.35 | 0.360 | 5.224 | 142 | 69.8 |
+| ff_hot | 4 MHz | 494.35 | 0.480 | 6.957 | 107 | 68.8 |
+| ff_hot | 5 MHz | 494.35 | 0.600 | 8.681 | 86 | 68.3 |
 
 The flatness is the spread of the amplitude over every frequency of the sweep against its mean, as the flatness row defines it.
 
 | corner | control (V) | flatness (%) | amplitude range (uA) | largest closed-loop delay (deg) |
 |---|---|---|---|---|
-| tt | 0.3186 | 0.091 | 494.68 to 495.13 | 0.597 |
-| ss_cold | 0.3524 | 0.116 | 495.33 to 495.90 | 0.604 |
-| ff_hot | 0.2842 | 0.071 | 494.00 to 494.35 | 0.602 |
+| tt | 0.3186 | 0.174 | 494.28 to 495.14 | 0.591 |
+| ss_cold | 0.3524 | 0.225 | 494.79 to 495.90 | 0.596 |
+| ff_hot | 0.2842 | 0.129 | 493.71 to 494.35 | 0.600 |
 
