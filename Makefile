@@ -66,16 +66,19 @@ bench-%:
 blocks:
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CORNER); done
 
-# the crossings, once outside CI, each block bench and the driver at each crossing corner
+# the crossings, once outside CI, each block bench at the lock's corners and at each
+# crossing, the driver at each crossing, then the table of doc/crossings.md
 CROSSINGS := ss_cold_passive_low ff_hot_4v5 ff_hot_passive_high
 crossings:
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES) drive; do \
+	@for corner in tt ss_cold ff_hot $(CROSSINGS); do for bench in $(BLOCK_BENCHES) drive; do \
+		case "$$bench.$$corner" in drive.tt|drive.ss_cold|drive.ff_hot) continue;; esac; \
 		echo "== crossing $$bench $$corner"; \
 		signoff sim benches/blocks.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 			> build/crossings/$$bench.$$corner.log 2>&1 || echo "crossing $$bench $$corner failed"; \
 		tail -n 3 build/crossings/$$bench.$$corner.log; \
 	done; done
+	$(PYTHON) -m mysdra.crossings build/crossings
 
 # output admittance split at 1 MHz on the drawn core, outside CI
 zout-split: merged
@@ -84,6 +87,7 @@ zout-split: merged
 # the model's long sweeps and sigma run, outside CI
 MODEL_CORNERS := tt ss_cold ff_hot
 SIGMA_SAMPLES := 16
+SIGMA_JOBS := 2
 MODEL_SOURCES := $(wildcard circuits/*.spice benches/model/*.sp) benches/phase.sp benches/operating.spice \
 	benches/stimulus.spice mysdra/model/bench.py mysdra/model/extract.py mysdra/model/parameters.py
 model_parameters = build/model/$(1)/spec/model/$(1)/parameters.json
@@ -112,7 +116,7 @@ sweep-load: parameters
 sigma: parameters
 	@mkdir -p build/sigma; status=0; for corner in $(MODEL_CORNERS); do \
 		echo "== sampled model parameters at $$corner"; \
-		{ signoff sim benches/blocks.toml model_blocks --corner $$corner --samples $(SIGMA_SAMPLES) -j 2 \
+		{ signoff sim benches/blocks.toml model_blocks --corner $$corner --samples $(SIGMA_SAMPLES) -j $(SIGMA_JOBS) \
 			--out build/sigma/$$corner 2>&1; echo $$? > build/sigma/$$corner.status; } | tee build/sigma/$$corner.log; \
 		[ "$$(cat build/sigma/$$corner.status)" = 0 ] || { echo "sigma: the sampled run at $$corner failed, see build/sigma/$$corner.log"; status=1; }; \
 	done; \

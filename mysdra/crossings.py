@@ -1,0 +1,105 @@
+"""Crossings table
+
+Reads the block and drive bench logs that `make crossings` leaves in a folder,
+BENCH.CORNER.log each, and writes their main figures as the table of
+doc/crossings.md, between its two marker lines. A missing log or figure stops
+the run with exit 1.
+"""
+import argparse
+import os
+import re
+import sys
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_passive_low", "ff_hot_4v5", "ff_hot_passive_high"]
+LOCK_CORNERS = CORNERS[:3]
+FIGURES = {
+    "chop": ["edge_ns", "clock_delay_ns"],
+    "lpf": ["pole_khz"],
+    "bias": ["ib_min_ua", "vcm_error_mv", "idd_ua"],
+    "tmux": ["decode_ok", "tap_ratio"],
+    "tbuf": ["tbuf_margin_deg", "follower_error_mv"],
+    "dda": ["dc_gain_db", "unity_khz", "cmfb_margin_deg", "cm_settle_us", "cm_op_mv"],
+    "mult": ["gm_ua_per_v2", "iq_ua", "thd_dbc", "lin_err_pct"],
+    "iamp": ["zout_kohm", "phase_2m_deg", "thd_dbc", "iin_low_v", "cm_error_mv"],
+    "cmfb": ["cmfb_margin_deg", "cm_dc_mv", "cm_2f_mv"],
+    "drive": ["iout_ua", "thd_dbc", "settle_us", "overshoot_pct", "idd_ma", "started"],
+}
+BEGIN = "<!-- crossings table, written by make crossings -->"
+END = "<!-- end of crossings table -->"
+
+
+class CrossingsError(Exception):
+    pass
+
+
+def figures(text, bench, corner):
+    """The name=value figures of the line 'BENCH CORNER: ...' in a log."""
+    prefix = f"{bench} {corner}: "
+    lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise CrossingsError(f"{bench} at {corner}: expected one figure line, found {len(lines)}")
+    values = {}
+    for item in lines[0].split(", "):
+        name, separator, value = item.partition("=")
+        if not separator:
+            raise CrossingsError(f"{bench} at {corner}: cannot read '{item}'")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise CrossingsError(f"{bench} at {corner}: {name} is not one number: '{value}'") from None
+    return values
+
+
+def read(folder, bench, corner):
+    path = os.path.join(folder, f"{bench}.{corner}.log")
+    if not os.path.isfile(path):
+        raise CrossingsError(f"{bench} at {corner}: no log {path}")
+    with open(path) as handle:
+        return figures(handle.read(), bench, corner)
+
+
+def table(folder):
+    rows = ["| bench | figure | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for bench, names in FIGURES.items():
+        runs = {corner: read(folder, bench, corner) for corner in CORNERS
+                if not (bench == "drive" and corner in LOCK_CORNERS)}
+        for name in names:
+            cells = []
+            for corner in CORNERS:
+                if corner not in runs:
+                    cells.append("")
+                    continue
+                if name not in runs[corner]:
+                    raise CrossingsError(f"{bench} at {corner}: no figure {name}")
+                cells.append(f"{runs[corner][name]:.4g}")
+            rows.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def replace_table(document, text):
+    pattern = re.compile(re.escape(BEGIN) + r"\n.*?" + re.escape(END), re.S)
+    if len(pattern.findall(document)) != 1:
+        raise CrossingsError("the document needs exactly one pair of crossings table markers")
+    return pattern.sub(lambda _: f"{BEGIN}\n{text}\n{END}", document)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder")
+    parser.add_argument("--document", default="doc/crossings.md")
+    arguments = parser.parse_args(argv)
+    try:
+        text = table(arguments.folder)
+        with open(arguments.document) as handle:
+            document = replace_table(handle.read(), text)
+    except (CrossingsError, OSError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.document, "w") as handle:
+        handle.write(document)
+    print(f"crossings: wrote the table of {arguments.document}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
