@@ -120,7 +120,7 @@ sigma: parameters
 			--out build/sigma/$$corner 2>&1; echo $$? > build/sigma/$$corner.status; } | tee build/sigma/$$corner.log; \
 		[ "$$(cat build/sigma/$$corner.status)" = 0 ] || { echo "sigma: the sampled run at $$corner failed, see build/sigma/$$corner.log"; status=1; }; \
 	done; \
-	$(PYTHON) -m mysdra.model.sweep sigma --folder build --samples $(SIGMA_SAMPLES) && exit $$status
+	$(PYTHON) -m mysdra.model.sweep sigma --folder build --samples $(SIGMA_SAMPLES) --jobs $(SIGMA_JOBS) && exit $$status
 
 clean:
 	rm -rf build spec

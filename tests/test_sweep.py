@@ -149,7 +149,8 @@ def test_sweep_frequencies_hold_the_table_frequencies():
 def test_commands_match_the_makefile():
     text = re.sub(r"\s*\\\n\s*", " ", (Path(__file__).resolve().parents[1] / "Makefile").read_text())
     assert sweep.NOMINAL_COMMAND.format(corner="$$corner", folder="build") in text
-    assert sweep.SAMPLED_COMMAND.format(corner="$$corner", folder="build", samples="$(SIGMA_SAMPLES)") in text
+    assert sweep.SAMPLED_COMMAND.format(corner="$$corner", folder="build", samples="$(SIGMA_SAMPLES)",
+                                        jobs="$(SIGMA_JOBS)") in text
     assert f"SIGMA_SAMPLES := {sweep.SAMPLES}" in text
     assert f"MODEL_CORNERS := {' '.join(sweep.CORNERS)}" in text
 

@@ -35,7 +35,7 @@ TEST_FREQUENCY = 1e6
 SPREAD_FREQUENCY = 1e6
 
 NOMINAL_COMMAND = "signoff sim signoff/mysdra.toml model --corner {corner} --out {folder}/model/{corner}"
-SAMPLED_COMMAND = ("signoff sim benches/blocks.toml model_blocks --corner {corner} --samples {samples} -j 2"
+SAMPLED_COMMAND = ("signoff sim benches/blocks.toml model_blocks --corner {corner} --samples {samples} -j {jobs}"
                    " --out {folder}/sigma/{corner}")
 
 OFFSETS = (("inphase_offset", "in-phase offset (mV)", 1e3), ("quadrature_offset", "quadrature offset (mV)", 1e3),
@@ -182,8 +182,8 @@ def nominal_commands(folder, corners=CORNERS):
     return [NOMINAL_COMMAND.format(corner=corner, folder=folder) for corner in corners]
 
 
-def sampled_commands(folder, samples, corners=CORNERS):
-    return [SAMPLED_COMMAND.format(corner=corner, folder=folder, samples=samples) for corner in corners]
+def sampled_commands(folder, samples, jobs=2, corners=CORNERS):
+    return [SAMPLED_COMMAND.format(corner=corner, folder=folder, samples=samples, jobs=jobs) for corner in corners]
 
 
 # plots
@@ -435,7 +435,7 @@ def offset_row(corner, offsets):
     return [corner, str(len(offsets))] + cells
 
 
-def sigma_document(folder, samples, failed, sampled, offsets, nominal, control, bench_control, now):
+def sigma_document(folder, samples, failed, sampled, offsets, nominal, control, bench_control, now, jobs=2):
     delay_table, test_table, spread_table, offset_table = [], [], [], []
     for corner in CORNERS:
         figures = sampled.get(corner, [])
@@ -456,7 +456,7 @@ def sigma_document(folder, samples, failed, sampled, offsets, nominal, control, 
 
     paths = [nominal_path(folder, corner) for corner in CORNERS]
     paths += [sample_path(folder, corner, sample) for corner in CORNERS for sample in range(1, samples + 1)]
-    text = preamble("Model sigma run", "sigma", nominal_commands(folder) + sampled_commands(folder, samples),
+    text = preamble("Model sigma run", "sigma", nominal_commands(folder) + sampled_commands(folder, samples, jobs),
                     file_dates(paths), now)
     text += (f"Each corner has {samples} fixed-seed mismatch samples of the block decks in benches/blocks.toml, "
              "on the schematics of every block. The delays are taken against the sine pins into 1 kohm with the "
@@ -511,7 +511,7 @@ def sigma_plot(sampled, nominal, path):
     save_figure(figure, path)
 
 
-def run_sigma(folder, doc, now, samples=SAMPLES):
+def run_sigma(folder, doc, now, samples=SAMPLES, jobs=2):
     failed = {}
     nominal_parameters, nominal_failed = read_nominal(folder)
     failed.update({f"nominal {corner}": reason for corner, reason in nominal_failed.items()})
@@ -550,7 +550,7 @@ def run_sigma(folder, doc, now, samples=SAMPLES):
 
     bench_control = flatness.control_for(nominal_parameters["tt"], CURRENT) if control is not None else None
     write(doc / "sigma.md", sigma_document(folder, samples, failed, sampled, offsets, nominal, control,
-                                           bench_control, now))
+                                           bench_control, now, jobs))
     sigma_plot(sampled, nominal, doc / "figures" / "sigma.png")
     return 1 if failed else 0
 
@@ -569,6 +569,7 @@ def main(argv=None):
     arguments.add_argument("--folder", default="build", help="folder that holds model/ and sigma/")
     arguments.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the table; plots go in its figures/")
     arguments.add_argument("--samples", type=int, default=SAMPLES, help="samples a corner for sigma")
+    arguments.add_argument("--jobs", type=int, default=2, help="parallel runs that the sigma run used")
     options = arguments.parse_args(argv)
     now = datetime.datetime.now(datetime.timezone.utc)
     doc = Path(options.doc)
@@ -577,7 +578,7 @@ def main(argv=None):
     elif options.sweep == "load":
         status = run_load(options.folder, doc, now)
     else:
-        status = run_sigma(options.folder, doc, now, options.samples)
+        status = run_sigma(options.folder, doc, now, options.samples, options.jobs)
     if status:
         print(f"sweep: {options.sweep} FAILED, parameters are missing or unusable, see the table", flush=True)
     return status

@@ -7,11 +7,11 @@ Parameter runs:
     signoff sim signoff/mysdra.toml model --corner tt --out build/model/tt
     signoff sim signoff/mysdra.toml model --corner ss_cold --out build/model/ss_cold
     signoff sim signoff/mysdra.toml model --corner ff_hot --out build/model/ff_hot
-    signoff sim benches/blocks.toml model_blocks --corner tt --samples 16 -j 2 --out build/sigma/tt
-    signoff sim benches/blocks.toml model_blocks --corner ss_cold --samples 16 -j 2 --out build/sigma/ss_cold
-    signoff sim benches/blocks.toml model_blocks --corner ff_hot --samples 16 -j 2 --out build/sigma/ff_hot
+    signoff sim benches/blocks.toml model_blocks --corner tt --samples 16 -j 4 --out build/sigma/tt
+    signoff sim benches/blocks.toml model_blocks --corner ss_cold --samples 16 -j 4 --out build/sigma/ss_cold
+    signoff sim benches/blocks.toml model_blocks --corner ff_hot --samples 16 -j 4 --out build/sigma/ff_hot
 
-Run on 23 December 2026 at 03:37 UTC, from parameter files written on 23 December 2026 from 02:32 to 03:37 UTC.
+Run on 23 December 2026 at 06:03 UTC, from parameter files written on 23 December 2026 from 05:20 to 05:53 UTC.
 
 Each corner has 16 fixed-seed mismatch samples of the block decks in benches/blocks.toml, on the schematics of every block. The delays are taken against the sine pins into 1 kohm with the control set for 500 uA. Sigma is the sample standard deviation. The plot is doc/figures/sigma.png.
 
@@ -19,15 +19,15 @@ Each corner has 16 fixed-seed mismatch samples of the block decks in benches/blo
 
 | corner | samples | mean (deg) | sigma (deg) | mean -+ 3 sigma (deg) | least (deg) | greatest (deg) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 0.239 | 0.119 | -0.117 to 0.596 | 0.024 | 0.438 |
-| ss_cold | 16 | 0.244 | 0.108 | -0.080 to 0.567 | 0.051 | 0.424 |
-| ff_hot | 16 | 0.240 | 0.132 | -0.157 to 0.636 | -0.005 | 0.460 |
+| tt | 16 | 0.231 | 0.107 | -0.089 to 0.551 | 0.052 | 0.399 |
+| ss_cold | 16 | 0.234 | 0.100 | -0.065 to 0.533 | 0.071 | 0.387 |
+| ff_hot | 16 | 0.233 | 0.116 | -0.114 to 0.581 | 0.033 | 0.420 |
 
 ## Test-mode delay at 1 MHz
 
 | corner | samples | mean (deg) | sigma (deg) | mean -+ 3 sigma (deg) | least (deg) | greatest (deg) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 1.299 | 0.583 | -0.450 to 3.048 | 0.152 | 2.160 |
+| tt | 16 | 1.299 | 0.583 | -0.450 to 3.048 | 0.153 | 2.160 |
 | ss_cold | 16 | 1.218 | 0.809 | -1.207 to 3.644 | -0.402 | 2.403 |
 | ff_hot | 16 | 1.583 | 0.416 | 0.335 to 2.830 | 0.731 | 2.201 |
 
@@ -38,10 +38,10 @@ The control voltage is fixed at 0.32167 V, the value that gives 500 uA with the 
 | set | count | mean (uA) | 3 sigma (uA) | least (uA) | greatest (uA) |
 |---|---|---|---|---|---|
 | nominal corners | 3 | 504.2 (0.84%) | 162.2 (32.43%) | 452.4 (-9.53%) | 560.2 (12.04%) |
-| tt samples | 16 | 500.0 (0.00%) | 4.2 (0.83%) | 497.8 (-0.44%) | 503.3 (0.66%) |
-| ss_cold samples | 16 | 452.4 (-9.53%) | 3.8 (0.77%) | 450.4 (-9.91%) | 455.5 (-8.91%) |
-| ff_hot samples | 16 | 560.2 (12.05%) | 4.6 (0.91%) | 557.6 (11.52%) | 563.8 (12.76%) |
-| every sample | 48 | 504.2 (0.84%) | 133.9 (26.78%) | 450.4 (-9.91%) | 563.8 (12.76%) |
+| tt samples | 16 | 500.0 (0.00%) | 5.6 (1.11%) | 496.8 (-0.65%) | 502.8 (0.56%) |
+| ss_cold samples | 16 | 452.4 (-9.53%) | 5.2 (1.03%) | 449.3 (-10.14%) | 455.0 (-9.00%) |
+| ff_hot samples | 16 | 560.3 (12.05%) | 6.0 (1.21%) | 556.7 (11.35%) | 563.3 (12.66%) |
+| every sample | 48 | 504.2 (0.84%) | 134.0 (26.79%) | 449.3 (-10.14%) | 563.3 (12.66%) |
 
 ## Sampled block offsets
 
@@ -49,7 +49,7 @@ Each cell gives the mean and the sigma over the samples. The in-phase offset low
 
 | corner | samples | in-phase offset (mV) | quadrature offset (mV) | multiplier offset (mV) | edge delay (ns) |
 |---|---|---|---|---|---|
-| tt | 16 | 2.571, 0.627 | -0.020, 0.612 | -0.795, 3.364 | 0.342, 0.001 |
-| ss_cold | 16 | 2.466, 0.675 | -0.018, 0.616 | -0.756, 3.098 | 0.339, 0.002 |
-| ff_hot | 16 | 2.511, 0.565 | -0.023, 0.607 | -0.830, 3.646 | 0.351, 0.001 |
+| tt | 16 | 2.657, 0.738 | -0.051, 0.551 | -0.795, 3.364 | 0.348, 0.001 |
+| ss_cold | 16 | 2.559, 0.784 | -0.054, 0.570 | -0.756, 3.098 | 0.347, 0.002 |
+| ff_hot | 16 | 2.592, 0.678 | -0.049, 0.533 | -0.830, 3.646 | 0.356, 0.001 |
 
