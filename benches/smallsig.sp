@@ -110,6 +110,10 @@ foreach share 1 0.2
   alterparam share = $share
   reset
 
+  * The servo takes the held drive for a DC error and would cancel it, so its
+  * reference is opened for the held point. Reset restores it for the transient.
+  alter @r.xdut.xservo.xr_ref.rbody[resistance] = 1e15
+
   * operating point
   op
   let x_held = v(xdut.xi_p) - v(xdut.xi_n)

@@ -10,6 +10,7 @@
 .include tmux.spice
 .include tbuf.spice
 .include bias.spice
+.include servo.spice
 
 .subckt mysdra vdd vss sinp sinn cosp cosn clki clkib clkq clkqb vctlp vctln ibias tm0 tm1 ioutp ioutn atest
 
@@ -54,4 +55,7 @@ xcmfb outp outn vcm ctl ib_cmfb vdd vss cmfb
 * test mode
 xtmux tm0 tm1 hold holdb fip_p fip_n fin_p fin_n fqp_p fqp_n fqn_p fqn_n fc_p fc_n tsel vdd vss tmux
 xtbuf tsel atest atest ib_tbuf vdd vss tbuf
+
+* differential DC servo, last so that the other blocks keep their mismatch draws
+xservo outp outn ia_p ia_n vdd vss servo
 .ends mysdra
