@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R14
      - High
      - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
-     - The DDA input gates had pulled the filter pole down to 21 kHz. A 0.5 pF filter capacitor puts it at 36 kHz by hand, and the model's envelope deck, with the DDA gates and the test taps, reads 41.8 kHz at tt, almost four times the loop crossover. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slower loops at ff_hot (phase 80 us, test mode 80, 30 and 30 us a state). The envelope loops' crossover and damping come from the model.
-     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done. The model bench now gives the envelope loops' crossover, 10.9 kHz (tt), 14.7 kHz (ss_cold) and 7.8 kHz (ff_hot) in the model runs of 23 December 2026, so ff_hot stays below the plan's 11 kHz and is listed in ``signoff/pending`` as envelope_margins.
+     - The DDA input gates had pulled the filter pole down to 21 kHz. The filter now has no capacitor of its own, so the DDA input gates alone set its pole, 55.7 kHz at tt and 51.5 kHz at ss_cold in the model's envelope deck, with the DDA gates and the test taps. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slowest loops at ff_hot (phase 60 us, test mode 60, 30 and 30 us a state). The envelope loops' crossover and damping come from the model.
+     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done. The model bench gives the envelope loops' crossover, 16.2 kHz (tt), 21.7 kHz (ss_cold) and 11.6 kHz (ff_hot), in the model runs of 23 December 2026 on commit e7abbaf, which meets the plan's 11 kHz at ff_hot and 0.46 of the filter pole at ss_cold (0.42). The DDA integrating capacitors are 0.8 pF a piece for that.
    * - R15
      - Medium
      - Arrays written as ``m=N`` on kit devices carried the mismatch of one unit.

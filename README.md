@@ -124,7 +124,7 @@ The whole `.ci/run` took 30.8 minutes on 8 cores, 178 CPU-minutes in all, agains
 
 Drive the chip at its operating point, then hold tm1 low and tm0 high and read atest (V01), set tm1 high and tm0 low and read V10, then set both high and read V11. The uncompensated phase delay is minus the arctangent of (V01 - V11) / (V10 - V11). The buffer's offset and gain cancel in the ratio. In every test state the quadrature correction is held at zero, and it starts again from zero when you return to normal mode.
 
-Wait at least 30 us after each change of state before you read atest, and average over whole periods of the drive. At a 3 degree delay the quadrature reading lies only about 2 mV from the reference, so a reading must be good to about 0.1 mV for 0.3 degree of accuracy. The test-mode bench reads 5 periods at 1 MHz after 80 us in state 01 and 30 us in each of the others.
+Wait at least 30 us after each change of state before you read atest, and average over whole periods of the drive. At a 3 degree delay the quadrature reading lies only about 2 mV from the reference, so a reading must be good to about 0.1 mV for 0.3 degree of accuracy. The test-mode bench reads 5 periods at 1 MHz after 60 us in state 01 and 30 us in each of the others.
 
 ## Commands
 

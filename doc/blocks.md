@@ -19,8 +19,8 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, built from `sky1
 | rsense | outp ioutp ioutn outn vss | 500 ohm each side, 0.25 V peak at 500 uA |
 | chop | inp inn outp outn ph1 ph1b ph2 ph2b gap gapb vdd vss | straight in ph1, crossed in ph2, outputs shorted in the gap |
 | clkbuf | c1 c2 ph1 ph1b ph2 ph2b gap gapb vdd vss | pin to switch gate within 0.4 ns at ss_cold |
-| lpf | inp inn outp outn vss | 1 Mohm legs, 0.5 pF differential MIM capacitor, pole at 41.8 kHz at tt with the DDA input gates and the test taps as its load, in the model's envelope deck |
-| dda | ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss | integrator, unity-gain frequency near 12.7 kHz at tt, DC gain at least 54 dB, output common mode at vcm |
+| lpf | inp inn outp outn vss | 1 Mohm legs and no capacitor of its own, pole at 55.7 kHz at tt with the DDA input gates and the test taps as its load, in the model's envelope deck |
+| dda | ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss | integrator, unity-gain frequency near 18.9 kHz at tt, DC gain at least 54 dB, output common mode at vcm |
 | mult | xp xn yp yn iop ion ib vdd vss and the FVF loop-break pairs | differential sink current 100 uA peak (50 uA a port) at x = 0.32 V and y = 0.5 V peak |
 | iamp | iin out ctl ib vdd vss | output current 10 times the input current, at most 1 pF on the output |
 | cmfb | outp outn vcm ctl ib vdd vss | output common mode within 0.1 V of vdd/2 |
@@ -39,4 +39,4 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, built from `sky1
 | outp, outn | vdd/2 plus or minus 0.5 V at 1 kohm |
 | filter levels | 0.16 V differential from each in-phase filter, 0.32 V control |
 
-The loop factor from the sine mult's x to the sum of the two in-phase levels is (4/pi) Rs times the tap attenuation times the transconductance from x to the peak load current. The model bench measures it near 0.90 at tt, 1.49 at ss_cold and 0.52 at ff_hot, because the squarers' gain follows the carrier mobility. The amplitude loop's crossover is about the DDA's unity-gain frequency times that factor, 10.9, 14.7 and 7.8 kHz in the model runs of 23 December 2026 (`make parameters`).
+The loop factor from the sine mult's x to the sum of the two in-phase levels is (4/pi) Rs times the tap attenuation times the transconductance from x to the peak load current. The model bench measures it near 0.90 at tt, 1.49 at ss_cold and 0.52 at ff_hot, because the squarers' gain follows the carrier mobility. The amplitude loop's crossover is about the DDA's unity-gain frequency times that factor. The unity-gain frequency of 18.9 kHz at tt, 15.8 kHz at ss_cold and 22.5 kHz at ff_hot follows the res_high_po degeneration and takes back part of the mobility's spread, so the crossover is 16.2, 21.7 and 11.6 kHz in the model runs of 23 December 2026 on commit e7abbaf (`make parameters`). The filter pole of 51.5 kHz at ss_cold keeps that corner at 0.42 of its pole.

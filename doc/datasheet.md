@@ -69,7 +69,7 @@ To read the uncompensated phase delay with a DC meter on atest, follow these ste
 5. Take the uncompensated delay, positive for a lagging current, as minus the arctangent of (V01 - V11) / (V10 - V11).
 6. Set both low to return to normal mode, and allow the settling time of the table below before you rely on the phase again.
 
-The offset and gain of the test buffer cancel in the ratio. Wait at least 30 us after each change of state. The procedure is verified in the test-mode bench, which averages 5 periods at 1 MHz after 80 us in state 01 and after 30 us in each of the other states, so use at least those waits. At a 3 deg delay the quadrature reading lies only about 2 mV from the reference, so your meter must resolve about 0.1 mV for 0.3 deg of accuracy.
+The offset and gain of the test buffer cancel in the ratio. Wait at least 30 us after each change of state. The procedure is verified in the test-mode bench, which averages 5 periods at 1 MHz after 60 us in state 01 and after 30 us in each of the other states, so use at least those waits. At a 3 deg delay the quadrature reading lies only about 2 mV from the reference, so your meter must resolve about 0.1 mV for 0.3 deg of accuracy.
 
 ## Operating conditions
 
@@ -150,7 +150,7 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 
 The DC output current spreads from -20.6 uA (ss_cold) to +5.8 uA over the 8 samples at each corner, against the 5 uA that the electrodes allow. Mismatch between the two current amplifiers sets it, and no circuit holds the differential DC yet, so this figure is not met and stands as an open item. Only the worst sample's corner was recorded, so the other cells are empty.
 
-The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and a quadrature crossover of at least 8 kHz at every corner (Mysdra architecture, section Budgets). The model puts both loops at 7.8 kHz at ff_hot, so both targets are missed there and stand as an open item. The loop factor follows the squarers' mobility and spreads 2.8 to 1 from ss_cold to ff_hot, and raising ff_hot to 11 kHz would put ss_cold above 0.46 of its filter pole. At ss_cold the crossover is 0.39 of the 37.5 kHz filter pole, and the coupled damping of 0.74 and coupled margin of 63 deg meet the plan.
+The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and of at most 0.46 of the filter pole at ss_cold with a damping of at least 0.65 there, and for a quadrature crossover of at least 8 kHz at every corner with a coupled margin of at least 60 deg (Mysdra architecture, section Budgets). The model puts both loops at 11.6 kHz at ff_hot and at 21.7 kHz at ss_cold, which is 0.42 of the 51.5 kHz filter pole there, with a coupled damping of 0.71 and a coupled margin of 61.8 deg, so every target is met. The margin at ss_cold is thin because the loop factor follows the squarers' mobility and spreads 2.8 to 1 from ss_cold to ff_hot, while the DDA's res_high_po degeneration takes back only 1.4 to 1 of it. The filter has no capacitor of its own, so the DDA input gates set its pole.
 
 At 2 MHz the model's delay is the sum of the terms below, at tt. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
 
@@ -211,14 +211,11 @@ The other eight blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf and bias) are
 - ngspice has no periodic noise analysis, so the noise figure is a .noise estimate with the loops held at their operating point, not a measurement of the running, clocked driver.
 - Only mult, iamp and cmfb are drawn. The other eight blocks are simulated from their schematics with estimated wire loads, and the extraction holds capacitance only, with no wire resistance. Antenna and density rules are not run.
 - The DC output current reaches -20.6 uA at ss_cold against the 5 uA that the electrodes allow, and no circuit holds it yet.
-- The stretch output impedance of 300 kohm is missed, 226 kohm at ss_cold, and the loads that set it are not yet split.
-- The model puts both envelope loops at 7.8 kHz at ff_hot, against the plan's 11 kHz for the amplitude loop and 8 kHz for the quadrature loop.
-- The tmux block bench prints decode_ok = 0 at ss_cold because its two reference states differ by 0.15 mV against its 0.1 mV check. The decode is right there and testmode_1m is met.
+- The stretch output impedance of 300 kohm is missed, 226 kohm at ss_cold. `make zout-split` puts 1.78 of the 2.95 uS at 1 MHz in the envelope filter legs, whose outputs the DDA input gates hold at AC ground, and 1.09 uS in the current amplifiers at their peak. Three attempts reached at best 276 kohm in an undrawn copy (Design failures).
 - The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (12.6%) in the CI run of 23 December 2026, where the model predicts 12.5%. It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
-- The crossings ran once outside CI, on the schematic, before the core was drawn.
+- The crossings ran once outside CI, on the schematics of every block with the circuits of commit e7abbaf, so the drawn core was not simulated at the crossings.
 - The model's mismatch samples run the block decks on the schematics of every block, the drawn core included, and their uncompensated delay spreads less than the transistors'.
-- The frequency and load sweeps were made before the model read the in-phase offset at the running level, and have not been run again since.
 - The model is compared with the transistors only on the delay at 2 MHz. Its figures at other frequencies and loads are compared with the transistors only where a CI row gives a figure (flatness and delay at 5 MHz into 1 kohm, output impedance and noise at 1 MHz).
 - In the CI run the flat and smallsig benches found their operating points only through ngspice's transient fallback. smallsig checks its held point against the running x (within 1.7%), and flat reads its figures only once two windows agree.
 - The whole driver's output common mode is printed by the drive bench but was not recorded from the CI run, so the output common mode above is the iamp block bench's figure.
