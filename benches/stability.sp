@@ -5,6 +5,8 @@ Local loop stability
 * double-injection result T = (Tv Ti - 1)/(Tv + Ti + 2), which keeps the loading and any
 * reverse transmission at the break.
 * Node la_LOOP is the driving side of the break and lb_LOOP the driven side.
+* The servo loop is differential, so it is opened on both output wires at once and the
+* injections go in antiphase. Its Tv and Ti are taken from the wire differences.
 
 * output common-mode loop, iamp inputs fed as the two mult outputs feed them
 .subckt cmfb_loop ctl_a ctl_b outp outn vdd vss params: signal=0
@@ -63,6 +65,32 @@ vsink_n ion vss {vdd-1.4}
 xmult outn outp y_p y_n iop ion ib_mult vdd vss fv_p fv_p fv_n fv_n mult
 .ends dda_loop
 
+* differential DC servo loop, opened at the servo's inputs
+* The servo's gain scales with the load, so the copies run at 1 kohm and at 100 ohm.
+.subckt servo_loop drive_p sense_p drive_n sense_n vdd vss params: load=1k
+* bias and vcm as the bias block gives them
+ibias_cmfb vdd ib_cmfb 10u
+ibias_p vdd ib_p 10u
+ibias_n vdd ib_n 10u
+vhalf half vss {vdd/2}
+rvcm half vcm 62.5k
+cvcm vcm vss 10p
+* amplifiers and CMFB on the driving side
+xcmfb drive_p drive_n vcm ctl ib_cmfb vdd vss cmfb
+xiamp_p iin_p drive_p ctl ib_p vdd vss iamp
+xiamp_n iin_n drive_n ctl ib_n vdd vss iamp
+* 105 uA quiescent, 0.2 pF for the two mult outputs on each input
+isink_p iin_p vss 105u
+isink_n iin_n vss 105u
+cmult_p iin_p vss 0.2p
+cmult_n iin_n vss 0.2p
+* sense resistors and load
+xrsense drive_p ioutp ioutn drive_n vss rsense
+rload ioutp ioutn {load}
+* servo on the driven side, steering the amplifier inputs
+xservo sense_p sense_n iin_p iin_n vdd vss servo
+.ends servo_loop
+
 * mult FVF loops at y = +0.5 V peak, outputs into iamp inputs
 .subckt fvf_loop fvop fvip fvon fvin vdd vss params: x=0.15
 * bias
@@ -99,6 +127,10 @@ xcmfb_peak la_cmfb_peak lb_cmfb_peak cmfb_peak_outp cmfb_peak_outn vdd 0 cmfb_lo
 * DDA common-mode loop, output difference 0 and -0.5 V (x = +0.5 V)
 xdda_zero la_dda_zero lb_dda_zero dda_zero_outp dda_zero_outn vdd 0 dda_loop split=0
 xdda_high la_dda_high lb_dda_high dda_high_outp dda_high_outn vdd 0 dda_loop split=-0.5
+
+* DC servo loop at the 1 kohm bench load and the 100 ohm lowest load
+xservo_1k la_servo_1k_p lb_servo_1k_p la_servo_1k_n lb_servo_1k_n vdd 0 servo_loop load=1k
+xservo_100 la_servo_100_p lb_servo_100_p la_servo_100_n lb_servo_100_n vdd 0 servo_loop load=100
 
 * FVF loops at x = 0.15 and 0.5 V, the other FVF of each copy closed
 xfvfp_low la_fvfp_low lb_fvfp_low fvfp_low_n fvfp_low_n vdd 0 fvf_loop x=0.15
@@ -143,6 +175,18 @@ vsense_fvfn_high lj_fvfn_high lb_fvfn_high dc 0
 vprobe_tbuf la_tbuf lj_tbuf dc 0 ac 1
 iinject_tbuf 0 lj_tbuf dc 0 ac 0
 vsense_tbuf lj_tbuf lb_tbuf dc 0
+vprobe_servo_1k_p la_servo_1k_p lj_servo_1k_p dc 0 ac 0.5
+iinject_servo_1k_p 0 lj_servo_1k_p dc 0 ac 0
+vsense_servo_1k_p lj_servo_1k_p lb_servo_1k_p dc 0
+vprobe_servo_1k_n la_servo_1k_n lj_servo_1k_n dc 0 ac 0.5 180
+iinject_servo_1k_n 0 lj_servo_1k_n dc 0 ac 0 180
+vsense_servo_1k_n lj_servo_1k_n lb_servo_1k_n dc 0
+vprobe_servo_100_p la_servo_100_p lj_servo_100_p dc 0 ac 0.5
+iinject_servo_100_p 0 lj_servo_100_p dc 0 ac 0
+vsense_servo_100_p lj_servo_100_p lb_servo_100_p dc 0
+vprobe_servo_100_n la_servo_100_n lj_servo_100_n dc 0 ac 0.5 180
+iinject_servo_100_n 0 lj_servo_100_n dc 0 ac 0 180
+vsense_servo_100_n lj_servo_100_n lb_servo_100_n dc 0
 
 .save v(la_cmfb_rest) v(lb_cmfb_rest) i(vprobe_cmfb_rest) i(vsense_cmfb_rest)
 .save v(la_cmfb_peak) v(lb_cmfb_peak) i(vprobe_cmfb_peak) i(vsense_cmfb_peak)
@@ -153,12 +197,20 @@ vsense_tbuf lj_tbuf lb_tbuf dc 0
 .save v(la_fvfp_high) v(lb_fvfp_high) i(vprobe_fvfp_high) i(vsense_fvfp_high)
 .save v(la_fvfn_high) v(lb_fvfn_high) i(vprobe_fvfn_high) i(vsense_fvfn_high)
 .save v(la_tbuf) v(lb_tbuf) i(vprobe_tbuf) i(vsense_tbuf)
+.save v(la_servo_1k_p) v(lb_servo_1k_p) i(vprobe_servo_1k_p) i(vsense_servo_1k_p)
+.save v(la_servo_1k_n) v(lb_servo_1k_n) i(vprobe_servo_1k_n) i(vsense_servo_1k_n)
+.save v(la_servo_100_p) v(lb_servo_100_p) i(vprobe_servo_100_p) i(vsense_servo_100_p)
+.save v(la_servo_100_n) v(lb_servo_100_n) i(vprobe_servo_100_n) i(vsense_servo_100_n)
+.save v(xservo_1k.xservo.hold) v(xservo_1k.xservo.diode)
+.save v(xservo_100.xservo.hold) v(xservo_100.xservo.diode)
 .save v(vdd) v(tsel) v(cmfb_rest_outp) v(cmfb_rest_outn) v(cmfb_peak_outp) v(cmfb_peak_outn)
 .save v(dda_zero_outp) v(dda_zero_outn) v(dda_high_outp) v(dda_high_outn)
 
 .control
 set num_threads=1
-set loops = ( cmfb_rest cmfb_peak dda_zero dda_high fvfp_low fvfn_low fvfp_high fvfn_high tbuf )
+set wires = ( cmfb_rest cmfb_peak dda_zero dda_high fvfp_low fvfn_low fvfp_high fvfn_high tbuf )
+set pairs = ( servo_1k servo_100 )
+set loops = ( $wires $pairs )
 let failed = 0
 
 * check the operating points
@@ -175,6 +227,17 @@ let tbuf_error = v(la_tbuf)-v(tsel)
 echo "stability: output CM $&cm_rest V at rest, $&cm_peak V at the peak, swing $&swing_peak V"
 echo "stability: DDA splits $&split_zero and $&split_high V, CM $&cm_dda_zero and $&cm_dda_high V"
 echo "stability: tbuf error $&tbuf_error V"
+foreach loop $pairs
+  let split_servo = v(la_{$loop}_p)-v(la_{$loop}_n)
+  let cm_servo = (v(la_{$loop}_p)+v(la_{$loop}_n))/2-half
+  let hold_servo = v(x{$loop}.xservo.hold)-v(x{$loop}.xservo.diode)
+  echo "stability: $loop output difference $&split_servo V, CM $&cm_servo V, hold $&hold_servo V from the diode"
+  * 20 mV of hold keeps the correction pair near its balanced gain
+  if abs(split_servo) > 0.01 | abs(cm_servo) > 0.2 | abs(hold_servo) > 0.02
+    echo "ERROR: $loop servo is off its balanced point"
+    let failed = failed+1
+  end
+end
 * Limits wide enough for corner spread, tight enough to catch a loop off its linear range
 if abs(cm_rest) > 0.2 | abs(cm_peak) > 0.2
   echo "ERROR: output common mode is not at vdd/2"
@@ -200,24 +263,39 @@ end
 * voltage injection
 ac dec 20 1 3g
 set voltage_plot = $curplot
-foreach loop $loops
+foreach loop $wires
   let tv_$loop = -v(la_$loop)/v(lb_$loop)
+end
+foreach loop $pairs
+  let tv_$loop = -(v(la_{$loop}_p)-v(la_{$loop}_n))/(v(lb_{$loop}_p)-v(lb_{$loop}_n))
 end
 echo "stability: voltage injection done"
 
 * current injection
-foreach loop $loops
+foreach loop $wires
   alter vprobe_$loop acmag = 0
   alter iinject_$loop acmag = 1
 end
+foreach loop $pairs
+  alter vprobe_{$loop}_p acmag = 0
+  alter vprobe_{$loop}_n acmag = 0
+  alter iinject_{$loop}_p acmag = 0.5
+  alter iinject_{$loop}_n acmag = 0.5
+end
 ac dec 20 1 3g
+foreach loop $wires
+  let ti_$loop = -i(vprobe_$loop)/i(vsense_$loop)
+end
+foreach loop $pairs
+  let ti_$loop = -(i(vprobe_{$loop}_p)-i(vprobe_{$loop}_n))/(i(vsense_{$loop}_p)-i(vsense_{$loop}_n))
+end
 echo "stability: current injection done"
 
 * margin of each loop at its crossings
 * The measure printouts go to /dev/null, so that only the named figures below are printed.
 foreach loop $loops
   let tv = {$voltage_plot}.tv_$loop
-  let ti = -i(vprobe_$loop)/i(vsense_$loop)
+  let ti = ti_$loop
   let gain = (tv*ti-1)/(tv+ti+2)
   let gain_db = db(gain)
   let phase_deg = 180/pi*cph(gain)
@@ -250,6 +328,7 @@ foreach loop $loops
       let margin_now = 180+phase_last
     end
     let margin_$loop = margin_now
+    let crossover_$loop = cross_first
     let crossover_mhz = cross_first/1e6
     echo "{$loop}_crossover_mhz = $&crossover_mhz"
     echo "{$loop}_margin_deg = $&margin_now"
@@ -280,6 +359,14 @@ foreach loop fvfp_low fvfn_low fvfp_high fvfn_high
   end
 end
 let tbuf_margin_deg = margin_tbuf
+* the 1 kohm bench load gives the servo's highest crossover
+let servo_crossover_khz = crossover_servo_1k/1e3
+let servo_margin_deg = 1000
+foreach loop $pairs
+  if margin_$loop < servo_margin_deg
+    let servo_margin_deg = margin_$loop
+  end
+end
 let margin_deg = 1000
 foreach loop $loops
   if margin_$loop < margin_deg
@@ -290,6 +377,8 @@ echo "cmfb_margin_deg = $&cmfb_margin_deg"
 echo "dda_cm_margin_deg = $&dda_cm_margin_deg"
 echo "fvf_margin_deg = $&fvf_margin_deg"
 echo "tbuf_margin_deg = $&tbuf_margin_deg"
+echo "servo_crossover_khz = $&servo_crossover_khz"
+echo "servo_margin_deg = $&servo_margin_deg"
 echo "margin_deg = $&margin_deg"
 .endc
 .end
