@@ -69,15 +69,16 @@ blocks:
 # the crossings, once outside CI, each block bench at the lock's corners and at each
 # crossing, the driver at each crossing, then the table of doc/crossings.md
 CROSSINGS := ss_cold_passive_low ff_hot_4v5 ff_hot_passive_high
+CROSSING_JOBS ?= 6
 crossings:
 	@mkdir -p build/crossings
 	@for corner in tt ss_cold ff_hot $(CROSSINGS); do for bench in $(BLOCK_BENCHES) drive; do \
 		case "$$bench.$$corner" in drive.tt|drive.ss_cold|drive.ff_hot) continue;; esac; \
-		echo "== crossing $$bench $$corner"; \
-		signoff sim benches/blocks.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
-			> build/crossings/$$bench.$$corner.log 2>&1 || echo "crossing $$bench $$corner failed"; \
-		tail -n 3 build/crossings/$$bench.$$corner.log; \
-	done; done
+		echo "$$bench $$corner"; \
+	done; done | xargs -P $(CROSSING_JOBS) -n 2 sh -c 'echo "== crossing $$0 $$1"; \
+		signoff sim benches/blocks.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+			> build/crossings/$$0.$$1.log 2>&1 || echo "crossing $$0 $$1 failed"; \
+		tail -n 3 build/crossings/$$0.$$1.log'
 	$(PYTHON) -m mysdra.crossings build/crossings
 
 # output admittance split at 1 MHz on the drawn core, outside CI

@@ -84,6 +84,35 @@ def envelope(time, value, frequency, start, stop):
     return ends, amplitude
 
 
+def period_means(time, value, frequency, start, stop):
+    """Mean value over each whole period from start to stop."""
+    period = 1.0 / frequency
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("the mean window holds no whole period")
+    ends = start + period * (np.arange(count) + 1)
+    means = np.array([np.mean(_whole_periods(time, value, frequency, end - period, 1)[1]) for end in ends])
+    return ends, means
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values)
+    if values.size == 0:
+        raise MeasureError("no values to pick the largest from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def within_time(ends, values, limit):
+    """First period end after which every value stays within plus or minus limit."""
+    outside = np.abs(np.asarray(values)) > limit
+    if outside[-1]:
+        raise MeasureError("the value is still outside its limit at the end of the record")
+    if not outside.any():
+        return ends[0]
+    return ends[np.nonzero(outside)[0][-1] + 1]
+
+
 def settle_time(ends, amplitude, final, tolerance=0.01):
     """First period end after which the envelope stays within tolerance of final."""
     if final == 0:

@@ -17,6 +17,7 @@ WINDOW_SPACING = 10e-6
 PHASE_AGREEMENT_DEG = 0.03
 AMPLITUDE_AGREEMENT = 0.001
 FLAT_FREQUENCIES = {"100k": 1e5, "1m": 1e6, "5m": 5e6}
+DC_LIMIT = 5e-6
 
 
 def run_folder(arguments):
@@ -55,6 +56,13 @@ def drive(arguments):
     window = time >= start
     supply = -np.mean(wave["isupply"][window])
 
+    # DC load current from start-up to the end
+    # 5 uA is the DC that the electrodes may carry.
+    dc_ends, dc_means = measure.period_means(time, wave["iload"], frequency, 5e-6, stop)
+    dc_final = float(np.mean(dc_means[-SETTLE_WINDOW:]))
+    dc_within = measure.within_time(dc_ends, dc_means, DC_LIMIT)
+    dc_peak = measure.largest(dc_means)
+
     # start-up: DDA outputs at vcm, output common mode at mid-rail
     cm_ready = max(common_mode_ready(time, (wave["xi_p"] + wave["xi_n"]) / 2, wave["vcm"]),
                    common_mode_ready(time, (wave["xq_p"] + wave["xq_n"]) / 2, wave["vcm"]))
@@ -69,6 +77,9 @@ def drive(arguments):
     report("overshoot_pct", overshoot)
     report("idd_ma", supply * 1e3)
     report("delay_deg", abs(delay))
+    report("dc_ua", dc_final * 1e6)
+    report("dc_peak_ua", dc_peak * 1e6)
+    report("dc_within_us", dc_within * 1e6)
     report("dda_cm_us", cm_ready * 1e6)
     report("output_cm_mv", output_cm * 1e3)
     report("started", started)
@@ -103,17 +114,21 @@ def phase(arguments):
 def flat(arguments):
     amplitudes = {}
     delays = {}
+    distortion = {}
     for label, frequency in FLAT_FREQUENCIES.items():
         names = ["iload", "sinp", "sinn"]
         time, wave = measure.read_wrdata(os.path.join(run_folder(arguments), f"flat_{label}.txt"), names)
         periods = max(1, int(round(arguments.window * frequency)))
         amplitudes[label], delays[label] = steady(time, wave["iload"], wave["sinp"] - wave["sinn"], frequency,
                                                   time[-1], periods, f"flat {label}")
+        distortion[label] = measure.thd_dbc(time, wave["iload"], frequency, time[-1] - periods / frequency, periods)
     values = np.array(list(amplitudes.values()))
     report("flatness_pct", (values.max() - values.min()) / values.mean() * 100.0)
     report("delay_5m_deg", abs(delays["5m"]))
     for label, value in amplitudes.items():
         report(f"iout_{label}_ua", value * 1e6)
+    for label, value in distortion.items():
+        report(f"thd_{label}_dbc", value)
 
 
 def testmode(arguments):
@@ -139,8 +154,8 @@ def testmode(arguments):
         raise measure.MeasureError(f"test estimate moved from {first:.4f} to {estimate:.4f} deg between windows")
     measured = float(np.mean(delays))
 
-    # DC load current over the first state's last whole periods
-    end = arguments.state_ends[0]
+    # DC load current over the last state's last whole periods, where the servo has settled
+    end = arguments.state_ends[-1]
     window = (time >= end - periods / frequency) & (time <= end)
     direct = average(time[window], wave["iload"][window])
     report("estimate_deg", estimate)

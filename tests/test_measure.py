@@ -102,3 +102,35 @@ def test_reads_pairs():
     path = io.StringIO(text)
     time, vectors = measure.read_wrdata(path, ["a", "b"])
     assert vectors["b"][4] == pytest.approx(12e-9)
+
+def test_period_means_of_offset_sine():
+    points = 400
+    time = np.arange(20 * points + 1) * (1e-6 / points)
+    value = 3e-6 + 500e-6 * np.sin(2 * np.pi * FREQUENCY * time)
+    ends, means = measure.period_means(time, value, FREQUENCY, 0.0, 20e-6)
+    assert len(ends) == 20
+    assert ends[-1] == pytest.approx(20e-6)
+    assert means == pytest.approx(np.full(20, 3e-6), abs=2e-9)
+
+
+def test_within_time_of_decaying_dc_in_both_signs():
+    points = 400
+    time = np.arange(100 * points + 1) * (1e-6 / points)
+    for sign in (1, -1):
+        value = sign * 40e-6 * np.exp(-time / 20e-6) + 500e-6 * np.sin(2 * np.pi * FREQUENCY * time)
+        ends, means = measure.period_means(time, value, FREQUENCY, 0.0, 100e-6)
+        # 40 uA falls to 5 uA at 20 us times ln(8), 41.6 us, which the period from 42 to 43 us first averages under
+        assert measure.within_time(ends, means, 5e-6) == pytest.approx(43e-6, abs=1e-9)
+
+
+def test_within_time_fails_when_still_outside():
+    ends = np.arange(1, 6) * 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.within_time(ends, np.array([9e-6, 7e-6, 2e-6, 4e-6, 6e-6]), 5e-6)
+
+
+def test_largest_keeps_sign_in_both_orders():
+    assert measure.largest([8e-6, -12e-6, 1e-6]) == pytest.approx(-12e-6)
+    assert measure.largest([-8e-6, 12e-6, 1e-6]) == pytest.approx(12e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.largest([])

@@ -74,7 +74,7 @@ def test_testmode_error_against_measured_delay(tmp_path, capsys):
 @pytest.mark.parametrize("direct", [3e-6, -7e-6])
 def test_testmode_dc_current_keeps_its_sign(tmp_path, capsys, direct):
     time, load, sinp, sinn = sine_record(1e6, 100e-6, 4.0)
-    load = load + np.where(time < 50e-6, direct, 0.0)
+    load = load + np.where(time >= 75e-6, direct, 0.0)
     phi = np.radians(3.0)
     atest = np.where(time < 50e-6, 2.5 - 0.05 * np.sin(phi), np.where(time < 75e-6, 2.5 + 0.05 * np.cos(phi), 2.5))
     write(tmp_path / "testmode.txt", time, [load, sinp, sinn, atest])
@@ -91,6 +91,18 @@ def test_flat_spread_and_5m_delay(tmp_path, capsys):
     values = figures(capsys.readouterr().out)
     assert values["flatness_pct"] == pytest.approx(5 / 499.667 * 100, rel=2e-3)
     assert values["delay_5m_deg"] == pytest.approx(1.2, abs=1e-3)
+    assert values["thd_1m_dbc"] < -100
+
+
+def test_flat_distortion_at_each_frequency(tmp_path, capsys):
+    for label, frequency, second in (("100k", 1e5, 0.01), ("1m", 1e6, 0.001), ("5m", 5e6, 0.0)):
+        time, load, sinp, sinn = sine_record(frequency, 30e-6, 0.0)
+        load = load + second * 500e-6 * np.sin(4 * np.pi * frequency * time)
+        write(tmp_path / f"flat_{label}.txt", time, [load, sinp, sinn])
+    assert post.main(["flat", "--folder", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["thd_100k_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert values["thd_1m_dbc"] == pytest.approx(-60.0, abs=0.05)
 
 
 def test_drive_figures(tmp_path, capsys):
@@ -111,6 +123,23 @@ def test_drive_figures(tmp_path, capsys):
     # 1 - exp(-x) cos(x) peaks at x = 3 pi / 4, 6.70% past the final value
     assert values["overshoot_pct"] == pytest.approx(6.70, abs=0.2)
     assert values["started"] == 1
+
+
+def test_drive_dc_current_from_start_up(tmp_path, capsys):
+    frequency, step, stop = 1e6, 60e-6, 100e-6
+    time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
+    # 40 uA decaying with 10 us from 5 us, whose first period averages 38.0 uA below the 1 uA end
+    direct = 1e-6 - 41e-6 * np.exp(-np.maximum(time - 5e-6, 0) / 10e-6)
+    load = direct + 500e-6 * np.sin(2 * np.pi * frequency * time)
+    flat = np.full_like(time, 2.5)
+    write(tmp_path / "drive.txt", time, [load, np.full_like(time, -4e-3), flat, flat, flat, flat, flat, flat, flat,
+                                         2 * flat, 2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
+    assert post.main(["drive", "--folder", str(tmp_path), "--step", str(step), "--stop", str(stop)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["dc_ua"] == pytest.approx(1.0, abs=0.01)
+    assert values["dc_peak_ua"] == pytest.approx(-38.0, abs=0.1)
+    # the DC crosses -5 uA at 24.2 us, and the period from 24 to 25 us first averages inside
+    assert values["dc_within_us"] == pytest.approx(25.0, abs=1e-3)
 
 
 def test_drive_startup_peak(tmp_path, capsys):

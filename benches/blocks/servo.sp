@@ -97,6 +97,29 @@ let dc_run_ua = 1e6*dc_run
 let hold_ripple_mv = 1000*(hold_high-hold_low)
 let input_ripple_mv = 1000*(input_high-input_low)
 let dc_early_ua = 1e6*dc_early
+
+* harmonics of the load current over the last period
+* The carrier is the deck's freq, 100 kHz. Ripple at the servo's diode makes the second.
+let omega = 2*pi*100e3
+let cos1 = i(vload)*cos(omega*time)
+let sin1 = i(vload)*sin(omega*time)
+let cos2 = i(vload)*cos(2*omega*time)
+let sin2 = i(vload)*sin(2*omega*time)
+let cos3 = i(vload)*cos(3*omega*time)
+let sin3 = i(vload)*sin(3*omega*time)
+meas tran c1 integ cos1 from=140u to=150u
+meas tran s1 integ sin1 from=140u to=150u
+meas tran c2 integ cos2 from=140u to=150u
+meas tran s2 integ sin2 from=140u to=150u
+meas tran c3 integ cos3 from=140u to=150u
+meas tran s3 integ sin3 from=140u to=150u
+if length(s3) <> 1
+  echo "ERROR: no harmonics"
+  quit 1
+end
+let carrier_ua = 2e6*sqrt(c1^2+s1^2)/10u
+let second_dbc = 20*log10(sqrt(c2^2+s2^2)/sqrt(c1^2+s1^2))
+let third_dbc = 20*log10(sqrt(c3^2+s3^2)/sqrt(c1^2+s1^2))
 echo "servo: 100 kHz run done"
 
 echo "dc_ua = $dc_text"
@@ -109,5 +132,8 @@ echo "dc_run_ua = $&dc_run_ua"
 echo "hold_ripple_mv = $&hold_ripple_mv"
 echo "input_ripple_mv = $&input_ripple_mv"
 echo "dc_early_ua = $&dc_early_ua"
+echo "carrier_ua = $&carrier_ua"
+echo "second_dbc = $&second_dbc"
+echo "third_dbc = $&third_dbc"
 .endc
 .end

@@ -2,7 +2,7 @@
 
 Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. It drives a sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, at any carrier from 100 kHz to 5 MHz, and holds the phase of that current to the references and clocks that you supply. Every device is a g5v0d10v5 MOSFET, a res_high_po resistor or a cap_mim_m3_1 capacitor, and nothing is trimmed.
 
-The carrier path is open loop. Two four-quadrant multipliers built from flipped-voltage-follower squarers scale your sine and cosine references by their DC x inputs. Their sink currents add in a pair of cascoded 1:10 current amplifiers, one for each side of the load, and an output common-mode loop holds both outputs at vdd/2. Two matched 500 ohm sense resistors sit in series with the load.
+The carrier path is open loop. Two four-quadrant multipliers built from flipped-voltage-follower squarers scale your sine and cosine references by their DC x inputs. Their sink currents add in a pair of cascoded 1:10 current amplifiers, one for each side of the load, and an output common-mode loop holds both outputs at vdd/2. A slow differential servo low-passes the voltage across the load and both sense resistors and steers a small current pair on the current amplifiers' inputs, so the DC load current stays near zero whatever the mismatch of the current amplifiers and multipliers. Two matched 500 ohm sense resistors sit in series with the load.
 
 Two slow loops act on the envelope of the carrier. The amplitude loop demodulates the voltage across each sense resistor with the in-phase clock, filters it, and integrates its difference from the filtered control voltage in a differential difference amplifier (DDA) whose output is the sine multiplier's x. The quadrature loop demodulates the same voltages with the quadrature clock and integrates the quadrature level toward zero through the cosine multiplier's x. Because the loops correct only the envelope, the carrier path needs no gain at the carrier frequency. The phase of the load current is set by the instant at which the quadrature demodulator switches, not by the poles of the transconductor, so the quadrature clock edges that you supply are the phase reference of the driver.
 
@@ -11,7 +11,7 @@ Each demodulator shorts its outputs during the non-overlap gap of its clock, whi
 ```
  sinp,sinn --> mult_s --+                              +- rsense -> ioutp -+
                         +--> iamp_p, iamp_n (1:10) ----+                  load
- cosp,cosn --> mult_c --+        ^ cmfb                +- rsense <- ioutn -+
+ cosp,cosn --> mult_c --+        ^ cmfb, servo         +- rsense <- ioutn -+
                 ^ x       ^ x
               dda_i     dda_q <-- hold -- tmux <-- tm0, tm1
              ^  ^  ^    ^  ^                 |

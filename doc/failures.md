@@ -33,3 +33,9 @@ Each note gives the failure, its cause and the fix.
 | mysdra | The model put both envelope loops at 7.8 kHz at ff_hot, against the plan's 11 kHz for the amplitude loop and 8 kHz for the quadrature loop. | The squarers' gain follows the carrier mobility, so the loop factor spreads 2.3 to 1 from ss_cold to ff_hot, and the degenerated DDA's res_high_po takes back only 1.4 to 1 of that. The 0.5 pF filter capacitor held the ss_cold filter pole at 37.5 kHz, so a faster integrator would have crossed above 0.46 of it there. | The lpf has no capacitor of its own, so the DDA input gates set its pole near 56 kHz at tt, and the DDA integrating capacitors are 0.8 pF a piece instead of 1.3 pF. The model puts the crossover at 11.6 kHz at ff_hot and at 21.7 kHz at ss_cold, 0.42 of its 51.5 kHz pole, with damping 0.74 and a coupled margin of 61.8 deg (`make parameters`). The drive bench reads 3.8% overshoot at ss_cold. |
 | tmux | The tmux block bench read its two reference states 0.15 mV apart at ss_cold, against its 0.1 mV check. | The bench read each state from a DC operating point, and ngspice's default solver returned a wrong solution for state 11, with 0.13 uA flowing into tsel and no way out. KLU or a transient put the tap within 1 uV. | The bench steps through the four states in one transient, 30 us a state, reads each level over the state's last 3 us and checks that it has settled. The circuit is unchanged, and the bench passes at the three corners and the three crossings. |
 | mysdra | The output impedance at 1 MHz stays at 226 kohm at ss_cold against the 300 kohm stretch goal. | The split deck (`make zout-split`) gives 2.95 uS and 529 fF at the held peak at ss_cold. The envelope filter legs carry 1.78 uS, because the DDA input gates hold the filter outputs at AC ground, so each 1 Mohm leg sees the whole output swing. The current amplifiers carry 1.09 uS and 379 fF at their 1.93 mA peak, where their cascodes run close to saturation. | Attempt 1, demodulator switches at half width, reads 229.3 kohm, because the switches are only 24 fF. Attempt 2, a copy with the iamp's second cascode bias at L 12 and its bias diode at twice the width, not drawn, reads 247.6 kohm. Attempt 3, the same copy with 2 Mohm filter legs, reads 276.0 kohm but halves the filter pole, which brings back underdamped loops. All three are smallsig runs at ss_cold, and none is kept. 300 kohm needs DDA inputs whose common mode follows the filter inputs at 1 MHz. |
+| mysdra | The DC load current spread from -20.6 to +5.8 uA over the 8 samples of the test-mode bench at ss_cold, against the 5 uA that the electrodes allow, and over 32 samples of `dc_split` at ss_cold its sigma was 14.6 uA. | With no mismatch the DC is zero. Threshold mismatch times the 1:10 gain sets it: the iamp mirror 10.9 uA, each multiplier's 244 uA subtraction source against its squarers 7 to 8 uA, and the iamp sink 3.6 uA. Nothing held the differential DC, and ten times less mismatch would need about a hundred times the area in four device groups. | The servo block senses outp - outn through two RC sections and steers a current pair on the iamp inputs. |
+| servo | The first servo left up to 3.2 uA at 75 to 80 us of the test-mode bench at ss_cold. | The bench's operating point sits at the cosine peak, so the servo nulled the instantaneous quadrature current there and started the run up to 37 uA off, and its 5.5 kHz crossover settled too slowly. | A 5 pF integrator and 0.7 pF filter capacitors cross at about 14 kHz, and the test-mode bench reads -1.48 to +0.32 uA at ss_cold. |
+| servo | With an 8 uA correction pair, samples 4 and 5 of the test-mode bench at ss_cold still carried 5.3 uA at 120 us. | The pair moves the load current by about ten times its tail, 34 uA at ss_cold and 4.5 V, while the iamp and multiplier mismatch reach 17 uA at one sigma. Those samples ran the pair into its end. | The correction tail is four times the reference, 16 uA, for about 60 uA of range at ss_cold and 4.5 V. |
+| servo | After power-up the servo pushed about 40 uA of DC into the load for the first 100 us. | Its hold capacitor went to vss alone, so hold started at 0 V, far from its balanced level one PMOS Vsg below vdd, and the integrator slewed back at 0.25 uA. | The hold capacitor is split three to one between vdd and vss, so hold rises with the supply near its balanced level. The drive bench reads the DC within 5 uA 9 us after the start at tt (`drive.dc_within_us`). |
+| servo | At 100 kHz the servo put a second harmonic of -40 dBc into the load current, 1.18% THD in its block bench at tt. | The two RC sections leave about 270 mV of carrier at the integrator's input, which clips its weak-inversion pair. The diode side of its mirror then carries the log of a current that swings from zero to the tail, and that node is also the reference of the correction pair. | 3.3 pF on the diode filters that ripple, and the integrator is 8.7 pF so that the margin stays above 55 deg. The block bench reads the second harmonic at -63.0 to -66.2 dBc and the third at -57.8 to -61.3 dBc over the three corners. |
+| smallsig | With the servo in, the held operating point missed the running x by 40%. | The servo takes the held drive for a DC error and cancels it. | smallsig opens the servo's reference for its held points, so the servo carries no current there and its noise is not in noise_1m. Its 2 Mohm sense legs stay in, and zout at ss_cold falls from 226 to 212 kohm. |
