@@ -135,5 +135,25 @@ echo "dc_early_ua = $&dc_early_ua"
 echo "carrier_ua = $&carrier_ua"
 echo "second_dbc = $&second_dbc"
 echo "third_dbc = $&third_dbc"
+
+* servo noise at 1 MHz, with and without its reference
+* The share is the RSS difference across the 1 kohm load. Without its reference the
+* servo leaves the imposed 10 uA in the load, which barely moves the iamp noise.
+noise v(ioutp,ioutn) iinjp dec 10 100k 1meg
+setplot noise1
+let noise_with = onoise_spectrum[length(onoise_spectrum)-1]
+alter @r.xservo.xr_ref.rbody[resistance] = 1e15
+noise v(ioutp,ioutn) iinjp dec 10 100k 1meg
+setplot noise3
+let noise_without = onoise_spectrum[length(onoise_spectrum)-1]
+if noise1.noise_with <= noise_without
+  echo "ERROR: the servo reference did not open"
+  quit 1
+end
+let servo_noise_pa = 1e12*sqrt(noise1.noise_with^2-noise_without^2)/1000
+let total_noise_pa = 1e12*noise1.noise_with/1000
+echo "servo: noise done"
+echo "total_noise_pa = $&total_noise_pa"
+echo "servo_noise_pa = $&servo_noise_pa"
 .endc
 .end
