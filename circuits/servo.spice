@@ -22,17 +22,14 @@ xmn_tail tail ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=
 xmn_pair_p diode second_p tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmn_pair_n hold second_n tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * long load, its gm well under the pair's
-* The pair clips on the 100 kHz ripple, and the diode's log of that current reached the
-* correction pair as a second harmonic of -40 dBc. 3.3 pF on the diode filters it.
-xc_diode diode vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xmp_load_diode diode diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_load hold diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 8.7 pF sets the crossover near 12 kHz at a 1 kohm load
-* Split three to one between vdd and vss, so that hold rises with the supply near its
-* balanced level, one load Vsg below vdd. A cap to vss alone starts hold at 0 V and the
-* servo then pushes about 40 uA of DC into the load for 100 us after power-up.
-xc_hold_high hold vdd sky130_fd_pr__cap_mim_m3_1 w=57 l=57
-xc_hold_low hold vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* The integrating capacitor sits between hold and the diode. Half the pair's difference
+* then flows through it, the two loads carry equal currents and the diode stays still, so
+* the correction pair sees only the integral, even while the pair clips on 100 kHz ripple.
+* It also starts at 0 V, with the correction pair balanced at power-up.
+* 6.3 pF sets the crossover near 9 kHz at a 1 kohm load
+xc_hold hold diode sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 
 * correction pair
 * The diode level is the balanced integrator level, so the pair splits evenly there.

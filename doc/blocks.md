@@ -27,7 +27,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, built from `sky1
 | tmux | tm0 tm1 hold holdb, filter outputs, tsel, ib, vdd vss | mode decode, tap averages and the test mux |
 | tbuf | inp inm out ib vdd vss | unity-gain buffer into 10 Mohm and 100 pF |
 | bias | ibias, the ib outputs, vcm, vdd vss | 10 uA copies and the vcm divider, at most 0.2 mA |
-| servo | outp outn correctp correctn vdd vss | differential DC servo, two RC sections of outp - outn into a weak-inversion integrator that steers a 16 uA pair on the iamp inputs, crossover 12.6 to 14.2 kHz with 1 kohm in its block bench, biased from its own 1 Mohm reference |
+| servo | outp outn correctp correctn vdd vss | differential DC servo, two RC sections of outp - outn into a weak-inversion integrator whose 6.3 pF sits between its output and its mirror diode, steering a 16 uA pair on the iamp inputs, crossover 8.7 to 9.8 kHz with 1 kohm in its block bench, biased from its own 1 Mohm reference |
 
 ## Signal levels at 500 uA peak
 
