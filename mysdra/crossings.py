@@ -22,8 +22,8 @@ FIGURES = {
     "mult": ["gm_ua_per_v2", "iq_ua", "thd_dbc", "lin_err_pct"],
     "iamp": ["zout_kohm", "phase_2m_deg", "thd_dbc", "iin_low_v", "cm_error_mv"],
     "cmfb": ["cmfb_margin_deg", "cm_dc_mv", "cm_2f_mv"],
-    "servo": ["dc_run_ua", "crossover_hz", "margin_deg", "second_dbc", "third_dbc"],
-    "drive": ["iout_ua", "thd_dbc", "settle_us", "overshoot_pct", "idd_ma", "started"],
+    "servo": ["dc_run_ua", "crossover_khz", "margin_deg", "second_dbc", "third_dbc", "servo_noise_pa"],
+    "drive": ["iout_ua", "thd_dbc", "settle_us", "overshoot_pct", "idd_ma", "dc_peak_ua", "dc_within_us", "started"],
 }
 BEGIN = "<!-- crossings table, written by make crossings -->"
 END = "<!-- end of crossings table -->"

@@ -75,7 +75,8 @@ if length(crossover_hz) <> 1
   quit 1
 end
 let margin_deg = 180+crossover_deg
-set crossover_text = "$&crossover_hz"
+let crossover_khz = crossover_hz/1000
+set crossover_text = "$&crossover_khz"
 set margin_text = "$&margin_deg"
 set low_text = "$&low_db"
 echo "servo: loop gain measured"
@@ -126,7 +127,7 @@ echo "dc_ua = $dc_text"
 echo "correct_ua = $correct_text"
 echo "hold_mv = $hold_text"
 echo "low_gain_db = $low_text"
-echo "crossover_hz = $crossover_text"
+echo "crossover_khz = $crossover_text"
 echo "margin_deg = $margin_text"
 echo "dc_run_ua = $&dc_run_ua"
 echo "hold_ripple_mv = $&hold_ripple_mv"

@@ -12,7 +12,7 @@ The first case is slow and cold at low supply with fast passives. The second is 
 
 ## Results
 
-The table gives each bench's main figures from one run of `make crossings` on the schematic, with the circuits of commit e7abbaf, on 23 December 2026. That target runs every block bench at the lock's three corners and at the three crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
+The table gives each bench's main figures from one run of `make crossings` on the schematic on 23 December 2026. The servo's block bench and the drive bench were then run again at every corner of the table, once the servo's integrating capacitor had moved between hold and its mirror diode, and the other blocks did not change between the two runs. That target runs every block bench at the lock's three corners and at the three crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
 
 <!-- crossings table, written by make crossings -->
 | bench | figure | tt | ss_cold | ff_hot | ss_cold_passive_low | ff_hot_4v5 | ff_hot_passive_high |
@@ -44,11 +44,19 @@ The table gives each bench's main figures from one run of `make crossings` on th
 | cmfb | cmfb_margin_deg | 60.97 | 51.62 | 64.62 | 55.5 | 65.28 | 68.26 |
 | cmfb | cm_dc_mv | 2.441 | 2.417 | 2.553 | 2.256 | 2.851 | 2.76 |
 | cmfb | cm_2f_mv | 61.79 | 53.17 | 71.84 | 41.45 | 73.67 | 89.6 |
-| drive | iout_ua |  |  |  | 495.4 | 494.6 | 495.6 |
-| drive | thd_dbc |  |  |  | -61.61 | -62.24 | -66.33 |
+| servo | dc_run_ua | 0.1213 | 0.214 | 0.08817 | 0.005209 | -0.1828 | 0.3551 |
+| servo | crossover_khz | 9.244 | 8.738 | 9.813 | 14.48 | 6.993 | 5.997 |
+| servo | margin_deg | 57.22 | 53.67 | 60.93 | 53.49 | 68.72 | 60.76 |
+| servo | second_dbc | -89.37 | -89.95 | -87.22 | -78.46 | -82.38 | -88.3 |
+| servo | third_dbc | -65.99 | -67.04 | -64.28 | -59.02 | -65.67 | -67.96 |
+| servo | servo_noise_pa | 13.52 | 12.56 | 14.44 | 14.18 | 12.98 | 12.83 |
+| drive | iout_ua |  |  |  | 495.4 | 494.7 | 495.6 |
+| drive | thd_dbc |  |  |  | -62.08 | -64.39 | -64.8 |
 | drive | settle_us |  |  |  | 25 | 43 | 39 |
-| drive | overshoot_pct |  |  |  | 3.477 | 0.01294 | 0.04811 |
-| drive | idd_ma |  |  |  | 4.786 | 3.546 | 4.287 |
+| drive | overshoot_pct |  |  |  | 3.446 | 0.01204 | 0.04777 |
+| drive | idd_ma |  |  |  | 4.983 | 3.715 | 4.454 |
+| drive | dc_peak_ua |  |  |  | -40.85 | -17.05 | -21.42 |
+| drive | dc_within_us |  |  |  | 10 | 9 | 12 |
 | drive | started |  |  |  | 1 | 1 | 1 |
 <!-- end of crossings table -->
 
@@ -57,6 +65,8 @@ The table gives each bench's main figures from one run of `make crossings` on th
 Every block works at every crossing, and the drive bench meets function, thd_1m, settle, overshoot, supply_current and startup at all three.
 
 The envelope loops move most at the crossings that pair the passives against the transistors. At ss_cold_passive_low the fast resistors raise the DDA unity gain to 26.0 kHz and the filter pole to 64.9 kHz, so the amplitude loop crosses near 0.54 of its pole, above the 0.46 that the plan holds at the lock's corners, and the control step overshoots by 3.5%. At ff_hot_passive_high the slow resistors lower the unity gain to 14.2 kHz, so the crossover falls to about 7 kHz, and the drive bench settles in 39 us. Both crossover figures are the model's ff_hot and ss_cold crossovers scaled by the unity-gain ratio, not model runs at the crossings.
+
+The servo crosses between 6.0 kHz (ff_hot_passive_high) and 14.5 kHz (ss_cold_passive_low) with at least 53.5 deg of margin, and holds the imposed 10 uA of its block bench to within 0.36 uA everywhere. At ss_cold_passive_low its second harmonic at 100 kHz rises to -78.5 dBc and its third to -59.0 dBc, because the fast resistors pass more of the carrier through its RC sections. After power-up the driver's DC load current peaks at -40.9 uA at ss_cold_passive_low while the supply ramp ends, and stays within 5 uA of zero from 10 us on.
 
 The iamp common-mode error grows to 29 mV at ff_hot_passive_high, against 25 mV at ff_hot, still well inside the 100 mV budget.
 
