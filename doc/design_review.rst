@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The last column names the run that covers it and its status, from the whole sign-off run that the README's results table quotes, with mult, iamp and cmfb extracted from their layout.
+The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The differential DC servo came later, because mismatch left up to 20.6 uA of DC in the load, and it was reviewed in the same way from its circuit and the driver's benches. R19 to R24 are its faults. The last column names the run that covers it and its status, from the whole sign-off run that the README's results table quotes, with mult, iamp and cmfb extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -102,4 +102,33 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - No stability bench existed.
      - ``benches/stability.sp`` opens each local loop (output CMFB, DDA CMFB, both FVF loops at both ends of x, tbuf) with a zero-volt probe and a current injector and prints Middlebrook's margin of each, and the smallest as ``stability.margin_deg``. The envelope loops are chopped, so ``.ac`` cannot open them, and their crossover and damping come from the model.
      - stability row at every corner. Met, 46.0 deg at worst (positive FVF at ss_cold). The envelope loops' margins come from the model bench, with the other loop closed and the 5 MHz rotation: at least 63.4 deg and a damping of 0.74 (ss_cold).
-
+   * - R19
+     - High
+     - The servo's hold capacitor went to vss, so hold started at 0 V, far from its balanced level one PMOS Vsg below vdd. The servo then pushed about 40 uA of DC into the load for 90 to 130 us after power-up, and no bench read the DC there.
+     - The integrating capacitor sits between hold and the mirror diode, so it starts at 0 V with the correction pair balanced. The drive bench prints the DC load current from the start, its largest period mean (``drive.dc_peak_ua``) and the time after which it stays within 5 uA (``drive.dc_within_us``).
+     - ``drive.dc_within_us`` at every corner. DC_WITHIN_STATUS
+   * - R20
+     - High
+     - An 8 uA correction pair moved the load current by about 34 uA at ss_cold and 4.5 V, against 17 uA of DC at one sigma of mismatch. Two of the 8 test-mode samples at ss_cold ran the pair into its end and kept 5.3 uA.
+     - The correction tail is four times the reference, 16 uA, for about 60 uA of range at ss_cold and 4.5 V.
+     - ``testmode.dc_ua`` over 8 samples at every corner. TESTMODE_DC_STATUS
+   * - R21
+     - Medium
+     - The two RC sections leave 220 to 330 mV of a 100 kHz carrier at the integrator's input, which clips its pair. The mirror diode carried the log of that current into the correction pair, and the block bench read a second harmonic of -39.6 dBc at 100 kHz, where thd_1m does not look.
+     - The integrating capacitor between hold and the diode carries half the pair's difference, so both loads carry half the tail and the diode stays still. The flat bench prints the THD at each of its three frequencies.
+     - The servo block bench at the three corners, second harmonic -87.2 to -90.0 dBc and third -64.3 to -67.0 dBc. FLAT_THD_STATUS
+   * - R22
+     - Medium
+     - smallsig opens the servo's reference at its held points, so noise_1m and zout_1m leave out the servo's active devices.
+     - No change to the circuit. The servo block bench reads the servo's share of the noise across 1 kohm at 1 MHz, and its 2 Mohm filter legs stay in smallsig.
+     - The servo block bench, 12.6 to 14.4 pA/rtHz over the three corners, which adds about 1 pA/rtHz in RSS to noise_1m. Not in noise_1m, as the datasheet says.
+   * - R23
+     - Low
+     - The servo's slow nodes add about 5% to the drive bench's CPU time.
+     - None needed. The README gives each bench's CPU time in the CI run.
+     - CPU table of the README. Done.
+   * - R24
+     - Low
+     - The datasheet still said that no circuit holds the DC, the servo's comment gave an old crossover, and the servo's block bench stood under the heading of the whole-driver benches.
+     - The documents, the comment and the bench list were brought up to date.
+     - This document set. Done.

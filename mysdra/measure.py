@@ -73,25 +73,26 @@ def phase_delay(time, signal, reference, frequency, start, periods):
     return wrap_degrees(phase_reference - phase_signal)
 
 
-def envelope(time, value, frequency, start, stop):
-    """Fundamental amplitude over each whole period from start to stop."""
+def period_ends(frequency, start, stop):
+    """Ends of the whole periods from start to stop."""
     period = 1.0 / frequency
     count = int(np.floor((stop - start) / period + 1e-9))
     if count < 1:
-        raise MeasureError("the envelope window holds no whole period")
-    ends = start + period * (np.arange(count) + 1)
-    amplitude = np.array([fundamental(time, value, frequency, end - period, 1)[0] for end in ends])
+        raise MeasureError("the window holds no whole period")
+    return start + period * (np.arange(count) + 1)
+
+
+def envelope(time, value, frequency, start, stop):
+    """Fundamental amplitude over each whole period from start to stop."""
+    ends = period_ends(frequency, start, stop)
+    amplitude = np.array([fundamental(time, value, frequency, end - 1.0 / frequency, 1)[0] for end in ends])
     return ends, amplitude
 
 
 def period_means(time, value, frequency, start, stop):
     """Mean value over each whole period from start to stop."""
-    period = 1.0 / frequency
-    count = int(np.floor((stop - start) / period + 1e-9))
-    if count < 1:
-        raise MeasureError("the mean window holds no whole period")
-    ends = start + period * (np.arange(count) + 1)
-    means = np.array([np.mean(_whole_periods(time, value, frequency, end - period, 1)[1]) for end in ends])
+    ends = period_ends(frequency, start, stop)
+    means = np.array([np.mean(_whole_periods(time, value, frequency, end - 1.0 / frequency, 1)[1]) for end in ends])
     return ends, means
 
 

@@ -105,6 +105,15 @@ def test_flat_distortion_at_each_frequency(tmp_path, capsys):
     assert values["thd_1m_dbc"] == pytest.approx(-60.0, abs=0.05)
 
 
+def run_drive(folder, capsys, time, load, frequency, step, stop):
+    """Write a drive record around a load current and return the figures."""
+    flat = np.full_like(time, 2.5)
+    write(folder / "drive.txt", time, [load, np.full_like(time, -4e-3), flat, flat, flat, flat, flat, flat, flat,
+                                       2 * flat, 2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
+    assert post.main(["drive", "--folder", str(folder), "--step", str(step), "--stop", str(stop)]) == 0
+    return figures(capsys.readouterr().out)
+
+
 def test_drive_figures(tmp_path, capsys):
     frequency, step, stop = 1e6, 60e-6, 100e-6
     time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
@@ -131,11 +140,7 @@ def test_drive_dc_current_from_start_up(tmp_path, capsys):
     # 40 uA decaying with 10 us from 5 us, whose first period averages 38.0 uA below the 1 uA end
     direct = 1e-6 - 41e-6 * np.exp(-np.maximum(time - 5e-6, 0) / 10e-6)
     load = direct + 500e-6 * np.sin(2 * np.pi * frequency * time)
-    flat = np.full_like(time, 2.5)
-    write(tmp_path / "drive.txt", time, [load, np.full_like(time, -4e-3), flat, flat, flat, flat, flat, flat, flat,
-                                         2 * flat, 2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
-    assert post.main(["drive", "--folder", str(tmp_path), "--step", str(step), "--stop", str(stop)]) == 0
-    values = figures(capsys.readouterr().out)
+    values = run_drive(tmp_path, capsys, time, load, frequency, step, stop)
     assert values["dc_ua"] == pytest.approx(1.0, abs=0.01)
     assert values["dc_peak_ua"] == pytest.approx(-38.0, abs=0.1)
     # the DC crosses -5 uA at 24.2 us, and the period from 24 to 25 us first averages inside
@@ -149,10 +154,6 @@ def test_drive_startup_peak(tmp_path, capsys):
     rise = np.where(time < step, 1 - np.exp(-time / 6e-6) * np.cos(time / 6e-6), 1)
     envelope = np.where(time < step, 400e-6 * rise, 500e-6)
     load = envelope * np.sin(2 * np.pi * frequency * time)
-    flat = np.full_like(time, 2.5)
-    write(tmp_path / "drive.txt", time, [load, np.full_like(time, -4e-3), flat, flat, flat, flat, flat, flat, flat,
-                                         2 * flat, 2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
-    assert post.main(["drive", "--folder", str(tmp_path), "--step", str(step), "--stop", str(stop)]) == 0
-    values = figures(capsys.readouterr().out)
+    values = run_drive(tmp_path, capsys, time, load, frequency, step, stop)
     assert values["startup_peak_ua"] == pytest.approx(426.8, abs=1.5)
     assert values["iout_80_ua"] == pytest.approx(400, rel=1e-3)
