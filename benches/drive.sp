@@ -12,6 +12,8 @@ rtm0 tm0 0 1k
 rtm1 tm1 0 1k
 
 .control
+* twelve digits, so that wrdata keeps time points picoseconds apart in order
+set numdgt=12
 op
 let sense = (v(replica_p) + v(replica_n)) / 2 / 500e-6
 let control = 4 * sense * 500e-6 / pi

@@ -12,6 +12,8 @@ rtm0 tm0 0 1k
 rtm1 tm1 0 1k
 
 .control
+* twelve digits, so that wrdata keeps time points picoseconds apart in order
+set numdgt=12
 op
 let sense = (v(replica_p) + v(replica_n)) / 2 / 500e-6
 let control = 4 * sense * 500e-6 / pi
@@ -22,9 +24,11 @@ alterparam mobility = $&mobility
 save i(vload) v(sinp) v(sinn)
 
 * 100 kHz
+* 100 us, because the servo starts about 20 uA off, holding the cosine peak of the
+* operating point, and its decay moves the 100 kHz amplitude by 0.1% until 70 us.
 alterparam freq = 1e5
 reset
-tran 50n 70u
+tran 50n 100u
 wrdata flat_100k.txt i(vload) v(sinp) v(sinn)
 
 * 1 MHz

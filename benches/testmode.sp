@@ -14,6 +14,8 @@ rtm0 tm0_source tm0 1k
 rtm1 tm1_source tm1 1k
 
 .control
+* twelve digits, so that wrdata keeps time points picoseconds apart in order
+set numdgt=12
 op
 let sense = (v(replica_p) + v(replica_n)) / 2 / 500e-6
 let control = 4 * sense * 500e-6 / pi
