@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - The control entered the amplitude DDA directly while the sensed level passed the filter pole, so the step response had a zero. At a 60 degree margin it overshot by 14% at tt and 23% at ss_cold.
      - The control passes ``lpf_c``, a copy of the sense filter, before pair c of ``dda_i``. The crossover is held at most 0.46 of the filter pole. Overshoot is taken against the step.
-     - ``drive.overshoot_pct`` (overshoot row) at every corner. Met, at most 2.6% (ss_cold).
+     - ``drive.overshoot_pct`` (overshoot row) at every corner. Met, at most 3.8% (ss_cold).
    * - R2
      - High
      - Squarer gain follows mobility, so the crossover spread 2.2 to 1 and 1% settling took 108 us at ff_hot. The DDA outputs also had to slew 2.25 V from 0 V at enable.
      - The DDA pairs are degenerated with res_high_po, so the crossover follows Gm/C of passives. The DDA common-mode loop brings its outputs to vcm within 5 us of enable.
-     - ``drive.settle_us`` (settle row) and ``drive.dda_cm_us`` at every corner. Met, settling in at most 68 us (ff_hot) and the DDA common modes at vcm by 8.7 us (ss_cold).
+     - ``drive.settle_us`` (settle row) and ``drive.dda_cm_us`` at every corner. Met, settling in at most 41 us (ff_hot) and the DDA common modes at vcm by 8.7 us (ss_cold).
    * - R3
      - High
      - Two 250 kohm filter legs a node into grounded capacitors gave 98 kohm of output impedance at ff_hot with wiring, and averaging the in-phase filters joined the two output sides.
      - Filter legs of 1 Mohm with one capacitor across each filter. No filter joins the two sides, because ``dda`` has three pairs and sums the resistors itself.
-     - ``smallsig.zout_kohm`` (zout_1m row). Met, at least 226 kohm (ss_cold) with the drawn mult, iamp and cmfb extracted.
+     - ``smallsig.zout_kohm`` (zout_1m row). Met, at least 212 kohm (ss_cold) with the drawn mult, iamp and cmfb extracted.
    * - R4
      - Medium
      - In the non-overlap gap the demodulator outputs floated and kept the old sign, which moved the quadrature reference by half the gap.
@@ -36,22 +36,22 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - Medium
      - The plan let 3% of 2f ripple through at 100 kHz, which moves the fundamental by 0.6% and takes flatness to 1.3%.
      - Ripple is budgeted by its effect on the fundamental, and flatness comes from the Fourier fundamental over whole periods.
-     - ``flat.flatness_pct`` (flatness row) at every corner. Met, at most 0.16% (ss_cold).
+     - ``flat.flatness_pct`` (flatness row) at every corner. Met, at most 0.28% (ss_cold).
    * - R6
      - High
      - A control voltage fixed at tt gives 451 uA at ss_cold and 561 uA at ff_hot, while every row is held at 500 uA.
      - Every bench sets the control for 500 uA from a replica ``rsense`` measured in its own operating point.
-     - function_tt and function rows (``drive.iout_ua``). Met, 494.2 to 496.1 uA.
+     - function_tt and function rows (``drive.iout_ua``). Met, 494.9 to 496.2 uA.
    * - R7
      - High on 2 cores
      - Eight mismatch samples and long runs at 5 MHz put CI at up to 148 minutes on 2 cores.
      - Only drive starts from enable. Phase, flat, smallsig and testmode start from ``.ic`` values of the filter and DDA outputs computed from the design equations (``benches/operating.spice``).
-     - CPU time of each bench at tt in the README. CI took 20.6 minutes and 150 CPU-minutes on 8 cores.
+     - CPU time of each bench at tt in the README. CI took 59.5 minutes and 395 CPU-minutes on 8 cores of a machine that runs the same deck about 2.2 times slower than the one of the earlier runs, so the time stays an open item.
    * - R8
      - Medium
      - ``.ac`` and ``.noise`` recompute the operating point, where the DDAs rail at a zero crossing, a static demodulator passes the peak instead of its 2/pi average, and a fully-on switch gives negative noise.
      - smallsig holds the drive at its peak and at 20% with the in-phase clocks static, the control scaled by pi/2 and ``dda_q`` in test-mode reset, and fails unless the held x is within 2% of the running x.
-     - ``smallsig.x_error_pct`` and the run's own failure, zout_1m and noise_1m rows. The held x is within 1.7% of the running x at every corner.
+     - ``smallsig.x_error_pct`` and the run's own failure, zout_1m and noise_1m rows. The held x is within 1.8% of the running x at every corner.
    * - R9
      - Medium
      - With a 5 kHz quadrature crossover, 0.62 degrees of a 6 degree error remained at 80 us, most of the model's tolerance.
@@ -81,17 +81,17 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - Phase, flatness and test-mode windows disagreed by up to 0.39 deg or 1.7%, so those rows gave no value.
      - The DDA input gates had pulled the filter pole down to 21 kHz. The filter now has no capacitor of its own, so the DDA input gates alone set its pole, 55.7 kHz at tt and 51.5 kHz at ss_cold in the model's envelope deck, with the DDA gates and the test taps. The ``.ic`` values follow the multiplier's mobility and the cosine path's design lag, and the runs are long enough for the slowest loops at ff_hot (phase 60 us, test mode 60, 30 and 30 us a state). The envelope loops' crossover and damping come from the model.
-     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done. The model bench gives the envelope loops' crossover, 16.2 kHz (tt), 21.7 kHz (ss_cold) and 11.6 kHz (ff_hot), in the model runs of 23 December 2026 on commit e7abbaf, which meets the plan's 11 kHz at ff_hot and 0.46 of the filter pole at ss_cold (0.42). The DDA integrating capacitors are 0.8 pF a piece for that.
+     - flatness, phase_2m and testmode_1m giving a value at every corner and sample. Done. The model bench gives the envelope loops' crossover, 16.2 kHz (tt), 21.7 kHz (ss_cold) and 11.6 kHz (ff_hot), in the model bench of the CI run of commit bd89920, which meets the plan's 11 kHz at ff_hot and 0.46 of the filter pole at ss_cold (0.42). The DDA integrating capacitors are 0.8 pF a piece for that.
    * - R15
      - Medium
      - Arrays written as ``m=N`` on kit devices carried the mismatch of one unit.
-     - Every arrayed kit device carries ``mult=N`` beside ``m=N``. The remaining spread of the uncompensated delay, -1.3 to 2.7 deg over the tt samples of the CI run, comes from the cosine multiplier's FVF input offset, up to 12 mV against an x of 0.32 V. ``benches/blocks/testmode_draws.sp`` reproduces each sample's delay within 0.09 deg with the same mismatch draws, and the hold switches, the current amplifiers and the sine path add under 0.03 deg of spread. Most of the offset is the current mismatch of the 5-unit PMOS sources. Four times their area would roughly halve the spread, which the test mode reads and so does not need.
+     - Every arrayed kit device carries ``mult=N`` beside ``m=N``. The remaining spread of the uncompensated delay, -1.3 to 2.7 deg over the tt samples of the CI run of commit 3d48f11 and 0.19 to 2.29 deg in the CI run of commit bd89920, comes from the cosine multiplier's FVF input offset, up to 12 mV against an x of 0.32 V. ``benches/blocks/testmode_draws.sp`` reproduces each sample's delay within 0.09 deg with the same mismatch draws, and the hold switches, the current amplifiers and the sine path add under 0.03 deg of spread. Most of the offset is the current mismatch of the 5-unit PMOS sources. Four times their area would roughly halve the spread, which the test mode reads and so does not need.
      - phase_2m and testmode_1m over their samples, and the block decks mult_offset, dda_hold, iamp_delay and testmode_draws with 8 samples at tt. Done.
    * - R16
      - Medium
      - Overshoot on the control step was 11.9% at ss_cold, and the amplitude peaked at 575 uA after enable.
      - The higher filter pole damps the amplitude loop, and the drive bench prints the start-up peak as ``drive.startup_peak_ua``.
-     - overshoot row at every corner, and ``drive.startup_peak_ua``. Met, 2.6% at ss_cold, where the start-up peak is 460 uA against the 400 uA level.
+     - overshoot row at every corner, and ``drive.startup_peak_ua``. Met, 3.8% at ss_cold, where the start-up peak is 529 uA against the 400 uA level.
    * - R17
      - Medium
      - THD fell to -47.9 dBc at ss_cold and -45.8 dBc at ff_hot.
@@ -101,22 +101,22 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - No stability bench existed.
      - ``benches/stability.sp`` opens each local loop (output CMFB, DDA CMFB, both FVF loops at both ends of x, tbuf) with a zero-volt probe and a current injector and prints Middlebrook's margin of each, and the smallest as ``stability.margin_deg``. The envelope loops are chopped, so ``.ac`` cannot open them, and their crossover and damping come from the model.
-     - stability row at every corner. Met, 46.0 deg at worst (positive FVF at ss_cold). The envelope loops' margins come from the model bench, with the other loop closed and the 5 MHz rotation: at least 63.4 deg and a damping of 0.74 (ss_cold).
+     - stability row at every corner. Met, 46.0 deg at worst (positive FVF at ss_cold). The stability bench also opens the DC servo's loop at 1 kohm and 100 ohm, at least 53.6 deg (ss_cold). The envelope loops' margins come from the model bench, with the other loop closed and the 5 MHz rotation: at least 61.8 deg and a damping of 0.71 (ss_cold).
    * - R19
      - High
      - The servo's hold capacitor went to vss, so hold started at 0 V, far from its balanced level one PMOS Vsg below vdd. The servo then pushed about 40 uA of DC into the load for 90 to 130 us after power-up, and no bench read the DC there.
      - The integrating capacitor sits between hold and the mirror diode, so it starts at 0 V with the correction pair balanced. The drive bench prints the DC load current from the start, its largest period mean (``drive.dc_peak_ua``) and the time after which it stays within 5 uA (``drive.dc_within_us``).
-     - ``drive.dc_within_us`` at every corner. DC_WITHIN_STATUS
+     - ``drive.dc_within_us`` at every corner. Done, within 5 uA from 12 us at the latest (ss_cold) and 10 us at ss_cold_passive_low, after a largest period mean of -33.2 uA while the supply ramp ends (-40.9 uA at ss_cold_passive_low).
    * - R20
      - High
      - An 8 uA correction pair moved the load current by about 34 uA at ss_cold and 4.5 V, against 17 uA of DC at one sigma of mismatch. Two of the 8 test-mode samples at ss_cold ran the pair into its end and kept 5.3 uA.
      - The correction tail is four times the reference, 16 uA, for about 60 uA of range at ss_cold and 4.5 V.
-     - ``testmode.dc_ua`` over 8 samples at every corner. TESTMODE_DC_STATUS
+     - ``testmode.dc_ua`` over 8 samples at every corner. Done, -0.66 to 0.71 uA over all 24 samples.
    * - R21
      - Medium
      - The two RC sections leave 220 to 330 mV of a 100 kHz carrier at the integrator's input, which clips its pair. The mirror diode carried the log of that current into the correction pair, and the block bench read a second harmonic of -39.6 dBc at 100 kHz, where thd_1m does not look.
      - The integrating capacitor between hold and the diode carries half the pair's difference, so both loads carry half the tail and the diode stays still. The flat bench prints the THD at each of its three frequencies.
-     - The servo block bench at the three corners, second harmonic -87.2 to -90.0 dBc and third -64.3 to -67.0 dBc. FLAT_THD_STATUS
+     - The servo block bench at the three corners, second harmonic -87.2 to -90.0 dBc and third -64.3 to -67.0 dBc. ``flat.thd_100k_dbc`` reads -41.0 dBc at worst (ss_cold), almost all of it third harmonic from the envelope loops' 2f ripple. Done.
    * - R22
      - Medium
      - smallsig opens the servo's reference at its held points, so noise_1m and zout_1m leave out the servo's active devices.

@@ -41,7 +41,7 @@ The core of the output path, mult, iamp and cmfb, is drawn by one Magic Tcl scri
 
 The block figures are from the same CI run as the results below, where `signoff run signoff/NAME.toml` simulated each row on the extracted layout and each of the three configurations ended SIGNOFF PASS. All three have zero DRC errors and match in LVS. The pictures in doc/figures/layout_NAME.png are written by `make pictures`.
 
-The driver's benches simulate the three drawn blocks from their extraction, with capacitance only. Magic lists every drawn unit and dummy as its own transistor, which made the drive bench 2.6 times slower, so `make merged` extracts each block and `python3 -m mysdra.merge` writes each set of equal parallel units as one `m=N mult=N` instance and drops the dummies. The kit needs that form for the mismatch of an N-unit array. The other eight blocks are simulated from their schematics, and signoff marks every row's netlist as schematic for that reason.
+The driver's benches simulate the three drawn blocks from their extraction, with capacitance only. Magic lists every drawn unit and dummy as its own transistor, which made the drive bench 2.6 times slower, so `make merged` extracts each block and `python3 -m mysdra.merge` writes each set of equal parallel units as one `m=N mult=N` instance and drops the dummies. The kit needs that form for the mismatch of an N-unit array. The other nine blocks are simulated from their schematics, and signoff marks every row's netlist as schematic for that reason.
 
 ## Model
 
@@ -55,70 +55,84 @@ The driver's benches simulate the three drawn blocks from their extraction, with
 
 The command bench `model` in signoff/mysdra.toml runs `python3 -m mysdra.model.bench`, which runs these decks, writes the parameters to parameters.json in its run folder, runs the phase deck on the whole driver at 2 MHz, and prints each delay term, the envelope loops' figures, the model's delay, the driver's delay and `error_deg`, the magnitude of their difference. It exits 1 when a run fails or a figure is missing. `make sweep-frequency`, `make sweep-load` and `make sigma` run the model over the long sweeps outside CI and write doc/sweep_frequency.md, doc/sweep_load.md and doc/sigma.md with their plots in doc/figures/.
 
-The model bench in the CI run of 23 December 2026 printed the figures below. The loop figures hold with the other loop closed and the carrier's rotation at 5 MHz. The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and a quadrature crossover of at least 8 kHz, so ff_hot stands in `signoff/pending` as envelope_margins. The drive bench's own overshoot, 0.02%, 2.6% and 0.21%, agrees with the model's.
+The model bench in the CI run of commit bd89920 on 23 December 2026 printed the figures below. The loop figures hold with the other loop closed and the carrier's rotation at 5 MHz. They meet the plan's amplitude crossover of at least 11 kHz at ff_hot, its quadrature crossover of at least 8 kHz, and its ceiling of 0.46 of the filter pole at ss_cold, where the crossover is 0.42 of the 51.5 kHz pole. The drive bench's own overshoot, 0.36%, 3.8% and 0.01%, agrees with the model's.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model's delay at 2 MHz | 0.239 deg | 0.242 deg | 0.241 deg |
-| driver's delay at 2 MHz, no mismatch | 0.217 deg | 0.222 deg | 0.217 deg |
-| model.error_deg (model_phase, at most 0.3 deg) | 0.022 deg | 0.020 deg | 0.024 deg |
-| envelope loop crossover | 10.9 kHz | 14.7 kHz | 7.8 kHz |
-| coupled phase margin | 69.1 deg | 63.2 deg | 72.5 deg |
-| coupled damping | 0.93 | 0.74 | 0.98 |
-| overshoot on a control step | 0.001% | 2.2% | 0% |
+| model's delay at 2 MHz | 0.236 deg | 0.238 deg | 0.240 deg |
+| driver's delay at 2 MHz, no mismatch | 0.219 deg | 0.222 deg | 0.217 deg |
+| model.error_deg (model_phase, at most 0.3 deg) | 0.018 deg | 0.016 deg | 0.023 deg |
+| envelope loop crossover | 16.2 kHz | 21.7 kHz | 11.6 kHz |
+| coupled phase margin | 67.5 deg | 61.8 deg | 71.1 deg |
+| coupled damping | 0.88 | 0.71 | 0.98 |
+| overshoot on a control step | 0.11% | 3.2% | 0% |
 
-The model's output impedance and noise are read with each current amplifier at its quiescent current, and come out 1.6 to 1.8 times and 0.7 to 0.8 times the smallsig rows, so the rows below are the figures to use for both. doc/datasheet.md gathers every figure for a user.
+The model holds neither the DC servo nor the DC current. The servo's loop crosses near 9 kHz and has little gain at the carrier, and the phase deck that the model is held to runs with the servo in. The model's output impedance and noise are read with each current amplifier at its quiescent current, and come out 1.7 to 1.9 times and 0.7 to 0.8 times the smallsig rows, so the rows below are the figures to use for both. doc/datasheet.md gathers every figure for a user.
 
 ## Results
 
-All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone of commit 3d48f11 on 23 December 2026, with the circuits, layout and benches of this commit and mult, iamp and cmfb extracted. It ended SIGNOFF PASS, and so did signoff/mult.toml, iamp.toml and cmfb.toml. Rows with mismatch give the range over their 8 fixed-seed samples. The clock buffers were widened in that commit, which moved the delay and test-mode rows by about 0.1 deg and the supply current from 4.18 to 4.36 mA.
+All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone of commit bd89920 on 23 December 2026, the CI run of that commit, with mult, iamp and cmfb extracted. It ended SIGNOFF PASS, and signoff/mult.toml, iamp.toml and cmfb.toml ended SIGNOFF PASS. Rows with mismatch give the range over their 8 fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_tt (drive.iout_ua) | 485 to 515 uA | 495.5 uA | | | met |
-| function (drive.iout_ua) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | met |
-| flatness (flat.flatness_pct) | at most 1% | 0.13% | 0.15% | 0.12% | met |
-| phase_2m (phase.delay_deg) | at most 3 deg | 0.05 to 0.57 deg | 0.07 to 0.55 deg | 0.03 to 0.63 deg | met |
-| zout_1m (smallsig.zout_kohm) | at least 100 kohm | 247 kohm | 226 kohm | 271 kohm | met |
-| thd_1m (drive.thd_dbc) | at most -40 dBc | -63.8 dBc | -62.0 dBc | -65.0 dBc | met |
-| noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 92 pA/rtHz | met |
-| settle (drive.settle_us) | at most 100 us | 30 us | 42 us | 68 us | met |
-| overshoot (drive.overshoot_pct) | at most 10% | 0.02% | 2.6% | 0.21% | met |
-| testmode_1m (testmode.error_deg) | at most 1 deg | 0.08 to 0.14 deg | 0.09 to 0.14 deg | 0.11 to 0.18 deg | met |
-| supply_current (drive.idd_ma) | at most 8 mA | 4.36 mA | | | met |
+| function (drive.iout_ua) | 475 to 525 uA | 495.5 uA | 496.2 uA | 494.9 uA | met |
+| flatness (flat.flatness_pct) | at most 1% | 0.23% | 0.28% | 0.19% | met |
+| phase_2m (phase.delay_deg) | at most 3 deg | 0.03 to 0.25 deg | 0.05 to 0.25 deg | 0.02 to 0.25 deg | met |
+| zout_1m (smallsig.zout_kohm) | at least 100 kohm | 231 kohm | 212 kohm | 251 kohm | met |
+| thd_1m (drive.thd_dbc) | at most -40 dBc | -63.0 dBc | -62.0 dBc | -63.9 dBc | met |
+| noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 100 pA/rtHz | 110 pA/rtHz | 92 pA/rtHz | met |
+| settle (drive.settle_us) | at most 100 us | 35 us | 40 us | 41 us | met |
+| overshoot (drive.overshoot_pct) | at most 10% | 0.36% | 3.8% | 0.01% | met |
+| testmode_1m (testmode.error_deg) | at most 1 deg | 0.06 to 0.12 deg | 0.07 to 0.13 deg | 0.09 to 0.15 deg | met |
+| supply_current (drive.idd_ma) | at most 8 mA | 4.54 mA | | | met |
 | stability (stability.margin_deg) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | met |
 | startup (drive.started) | 1 | 1 | 1 | 1 | met |
-| model_phase (model.error_deg) | at most 0.3 deg | 0.022 deg | 0.020 deg | 0.024 deg | met |
-| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.53 deg | 0.52 deg | 0.52 deg | met |
-| zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 247 kohm | 226 kohm | 271 kohm | missed |
+| model_phase (model.error_deg) | at most 0.3 deg | 0.018 deg | 0.016 deg | 0.023 deg | met |
+| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.53 deg | 0.52 deg | 0.51 deg | met |
+| zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 231 kohm | 212 kohm | 251 kohm | missed |
 
-The benches also print figures of their own beside the rows. After enable the DDA common modes reach vcm within 0.1 V at 7.7 us (tt), 8.7 us (ss_cold) and 7.2 us (ff_hot), 5 us or less after the supply ramp, and the amplitude peaks at 399, 460 and 397 uA on its way to the 80% level of 400 uA. The uncompensated delay at 1 MHz spreads from -1.3 to 2.7 deg over the tt samples (-2.3 to 3.2 at ss_cold, -0.2 to 2.8 at ff_hot). The block decks `mult_offset`, `dda_hold`, `iamp_delay` and `testmode_draws` in benches/blocks.toml trace that spread to the input offset of the cosine multiplier's FVF stage, mostly from its 5-unit PMOS sources. The test mode reads the real delay, so the spread does not reach testmode_1m. In smallsig the held operating point reproduces the running x within 1.7%, and the fully-on switches carry less than 1e-5 % of the output noise. The weakest loop is the positive FVF of the multiplier at x = 0.5 V (46.0 deg at ss_cold).
+The benches also print figures of their own beside the rows.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DC load current in the last test state, 8 samples (testmode.dc_ua) | -0.52 to 0.64 uA | -0.66 to 0.66 uA | -0.48 to 0.71 uA |
+| largest DC load current in a period after power-up (drive.dc_peak_ua) | -25.0 uA | -33.2 uA | -16.5 uA |
+| DC load current within 5 uA from (drive.dc_within_us) | 10 us | 12 us | 9 us |
+| THD at 100 kHz (flat.thd_100k_dbc) | -43.4 dBc | -41.0 dBc | -46.3 dBc |
+| THD at 5 MHz (flat.thd_5m_dbc) | -54.2 dBc | -55.1 dBc | -50.4 dBc |
+| DDA common modes within 0.1 V of vcm (drive.dda_cm_us) | 7.7 us | 8.7 us | 7.2 us |
+| amplitude peak on the way to the 400 uA level (drive.startup_peak_ua) | 418 uA | 529 uA | 397 uA |
+| uncompensated delay at 1 MHz, 8 samples (testmode.uncompensated_deg) | 0.19 to 2.29 deg | -0.47 to 2.61 deg | 0.96 to 2.34 deg |
+| DC servo crossover and margin at 1 kohm (stability.servo_crossover_khz, servo_margin_deg) | 9.2 kHz, 57.2 deg | 8.8 kHz, 53.6 deg | 9.8 kHz, 60.9 deg |
+
+The DC figures count from the start of the 5 us supply ramp. The largest DC falls while the supply ramp ends and the driver starts, and the servo brings it within 5 uA by the times above. The 100 kHz distortion is mostly third harmonic, from the 2f ripple of the envelope loops on x, and the second harmonic that the servo once added is gone (Design failures, servo). The test mode reads the real delay, so the spread of the uncompensated delay does not reach testmode_1m. In smallsig the held operating point reproduces the running x within 1.8%, and the fully-on switches carry less than 1e-5 % of the output noise. The weakest loop is the positive FVF of the multiplier at x = 0.5 V (46.0 deg at ss_cold). smallsig opens the servo's reference at its held points, so noise_1m leaves out the servo's own noise, which its block bench puts at 12.6 to 14.4 pA/rtHz across 1 kohm, about 1 pA/rtHz more in RSS.
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. All three were caught in the CI run above.
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. All three were caught in the CI run of commit bd89920.
 
 | fault | slip | caught by |
 |---|---|---|
-| dda_output_capacitor_slip | the DDA output capacitors written 3.8 um where 38 um was meant | the stability row in signoff/mysdra.toml, -57 deg at ff_hot |
+| dda_output_capacitor_slip | the DDA output capacitors written 3.8 um where 38 um was meant | the stability row in signoff/mysdra.toml, -56.6 deg at ff_hot |
 | iamp_missing_drain_via | one iamp output unit drawn without its drain vias | LVS in signoff/iamp.toml |
-| dda_degeneration_half_length | every DDA degeneration resistor drawn at half its length, which raises the integrators' unity-gain frequency 1.8 times and, in the model, the amplitude loop's crossover at ss_cold from 14.8 to 23.7 kHz with 12.5% of overshoot | the overshoot row in signoff/mysdra.toml, 12.6% at ss_cold |
+| dda_degeneration_half_length | every DDA degeneration resistor drawn at half its length, which raises the integrators' unity-gain frequency about 1.8 times and, in the model, the amplitude loop's crossover at ss_cold from about 22 to 35 kHz against its 52 kHz filter pole | the overshoot row in signoff/mysdra.toml, 14.6% at ss_cold |
 
 ## CPU time
 
-Each bench is one ngspice process on one thread. The times below are the run times of each bench at tt in that run, with 8 benches sharing 8 cores.
+Each bench is one ngspice process on one thread. The times below are the run times of each bench at tt in the CI run of commit bd89920, with 8 benches sharing 8 cores.
 
 | bench | simulated | CPU time at tt |
 |---|---|---|
-| drive | enable, 200 us at 1 MHz | 3.8 minutes |
-| phase | 80 us at 2 MHz, each of 8 samples | 2.6 minutes |
-| flat | 100 us at 100 kHz, 90 us at 1 MHz and 90 us at 5 MHz | 9.3 minutes |
-| testmode | 140 us at 1 MHz, each of 8 samples | 2.9 minutes |
-| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 1.2 minutes |
-| stability | .ac of nine local loops | 10 seconds |
-| model | the three model decks, then 80 us of the driver at 2 MHz | 4.3 minutes |
+| drive | enable, 200 us at 1 MHz | 10.4 minutes |
+| phase | 60 us at 2 MHz, each of 8 samples | 4.4 minutes |
+| flat | 100 us at 100 kHz, 70 us at 1 MHz and 70 us at 5 MHz | 18.4 minutes |
+| testmode | 120 us at 1 MHz, each of 8 samples | 5.9 minutes |
+| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 3.3 minutes |
+| stability | .ac of eleven local loops | 33 seconds |
+| model | the three model decks, then 60 us of the driver at 2 MHz | 7.1 minutes |
 
-The whole `.ci/run` took 30.8 minutes on 8 cores, 178 CPU-minutes in all, against the 30 minutes that CI aims at and the 150 CPU-minutes of the plan's budget. The model bench adds about 14 CPU-minutes and the fault that reruns the drive bench at three corners about 12. Drawing, extracting and merging the core take under a minute.
+The whole `.ci/run` took 59.5 minutes on 8 cores, 395 CPU-minutes in all, against the 30 minutes that CI aims at and the 150 CPU-minutes of the plan's budget. The machine of that run is slower than the one of the earlier whole runs. The phase deck of the commit before the servo took 5.8 minutes at tt on it, alone with one other run, where it took 2.6 minutes in the CI run of commit 3d48f11 with 8 benches sharing 8 cores, and the same deck with the servo took 5.4 minutes beside it. The fault that reruns the drive bench at three corners adds about 30 CPU-minutes. Drawing, extracting and merging the core take under a minute.
 
 ## Test-mode procedure
 

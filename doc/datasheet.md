@@ -28,10 +28,11 @@ Mysdra does the following for you:
 
 - It drives a differential sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz, on one 4.5 to 5.5 V supply.
 - It sets the amplitude from a differential DC control voltage, whose sign sets the polarity.
-- It holds the phase of the load current to your quadrature clock edges, within 0.72 deg at 2 MHz over mismatch and corners.
-- It keeps the amplitude flat within 0.16% from 100 kHz to 5 MHz, so you need not retune it when you change the carrier.
+- It holds the phase of the load current to your quadrature clock edges, within 0.25 deg at 2 MHz over mismatch and corners.
+- It keeps the amplitude flat within 0.28% from 100 kHz to 5 MHz, so you need not retune it when you change the carrier.
 - It lets a production tester read the driver's uncompensated phase with a DC meter on one pin.
-- It offers a differential output impedance of at least 226 kohm and a THD of -62 dBc or better at 1 MHz.
+- It offers a differential output impedance of at least 212 kohm and a THD of -62 dBc or better at 1 MHz.
+- It holds the DC load current within 0.71 uA of zero over mismatch and corners, so the electrodes see no polarising current.
 
 ## Ports
 
@@ -89,50 +90,58 @@ The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors
 
 ### Clocks
 
-You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.34 ns after the gap centre at the clock source at tt in the model bench of the CI run of 23 December 2026, which is 0.25 deg at 2 MHz. The chop block bench reads 0.40 ns (tt) and 0.43 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
+You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.35 ns after the gap centre at the clock source at tt in the model bench of the CI run of commit bd89920, which is 0.25 deg at 2 MHz. The chop block bench reads 0.40 ns (tt) and 0.43 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
 
 ### Control voltage
 
-The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model bench of the CI run of 23 December 2026 gives Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
+The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model bench of the CI run of commit bd89920 gives Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
 
 If you fix the control at 0.32167 V, the value that gives 500 uA with the model's nominal tt parameters, the model gives 452.4 uA at ss_cold and 560.2 uA at ff_hot, 9.5% low and 12.0% high, while mismatch adds at most 0.91% (3 sigma) within a corner (Model sigma run, section Untrimmed amplitude at 1 MHz).
 
 ## Electrical characteristics
 
-Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of 23 December 2026 come from the one whole `signoff run signoff/mysdra.toml` that CI made on a clean clone (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other eight blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model bench of the CI run of 23 December 2026 come from the bench `model` of that same run at each corner, which ran the model's block decks on the same netlists and the phase deck beside them. `make parameters` repeats it outside CI. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma`. The sigma run's 16 mismatch samples a corner use the schematics of every block.
+Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of commit bd89920 come from the one whole `signoff run signoff/mysdra.toml` that CI made on a clean clone of that commit on 23 December 2026 (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other nine blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model bench of that CI run come from the bench `model` at each corner, which ran the model's block decks on the same netlists and the phase deck beside them. `make parameters` repeats it outside CI. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma` on the circuits before the DC servo, which the model does not hold. The sigma run's 16 mismatch samples a corner use the schematics of every block.
 
 | parameter | condition | limit | typ (tt) | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|---|
-| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA | | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.1 uA | 494.2 uA | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.13% | 0.15% | 0.12% | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.05 to 0.57 deg | 0.07 to 0.55 deg | 0.03 to 0.63 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.53 deg | 0.52 deg | 0.52 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 247 kohm | 226 kohm | 271 kohm | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 247 kohm, missed | 226 kohm, missed | 271 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -63.8 dBc | -62.0 dBc | -65.0 dBc | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| output current noise | 1 MHz, .noise estimate with the loops held (noise_1m) | at most 300 pA/rtHz | 99 pA/rtHz | 109 pA/rtHz | 92 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| settling from enable | to 1% of final (settle) | at most 100 us | 30 us | 42 us | 68 us | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.02% | 2.6% | 0.21% | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| amplitude peak at start-up | on the way to the 80% level of 400 uA | | 399 uA | 460 uA | 397 uA | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp | | 7.7 us | 8.7 us | 7.2 us | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.08 to 0.14 deg | 0.09 to 0.14 deg | 0.11 to 0.18 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| uncompensated delay | 1 MHz, quadrature loop held, 8 samples | | -1.3 to 2.7 deg | -2.3 to 3.2 deg | -0.2 to 2.8 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.36 mA | | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| local loop phase margin | worst of nine local loops (stability) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
-| DC output current | test-mode bench, 75 to 80 us, 8 samples a corner | under 5 uA (plan) | | -20.6 uA, not met | | schematic with mult, iamp and cmfb extracted | CI run of 23 December 2026 |
+| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA |  |  | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.2 uA | 494.9 uA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.23% | 0.28% | 0.19% | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.03 to 0.25 deg | 0.05 to 0.25 deg | 0.02 to 0.25 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.53 deg | 0.52 deg | 0.51 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 231 kohm | 212 kohm | 251 kohm | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 231 kohm, missed | 212 kohm, missed | 251 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -63.0 dBc | -62.0 dBc | -63.9 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| THD of the load current | 100 kHz |  | -43.4 dBc | -41.0 dBc | -46.3 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| THD of the load current | 5 MHz |  | -54.2 dBc | -55.1 dBc | -50.4 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| output current noise | 1 MHz, .noise estimate with the loops held and the servo off (noise_1m) | at most 300 pA/rtHz | 100 pA/rtHz | 110 pA/rtHz | 92 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| DC servo's share of the output noise | 1 MHz, across 1 kohm, servo block bench |  | 13.5 pA/rtHz | 12.6 pA/rtHz | 14.4 pA/rtHz | schematic, servo block bench | crossings run (Crossings, section Results) |
+| settling from enable | to 1% of final (settle) | at most 100 us | 35 us | 40 us | 41 us | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.36% | 3.8% | 0.01% | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| amplitude peak at start-up | on the way to the 80% level of 400 uA |  | 418 uA | 529 uA | 397 uA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp |  | 7.7 us | 8.7 us | 7.2 us | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| DC load current | test-mode bench, last 5 periods of the last state, 8 samples | under 5 uA (plan) | -0.52 to 0.64 uA | -0.66 to 0.66 uA | -0.48 to 0.71 uA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| DC load current after power-up | largest mean over one period, from the start of the supply ramp |  | -25.0 uA | -33.2 uA | -16.5 uA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| DC load current after power-up | time from the start of the supply ramp after which it stays within 5 uA |  | 10 us | 12 us | 9 us | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| DC servo loop | crossover and phase margin at 1 kohm |  | 9.2 kHz, 57.2 deg | 8.8 kHz, 53.6 deg | 9.8 kHz, 60.9 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| DC servo loop | phase margin at 100 ohm |  | 69.7 deg | 66.0 deg | 73.3 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.06 to 0.12 deg | 0.07 to 0.13 deg | 0.09 to 0.15 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| uncompensated delay | 1 MHz, quadrature loop held, 8 samples |  | 0.19 to 2.29 deg | -0.47 to 2.61 deg | 0.96 to 2.34 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.54 mA | 5.01 mA | 4.34 mA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| local loop phase margin | worst of eleven local loops (stability) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| output common mode, driver | largest excursion from vdd/2 over the last 10 periods at 1 MHz | within 100 mV (plan) | 13.4 mV | 13.1 mV | 14.9 mV | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
 | output common mode | iamp pair with cmfb at 100 kHz, 1 MHz and 5 MHz, largest excursion from vdd/2 | within 100 mV (plan) | 11.5 mV | 8.8 mV | 25.3 mV | schematic, iamp block bench | crossings run (Crossings, section Results) |
-| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.022 deg | 0.020 deg | 0.024 deg | model against schematic with mult, iamp and cmfb extracted | model bench of the CI run of 23 December 2026 |
-| delay at 2 MHz, model | no mismatch | | 0.239 deg | 0.242 deg | 0.241 deg | model | model bench of the CI run of 23 December 2026 |
-| delay at 2 MHz, driver | phase bench, no mismatch | | 0.217 deg | 0.222 deg | 0.217 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of 23 December 2026 |
-| envelope loop crossover | both loops | | 10.9 kHz | 14.7 kHz | 7.8 kHz | model | model bench of the CI run of 23 December 2026 |
-| amplitude loop phase margin | alone | | 75.4 deg | 68.6 deg | 80.6 deg | model | model bench of the CI run of 23 December 2026 |
-| coupled phase margin | both loops closed, 5 MHz carrier rotation | | 69.1 deg | 63.2 deg | 72.5 deg | model | model bench of the CI run of 23 December 2026 |
-| amplitude loop damping | alone | | 0.96 | 0.77 | 1.00 | model | model bench of the CI run of 23 December 2026 |
-| coupled damping | both loops closed, 5 MHz carrier rotation | | 0.93 | 0.74 | 0.98 | model | model bench of the CI run of 23 December 2026 |
-| overshoot, model | control step, share of the step | | 0.001% | 2.2% | 0% | model | model bench of the CI run of 23 December 2026 |
-| settling, model | control step, to 1% | | 44.5 us | 42.8 us | 77.6 us | model | model bench of the CI run of 23 December 2026 |
+| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.018 deg | 0.016 deg | 0.023 deg | model against schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit bd89920 |
+| delay at 2 MHz, model | no mismatch |  | 0.236 deg | 0.238 deg | 0.240 deg | model | model bench of the CI run of commit bd89920 |
+| delay at 2 MHz, driver | phase bench, no mismatch |  | 0.219 deg | 0.222 deg | 0.217 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit bd89920 |
+| envelope loop crossover | both loops |  | 16.2 kHz | 21.7 kHz | 11.6 kHz | model | model bench of the CI run of commit bd89920 |
+| amplitude loop phase margin | alone |  | 73.8 deg | 67.2 deg | 79.2 deg | model | model bench of the CI run of commit bd89920 |
+| coupled phase margin | both loops closed, 5 MHz carrier rotation |  | 67.5 deg | 61.8 deg | 71.1 deg | model | model bench of the CI run of commit bd89920 |
+| amplitude loop damping | alone |  | 0.91 | 0.74 | 1.00 | model | model bench of the CI run of commit bd89920 |
+| coupled damping | both loops closed, 5 MHz carrier rotation |  | 0.88 | 0.71 | 0.98 | model | model bench of the CI run of commit bd89920 |
+| overshoot, model | control step, share of the step |  | 0.11% | 3.2% | 0% | model | model bench of the CI run of commit bd89920 |
+| settling, model | control step, to 1% |  | 27.2 us | 30.2 us | 50.0 us | model | model bench of the CI run of commit bd89920 |
 | amplitude flatness, model | 47 frequencies from 100 kHz to 5 MHz | at most 1% | 0.091% | 0.116% | 0.071% | model | Model frequency sweep, 23 December 2026 |
 | peak load current, model | 1 MHz, control set for 500 uA as the benches set it | 475 to 525 uA | 495.13 uA | 495.90 uA | 494.35 uA | model | Model frequency sweep, 23 December 2026 |
 | phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.597 deg | 0.604 deg | 0.602 deg | model | Model frequency sweep, 23 December 2026 |
@@ -148,22 +157,24 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | untrimmed current, model | 1 MHz, control fixed at 0.32167 V, mean of 16 samples | | 500.0 uA | 452.4 uA | 560.2 uA | model, schematic block decks | Model sigma run, 23 December 2026 |
 | untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 0.83% | 0.77% | 0.91% | model, schematic block decks | Model sigma run, 23 December 2026 |
 
-The DC output current spreads from -20.6 uA (ss_cold) to +5.8 uA over the 8 samples at each corner, against the 5 uA that the electrodes allow. Mismatch between the two current amplifiers sets it, and no circuit holds the differential DC yet, so this figure is not met and stands as an open item. Only the worst sample's corner was recorded, so the other cells are empty.
+The DC servo holds the DC load current within 0.71 uA of zero over the 8 samples at every corner, against the 5 uA that the electrodes allow. Without it, mismatch between the two sides of the current amplifiers and multipliers left up to 20.6 uA at ss_cold. After power-up the DC peaks while the supply ramp ends and the driver starts, and it is within 5 uA by 12 us at the latest. smallsig opens the servo's reference at its held points, so noise_1m leaves out the servo's noise, and the servo block bench puts that share at 12.6 to 14.4 pA/rtHz across 1 kohm, about 1 pA/rtHz more in RSS. Its 2 Mohm sense legs stay in smallsig, so zout_1m holds their load.
+
+At 100 kHz the distortion is mostly third harmonic, which the 2f ripple of the envelope loops makes on x, and it is -41.0 dBc at worst (ss_cold). Only 1 MHz has a THD limit.
 
 The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and of at most 0.46 of the filter pole at ss_cold with a damping of at least 0.65 there, and for a quadrature crossover of at least 8 kHz at every corner with a coupled margin of at least 60 deg (Mysdra architecture, section Budgets). The model puts both loops at 11.6 kHz at ff_hot and at 21.7 kHz at ss_cold, which is 0.42 of the 51.5 kHz filter pole there, with a coupled damping of 0.71 and a coupled margin of 61.8 deg, so every target is met. The margin at ss_cold is thin because the loop factor follows the squarers' mobility and spreads 2.8 to 1 from ss_cold to ff_hot, while the DDA's res_high_po degeneration takes back only 1.4 to 1 of it. The filter has no capacitor of its own, so the DDA input gates set its pole.
 
-At 2 MHz the model's delay is the sum of the terms below, at tt. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
+At 2 MHz the model's delay is the sum of the terms below, at tt in the model bench of the CI run of commit bd89920. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
 
 | term at 2 MHz, tt | delay |
 |---|---|
-| quadrature demodulator edge | 0.246 deg |
-| pin capacitance, 0.19 pF on each output into 1 kohm | 0.068 deg |
+| quadrature demodulator edge | 0.250 deg |
+| pin capacitance, 0.17 pF on each output into 1 kohm | 0.061 deg |
 | loop residual | 0.002 deg |
 | quadrature offset and 2f ripple | under 0.001 deg |
 | sine pins behind their sources | -0.077 deg |
-| total, model | 0.239 deg |
+| total, model | 0.236 deg |
 
-The model holds the transistors' delay within 0.03 deg at 2 MHz and within 0.09 deg at 5 MHz. Its 3-sigma delay at 2 MHz stays inside the 3 deg limit at every corner, as the 8 transistor samples do. Its sampled uncompensated delay at tt spreads from 0.15 to 2.16 deg, narrower than the -1.3 to 2.7 deg of the transistor samples, so for the spread that a tester will read you should use the transistor range. It gives 1.6 to 1.8 times the transistors' output impedance and 0.70 to 0.83 times their noise at 1 MHz. The model's output impedance holds only the current amplifiers' outputs and the sense resistors, so for output impedance and noise you should use the transistor rows.
+The model holds the transistors' delay within 0.03 deg at 2 MHz and within 0.10 deg at 5 MHz. Its 3-sigma delay at 2 MHz stays inside the 3 deg limit at every corner, as the 8 transistor samples do. Its sampled uncompensated delay at tt spreads from 0.15 to 2.16 deg, close to the 0.19 to 2.29 deg of the transistor samples, but for the spread that a tester will read you should use the transistor range. It gives 1.7 to 1.9 times the transistors' output impedance and 0.69 to 0.83 times their noise at 1 MHz. At 100 kHz it understates the 2f ripple's pull on the fundamental. Its flatness is at most 0.12%, while the transistors' is up to 0.28% (ss_cold), mostly because their 100 kHz amplitude lies 0.19% below their 1 MHz amplitude there, so for flatness you should use the transistor rows too. The model's output impedance holds only the current amplifiers' outputs and the sense resistors, so for output impedance and noise you should use the transistor rows.
 
 
 ## Typical curves
@@ -184,7 +195,7 @@ Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between -
 
 ## Layout
 
-The output path's core, mult, iamp and cmfb, is drawn by one Magic Tcl script from the kit's device generators. Each block passed DRC in KLayout and Magic with zero errors, matched in LVS with netgen, and met its own row on its extraction at the three corners in the CI run of 23 December 2026. The driver's benches simulate these three blocks from their extraction, with capacitance only and each set of equal parallel units merged into one instance.
+The output path's core, mult, iamp and cmfb, is drawn by one Magic Tcl script from the kit's device generators. Each block passed DRC in KLayout and Magic with zero errors, matched in LVS with netgen, and met its own row on its extraction at the three corners in the CI run of commit bd89920. The driver's benches simulate these three blocks from their extraction, with capacitance only and each set of equal parallel units merged into one instance.
 
 | block | size | matching | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -204,19 +215,19 @@ The output common-mode loop, with its integrating capacitor as four MIM units at
 
 ![cmfb layout](figures/layout_cmfb.png)
 
-The other eight blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf and bias) are not drawn, and neither is the top level that joins the blocks, so no floorplan, routing between blocks or pin placement exists yet. The drawn cmfb degeneration resistors extract near 159 kohm where the schematic meant 135 kohm, because the extraction names the kit's res_high_po_0p35 model and each segment joint adds resistance. The driver simulates the drawn value and meets its rows with it (Design failures, cmfb).
+The other nine blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias and servo) are not drawn, and neither is the top level that joins the blocks, so no floorplan, routing between blocks or pin placement exists yet. The drawn cmfb degeneration resistors extract near 159 kohm where the schematic meant 135 kohm, because the extraction names the kit's res_high_po_0p35 model and each segment joint adds resistance. The driver simulates the drawn value and meets its rows with it (Design failures, cmfb).
 
 ## What is not checked
 
-- ngspice has no periodic noise analysis, so the noise figure is a .noise estimate with the loops held at their operating point, not a measurement of the running, clocked driver.
-- Only mult, iamp and cmfb are drawn. The other eight blocks are simulated from their schematics with estimated wire loads, and the extraction holds capacitance only, with no wire resistance. Antenna and density rules are not run.
-- The DC output current reaches -20.6 uA at ss_cold against the 5 uA that the electrodes allow, and no circuit holds it yet.
-- The stretch output impedance of 300 kohm is missed, 226 kohm at ss_cold. `make zout-split` puts 1.78 of the 2.95 uS at 1 MHz in the envelope filter legs, whose outputs the DDA input gates hold at AC ground, and 1.09 uS in the current amplifiers at their peak. Three attempts reached at best 276 kohm in an undrawn copy (Design failures).
-- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (12.6%) in the CI run of 23 December 2026, where the model predicts 12.5%. It is one fault, not a search over slips.
+- ngspice has no periodic noise analysis, so the noise figure is a .noise estimate with the loops held at their operating point and the servo's reference open, not a measurement of the running, clocked driver. The servo's own share comes from its block bench.
+- Only mult, iamp and cmfb are drawn. The other nine blocks are simulated from their schematics with estimated wire loads, and the extraction holds capacitance only, with no wire resistance. Antenna and density rules are not run.
+- The stretch output impedance of 300 kohm is missed, 212 kohm at ss_cold, where it was 226 kohm before the servo's 2 Mohm sense legs joined the outputs. Before the servo, `make zout-split` put 1.78 of the 2.95 uS at 1 MHz in the envelope filter legs, whose outputs the DDA input gates hold at AC ground, and 1.09 uS in the current amplifiers at their peak. Three attempts reached at best 276 kohm in an undrawn copy (Design failures).
+- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (14.6%) in the CI run of commit bd89920. It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
-- The crossings ran once outside CI, on the schematics of every block with the circuits of commit e7abbaf, so the drawn core was not simulated at the crossings.
-- The model's mismatch samples run the block decks on the schematics of every block, the drawn core included, and their uncompensated delay spreads less than the transistors'.
+- The model holds neither the DC servo nor the DC load current, and the sweeps and the sigma run were made on the circuits before the servo.
+- The crossings ran once outside CI on the schematics of every block, and the servo and drive benches ran again there on the final servo, so the drawn core was not simulated at the crossings.
+- The model's mismatch samples run the block decks on the schematics of every block, the drawn core included.
 - The model is compared with the transistors only on the delay at 2 MHz. Its figures at other frequencies and loads are compared with the transistors only where a CI row gives a figure (flatness and delay at 5 MHz into 1 kohm, output impedance and noise at 1 MHz).
-- In the CI run the flat and smallsig benches found their operating points only through ngspice's transient fallback. smallsig checks its held point against the running x (within 1.7%), and flat reads its figures only once two windows agree.
-- The whole driver's output common mode is printed by the drive bench but was not recorded from the CI run, so the output common mode above is the iamp block bench's figure.
+- In the CI run the flat and smallsig benches found their operating points only through ngspice's transient fallback. smallsig checks its held point against the running x (within 1.8%), and flat reads its figures only once two windows agree.
+- The servo's start-up is read only from the drive bench, whose supply ramps from 0 V in 5 us, at each corner and crossing.
 - Supply current is checked at tt alone, as the specification asks.
