@@ -1,7 +1,8 @@
 DC servo with the current amplifier pair, its CMFB and the load
 * The inputs carry 2 uA of imposed difference, which gives about 10 uA of DC load
 * current without the servo. The deck reads the DC current that remains, the servo's
-* loop gain by current injection at the amplifier inputs, and a 100 kHz run.
+* loop gain by current injection at the amplifier inputs, the harmonics of a 100 kHz
+* run, and the servo's share of the output noise at 1 MHz.
 .param iq=70u
 .param imbalance=2u
 .param ipk=50u
@@ -100,7 +101,8 @@ let input_ripple_mv = 1000*(input_high-input_low)
 let dc_early_ua = 1e6*dc_early
 
 * harmonics of the load current over the last period
-* The carrier is the deck's freq, 100 kHz. Ripple at the servo's diode makes the second.
+* The carrier is the deck's freq, 100 kHz. A servo whose mirror diode ripples with the
+* clipped integrator current makes a second harmonic here.
 let omega = 2*pi*100e3
 let cos1 = i(vload)*cos(omega*time)
 let sin1 = i(vload)*sin(omega*time)
@@ -114,7 +116,7 @@ meas tran c2 integ cos2 from=140u to=150u
 meas tran s2 integ sin2 from=140u to=150u
 meas tran c3 integ cos3 from=140u to=150u
 meas tran s3 integ sin3 from=140u to=150u
-if length(s3) <> 1
+if length(c1) <> 1 | length(s1) <> 1 | length(c2) <> 1 | length(s2) <> 1 | length(c3) <> 1 | length(s3) <> 1
   echo "ERROR: no harmonics"
   quit 1
 end

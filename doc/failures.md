@@ -37,6 +37,6 @@ Each note gives the failure, its cause and the fix.
 | servo | The first servo left up to 3.2 uA at 75 to 80 us of the test-mode bench at ss_cold. | The bench's operating point sits at the cosine peak, so the servo nulled the instantaneous quadrature current there and started the run up to 37 uA off, and its 5.5 kHz crossover settled too slowly. | A 5 pF integrator and 0.7 pF filter capacitors cross at about 14 kHz, and the test-mode bench reads -1.48 to +0.32 uA at ss_cold. |
 | servo | With an 8 uA correction pair, samples 4 and 5 of the test-mode bench at ss_cold still carried 5.3 uA at 120 us. | The pair moves the load current by about ten times its tail, 34 uA at ss_cold and 4.5 V, while the iamp and multiplier mismatch reach 17 uA at one sigma. Those samples ran the pair into its end. | The correction tail is four times the reference, 16 uA, for about 60 uA of range at ss_cold and 4.5 V. |
 | servo | After power-up the servo pushed about 40 uA of DC into the load for the first 100 us. | Its hold capacitor went to vss alone, so hold started at 0 V, far from its balanced level one PMOS Vsg below vdd, and the integrator slewed back at 0.25 uA. A split of the capacitor three to one between vdd and vss matched that level only near tt, because the load's Vsg runs from 0.5 V (ff_hot) to 1.75 V (ss_cold). With a filter capacitor from the diode to vdd as well, the drive bench at the crossings read 88 uA (ss_cold_passive_low) and 75 uA (ff_hot_4v5) of DC after the start, within 5 uA only after 55 and 34 us. | The integrating capacitor sits between hold and the diode, so it starts at 0 V with the correction pair balanced. |
-| servo | At 100 kHz the servo put a second harmonic of -40 dBc into the load current, 1.18% THD in its block bench at tt. | The two RC sections leave about 270 mV of carrier at the integrator's input, which clips its weak-inversion pair. The diode side of its mirror then carries the log of a current that swings from zero to the tail, and that node is also the reference of the correction pair. | With the integrating capacitor between hold and the diode, half the pair's difference flows through the capacitor and both loads carry half the tail, so the diode stays still even while the pair clips. The block bench reads the second harmonic at -87.2 to -90.0 dBc and the third at -64.3 to -67.0 dBc over the three corners. The lead that the diode's own signal had given is gone, so the crossover is 8.7 to 9.8 kHz for a margin of 53.7 to 60.9 deg. |
+| servo | At 100 kHz the servo put a second harmonic of -40 dBc into the load current, 1.18% THD in its block bench at tt. | The two RC sections leave about 270 mV of carrier at the integrator's input, which clips its weak-inversion pair. The diode side of its mirror then carries the log of a current that swings from zero to the tail, and that node is also the reference of the correction pair. | With the integrating capacitor between hold and the diode, half the pair's difference flows through the capacitor and both loads carry half the tail, so the diode stays still even while the pair clips. The block bench reads the second harmonic at -87.2 to -90.0 dBc and the third at -64.3 to -67.0 dBc over the three corners. The phase advance that the diode's own signal had given is gone, so the crossover is 8.7 to 9.8 kHz for a margin of 53.7 to 60.9 deg. |
 | smallsig | With the servo in, the held operating point missed the running x by 40%. | The servo takes the held drive for a DC error and cancels it. | smallsig opens the servo's reference for its held points, so the servo carries no current there and its noise is not in noise_1m. Its 2 Mohm sense legs stay in, and zout at ss_cold falls from 226 to 212 kohm. |
 | flat, testmode | The first whole run with the servo gave no flatness at tt, because flat's two 100 kHz windows at 60 and 70 us differed by 0.104% against the 0.1% agreement, and no test-mode error for tt sample 4, whose record held two equal time points. | The operating point sits at the cosine peak, so the servo starts about 20 uA off and decays with a 9 kHz loop, which moved the 100 kHz amplitude by 0.1% until 70 us. wrdata printed six digits, so two time steps 0.04 ns apart near a clock edge at 62.5 us printed as one time. | flat runs its 100 kHz case to 100 us, and every bench that writes a record sets numdgt to 12. The rerun at tt reads a flatness of 0.23% and all eight test-mode samples. |
