@@ -33,13 +33,20 @@ merged: layout
 		signoff extract signoff/$$block.toml $$block; \
 		$(PYTHON) -m mysdra.merge build/extracted/$$block.spice build/merged/$$block.spice; \
 	done
+	@touch $(MERGED)
+
+# The driver's benches read the merged core, so every target that simulates
+# signoff/mysdra.toml first brings it up to date, on a fresh clone too.
+MERGED := build/merged/done
+$(MERGED): layout/core.tcl mysdra/merge.py $(foreach block,$(BLOCKS),circuits/$(block).spice signoff/$(block).toml)
+	@$(MAKE) --no-print-directory merged
 
 # small pictures of the drawn blocks for the docs
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py $(BLOCKS)
 
 # main job, the drive bench at the typical corner
-drive:
+drive: $(MERGED)
 	signoff sim signoff/mysdra.toml drive --corner tt
 
 # every sign-off configuration and the tests
@@ -59,20 +66,20 @@ signoff:
 
 # one bench at one corner, for example make bench-phase CORNER=ss_cold
 CORNER ?= tt
-bench-%:
+bench-%: $(MERGED)
 	signoff sim signoff/mysdra.toml $* --corner $(CORNER)
 
 # every block bench at the typical corner
-blocks:
+blocks: $(MERGED)
 	@set -e; for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CORNER); done
 
-# the crossings, once outside CI, each block bench at the lock's corners and at each
-# crossing, the driver at each crossing, then the table of doc/crossings.md
-CROSSINGS := ss_cold_passive_low ff_hot_4v5 ff_hot_passive_high
+# the crossings, once outside CI, each block bench and the stability bench at the lock's
+# corners and at each crossing, the driver at each crossing, then the table of doc/crossings.md
+CROSSINGS := ss_cold_passive_low ff_hot_4v5 ff_hot_passive_high ff_cold_5v5 ss_cold_5v5
 CROSSING_JOBS ?= 6
-crossings:
+crossings: $(MERGED)
 	@mkdir -p build/crossings
-	@for corner in tt ss_cold ff_hot $(CROSSINGS); do for bench in $(BLOCK_BENCHES) drive; do \
+	@for corner in tt ss_cold ff_hot $(CROSSINGS); do for bench in $(BLOCK_BENCHES) stability drive; do \
 		case "$$bench.$$corner" in drive.tt|drive.ss_cold|drive.ff_hot) continue;; esac; \
 		echo "$$bench $$corner"; \
 	done; done | xargs -P $(CROSSING_JOBS) -n 2 sh -c 'echo "== crossing $$0 $$1"; \
@@ -82,7 +89,7 @@ crossings:
 	$(PYTHON) -m mysdra.crossings build/crossings
 
 # output admittance split at 1 MHz on the drawn core, outside CI
-zout-split: merged
+zout-split: $(MERGED)
 	signoff sim benches/analysis.toml zout_split --corner ss_cold --out build/zout_split
 
 # the model's long sweeps and sigma run, outside CI
@@ -96,7 +103,7 @@ model_parameters = build/model/$(1)/spec/model/$(1)/parameters.json
 # the model's nominal parameters and its delay against the driver, one run a corner
 parameters: $(foreach corner,$(MODEL_CORNERS),$(call model_parameters,$(corner)))
 
-build/model/%/parameters.json: $(MODEL_SOURCES)
+build/model/%/parameters.json: $(MODEL_SOURCES) $(MERGED)
 	@corner=$(firstword $(subst /, ,$*)); mkdir -p build/model; \
 	echo "== model parameters at $$corner"; \
 	{ signoff sim signoff/mysdra.toml model --corner $$corner --out build/model/$$corner 2>&1; \

@@ -1,6 +1,6 @@
 """Crossings table
 
-Reads the block and drive bench logs that `make crossings` leaves in a folder,
+Reads the block, stability and drive bench logs that `make crossings` leaves in a folder,
 BENCH.CORNER.log each, and writes their main figures as the table of
 doc/crossings.md, between its two marker lines. A missing log or figure stops
 the run with exit 1.
@@ -10,7 +10,8 @@ import os
 import re
 import sys
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_passive_low", "ff_hot_4v5", "ff_hot_passive_high"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_passive_low", "ff_hot_4v5", "ff_hot_passive_high",
+           "ff_cold_5v5", "ss_cold_5v5"]
 LOCK_CORNERS = CORNERS[:3]
 FIGURES = {
     "chop": ["edge_ns", "clock_delay_ns"],
@@ -23,6 +24,8 @@ FIGURES = {
     "iamp": ["zout_kohm", "phase_2m_deg", "thd_dbc", "iin_low_v", "cm_error_mv"],
     "cmfb": ["cmfb_margin_deg", "cm_dc_mv", "cm_2f_mv"],
     "servo": ["dc_run_ua", "crossover_khz", "margin_deg", "second_dbc", "third_dbc", "servo_noise_pa"],
+    "stability": ["cmfb_margin_deg", "dda_cm_margin_deg", "fvf_margin_deg", "tbuf_margin_deg",
+                  "servo_crossover_khz", "servo_margin_deg", "margin_deg"],
     "drive": ["iout_ua", "thd_dbc", "settle_us", "overshoot_pct", "idd_ma", "dc_peak_ua", "dc_within_us", "started"],
 }
 BEGIN = "<!-- crossings table, written by make crossings -->"
