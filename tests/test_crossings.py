@@ -29,9 +29,9 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     write_logs(tmp_path)
     rows = crossings.table(tmp_path).splitlines()
     lpf = next(row for row in rows if row.startswith("| lpf | pole_khz"))
-    assert lpf == "| lpf | pole_khz | 0.5 | 1.5 | 2.5 | 3.5 | 4.5 | 5.5 |"
+    assert lpf == "| lpf | pole_khz | 0.5 | 1.5 | 2.5 | 3.5 | 4.5 | 5.5 | 6.5 | 7.5 |"
     drive = next(row for row in rows if row.startswith("| drive | iout_ua"))
-    assert drive == "| drive | iout_ua |  |  |  | 3.5 | 4.5 | 5.5 |"
+    assert drive == "| drive | iout_ua |  |  |  | 3.5 | 4.5 | 5.5 | 6.5 | 7.5 |"
 
 
 def test_missing_log_fails(tmp_path):
