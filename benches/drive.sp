@@ -1,4 +1,4 @@
-* Drive bench, enable and control step at 1 MHz into 1 kohm
+* Drive bench, enable at the full control and a control step at 1 MHz into 1 kohm
 .include circuits/mysdra.spice
 .param freq=1e6 vctl_full=0.3183 ctl_initial=0.8 step_time=120u ramp=5u ramped=1
 .include benches/stimulus.spice

@@ -1,5 +1,5 @@
 * Bias distribution
-.subckt bias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf vdd vss
+.subckt bias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf ib_guard vdd vss
 
 * input diode, L=4 so the copy holds 10 uA at any drain voltage
 xnin ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -17,6 +17,7 @@ xp5 ib_iamp_p pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48
 xp6 ib_iamp_n pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xp7 ib_cmfb pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xp8 ib_tbuf pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xp9 ib_guard pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * vcm divider, 125 kohm a side for 20 uA at 5 V
 * The gates of dda_q's pair c put about 20 pF on vcm beside the decoupling, so the

@@ -11,11 +11,12 @@
 .include tbuf.spice
 .include bias.spice
 .include servo.spice
+.include guard.spice
 
 .subckt mysdra vdd vss sinp sinn cosp cosn clki clkib clkq clkqb vctlp vctln ibias tm0 tm1 ioutp ioutn atest
 
 * bias and mid-rail
-xbias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf vdd vss bias
+xbias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf ib_guard vdd vss bias
 
 * sense resistors
 xrsense outp ioutp ioutn outn vss rsense
@@ -37,8 +38,8 @@ xlpf_qp dqp_p dqp_n fqp_p fqp_n vss lpf
 xlpf_qn dqn_p dqn_n fqn_p fqn_n vss lpf
 xlpf_c vctlp vctln fc_p fc_n vss lpf
 
-* amplitude loop
-xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p vcm vss vdd cms_i cms_i ib_dda_i vdd vss dda
+* amplitude loop, held from power-up until the current path is up
+xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p vcm hold_i holdb_i cms_i cms_i ib_dda_i vdd vss dda
 
 * quadrature loop, held at zero in test mode
 xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_dda_q vdd vss dda
@@ -58,4 +59,7 @@ xtbuf tsel atest atest ib_tbuf vdd vss tbuf
 
 * differential DC servo, last so that the other blocks keep their mismatch draws
 xservo outp outn ia_p ia_n vdd vss servo
+
+* start-up hold and current limit of the envelope loops, after the servo for the same reason
+xguard ia_p ia_n xi_p xi_n xq_p xq_n hold_i holdb_i ib_guard vdd vss guard
 .ends mysdra

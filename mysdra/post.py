@@ -40,12 +40,17 @@ def drive(arguments):
     period = 1.0 / frequency
     print(f"drive: {len(time)} points to {time[-1] * 1e6:.1f} us", flush=True)
 
-    # envelope before and after the control step
-    ends_before, before = measure.envelope(time, wave["iload"], frequency, 5e-6, step)
-    ends_after, after = measure.envelope(time, wave["iload"], frequency, step, stop)
+    # envelope from enable at the full control, at the lower control, and after the step
+    dip = arguments.dip if arguments.dip is not None else step / 2
+    if not 5e-6 < dip < step < stop:
+        raise measure.MeasureError("the control dip must come after enable and before the step")
+    ends_startup, startup = measure.envelope(time, wave["iload"], frequency, 5e-6, dip)
+    _, before = measure.envelope(time, wave["iload"], frequency, dip, step)
+    _, after = measure.envelope(time, wave["iload"], frequency, step, stop)
+    amplitude_startup = startup[-SETTLE_WINDOW:].mean()
     amplitude_before = before[-SETTLE_WINDOW:].mean()
     amplitude_after = after[-SETTLE_WINDOW:].mean()
-    settle = measure.settle_time(ends_before, before, amplitude_before)
+    settle = measure.settle_time(ends_startup, startup, amplitude_startup)
     overshoot = measure.overshoot_pct(after, amplitude_before, amplitude_after)
 
     # final figures over whole periods
@@ -67,11 +72,12 @@ def drive(arguments):
     cm_ready = max(common_mode_ready(time, (wave["xi_p"] + wave["xi_n"]) / 2, wave["vcm"]),
                    common_mode_ready(time, (wave["xq_p"] + wave["xq_n"]) / 2, wave["vcm"]))
     output_cm = np.max(np.abs((wave["outp"] + wave["outn"]) / 2 - wave["vdd"] / 2)[window])
-    started = int(cm_ready <= 10e-6 and output_cm <= 0.1 and settle < step)
+    started = int(cm_ready <= 10e-6 and output_cm <= 0.1 and settle < dip)
 
     report("iout_ua", amplitude * 1e6)
     report("iout_80_ua", amplitude_before * 1e6)
-    report("startup_peak_ua", before.max() * 1e6)
+    report("startup_peak_ua", startup.max() * 1e6)
+    report("startup_peak_pct", (startup.max() / amplitude_startup - 1.0) * 100.0)
     report("thd_dbc", thd)
     report("settle_us", settle * 1e6)
     report("overshoot_pct", overshoot)
@@ -83,6 +89,48 @@ def drive(arguments):
     report("dda_cm_us", cm_ready * 1e6)
     report("output_cm_mv", output_cm * 1e3)
     report("started", started)
+
+
+def recovery(arguments):
+    """Peak and recovery of the load current after each fault window."""
+    names = ["iload", "xi_p", "xi_n", "xq_p", "xq_n"]
+    time, wave = measure.read_wrdata(os.path.join(run_folder(arguments), "recovery.txt"), names)
+    frequency = arguments.frequency
+    faults = arguments.faults
+    if len(faults) % 2 or not faults:
+        raise measure.MeasureError("fault windows come as start and end pairs")
+    windows = list(zip(faults[0::2], faults[1::2]))
+    if len(arguments.labels) != len(windows):
+        raise measure.MeasureError("give one label for each fault window")
+    edges = [start for start, _ in windows] + [time[-1]]
+    if any(not 0 < start < end < following for (start, end), following in zip(windows, edges[1:])):
+        raise measure.MeasureError("fault windows must be in order and end before the next one")
+
+    # set current over the last whole periods before the first fault
+    _, settled = measure.envelope(time, wave["iload"], frequency, windows[0][0] - SETTLE_WINDOW / frequency,
+                                  windows[0][0])
+    setpoint = float(settled.mean())
+    print(f"recovery: set current {setpoint * 1e6:.2f} uA", flush=True)
+
+    ratios = []
+    recoveries = []
+    for label, (start, end), following in zip(arguments.labels, windows, edges[1:]):
+        ends, amplitude = measure.envelope(time, wave["iload"], frequency, start, following)
+        after = ends > end
+        if not after.any():
+            raise measure.MeasureError(f"{label}: no whole period after the fault")
+        ratio = float(amplitude.max() / setpoint)
+        back = measure.settle_time(ends[after], amplitude[after], setpoint) - end
+        window = (time >= start) & (time <= following)
+        x_peak = np.max(np.abs(wave["xi_p"] - wave["xi_n"])[window])
+        report(f"{label}_peak_ratio", ratio)
+        report(f"{label}_recovery_us", back * 1e6)
+        report(f"{label}_x_peak_v", x_peak)
+        ratios.append(ratio)
+        recoveries.append(back)
+    report("iout_ua", setpoint * 1e6)
+    report("peak_ratio", max(ratios))
+    report("recovery_us", max(recoveries) * 1e6)
 
 
 def steady(time, load, reference, frequency, stop, periods, label):
@@ -196,17 +244,21 @@ def common_mode_ready(time, common_mode, reference, tolerance=0.1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["drive", "phase", "flat", "testmode"])
+    parser.add_argument("bench", choices=["drive", "phase", "flat", "testmode", "recovery"])
     parser.add_argument("--folder")
     parser.add_argument("--frequency", type=float, default=1e6)
     parser.add_argument("--step", type=float, default=120e-6)
     parser.add_argument("--stop", type=float, default=200e-6)
+    parser.add_argument("--dip", type=float, help="drive: time of the fall to the lower control, half the step time if not given")
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--window", type=float, default=10e-6, help="flat: window length in seconds")
     parser.add_argument("--state-ends", type=float, nargs=3, default=[60e-6, 90e-6, 120e-6])
+    parser.add_argument("--faults", type=float, nargs="+", default=[20e-6, 40e-6, 100e-6, 120e-6],
+                        help="recovery: start and end of each fault window")
+    parser.add_argument("--labels", nargs="+", default=["open", "clock"], help="recovery: a name for each fault")
     arguments = parser.parse_args(argv)
     try:
-        {"drive": drive, "phase": phase, "flat": flat, "testmode": testmode}[arguments.bench](arguments)
+        {"drive": drive, "phase": phase, "flat": flat, "testmode": testmode, "recovery": recovery}[arguments.bench](arguments)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

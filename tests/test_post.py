@@ -105,33 +105,59 @@ def test_flat_distortion_at_each_frequency(tmp_path, capsys):
     assert values["thd_1m_dbc"] == pytest.approx(-60.0, abs=0.05)
 
 
-def run_drive(folder, capsys, time, load, frequency, step, stop):
+def run_drive(folder, capsys, time, load, frequency, step, stop, dip=None):
     """Write a drive record around a load current and return the figures."""
     flat = np.full_like(time, 2.5)
     write(folder / "drive.txt", time, [load, np.full_like(time, -4e-3), flat, flat, flat, flat, flat, flat, flat,
                                        2 * flat, 2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
-    assert post.main(["drive", "--folder", str(folder), "--step", str(step), "--stop", str(stop)]) == 0
+    arguments = ["drive", "--folder", str(folder), "--step", str(step), "--stop", str(stop)]
+    if dip is not None:
+        arguments += ["--dip", str(dip)]
+    assert post.main(arguments) == 0
     return figures(capsys.readouterr().out)
 
 
+def drive_envelope(time, dip, step):
+    """500 uA from enable, 400 uA from the dip, and a ringing step back to 500 uA."""
+    startup = 500e-6 * (1 - np.exp(-time / 8e-6))
+    lower = 400e-6 + 100e-6 * np.exp(-(time - dip) / 4e-6)
+    after = 400e-6 + 100e-6 * (1 - np.exp(-(time - step) / 5e-6) * np.cos((time - step) / 5e-6))
+    return np.where(time < dip, startup, np.where(time < step, lower, after))
+
+
 def test_drive_figures(tmp_path, capsys):
-    frequency, step, stop = 1e6, 60e-6, 100e-6
+    frequency, dip, step, stop = 1e6, 70e-6, 110e-6, 150e-6
     time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
-    envelope = np.where(time < step, 400e-6 * (1 - np.exp(-time / 8e-6)),
-                        400e-6 + 100e-6 * (1 - np.exp(-(time - step) / 5e-6) * np.cos((time - step) / 5e-6)))
-    load = envelope * np.sin(2 * np.pi * frequency * time)
-    flat = np.full_like(time, 2.5)
-    supply = np.full_like(time, -4e-3)
-    write(tmp_path / "drive.txt", time, [load, supply, flat, flat, flat, flat, flat, flat, flat, 2 * flat,
-                                         2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
-    assert post.main(["drive", "--folder", str(tmp_path), "--step", str(step), "--stop", str(stop)]) == 0
-    values = figures(capsys.readouterr().out)
+    load = drive_envelope(time, dip, step) * np.sin(2 * np.pi * frequency * time)
+    values = run_drive(tmp_path, capsys, time, load, frequency, step, stop, dip)
     assert values["iout_ua"] == pytest.approx(500, rel=1e-3)
+    assert values["iout_80_ua"] == pytest.approx(400, rel=1e-3)
     assert values["idd_ma"] == pytest.approx(4.0)
+    # settling is read on the rise from enable to 500 uA, not on the step
     assert values["settle_us"] == pytest.approx(8 * np.log(100), abs=1.5)
     # 1 - exp(-x) cos(x) peaks at x = 3 pi / 4, 6.70% past the final value
     assert values["overshoot_pct"] == pytest.approx(6.70, abs=0.2)
     assert values["started"] == 1
+
+
+def test_drive_dip_defaults_to_half_the_step(tmp_path, capsys):
+    frequency, step, stop = 1e6, 80e-6, 120e-6
+    time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
+    load = drive_envelope(time, step / 2, step) * np.sin(2 * np.pi * frequency * time)
+    values = run_drive(tmp_path, capsys, time, load, frequency, step, stop)
+    assert values["iout_80_ua"] == pytest.approx(400, rel=1e-3)
+    assert values["overshoot_pct"] == pytest.approx(6.70, abs=0.2)
+
+
+def test_drive_dip_after_the_step_fails(tmp_path, capsys):
+    frequency, step, stop = 1e6, 60e-6, 100e-6
+    time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
+    load = 500e-6 * np.sin(2 * np.pi * frequency * time)
+    flat = np.full_like(time, 2.5)
+    write(tmp_path / "drive.txt", time, [load, np.full_like(time, -4e-3), flat, flat, flat, flat, flat, flat, flat,
+                                         2 * flat, 2.5 + 0.25 * np.sin(2 * np.pi * frequency * time), flat])
+    assert post.main(["drive", "--folder", str(tmp_path), "--dip", "70e-6", "--step", str(step),
+                      "--stop", str(stop)]) == 1
 
 
 def test_drive_dc_current_from_start_up(tmp_path, capsys):
@@ -148,12 +174,74 @@ def test_drive_dc_current_from_start_up(tmp_path, capsys):
 
 
 def test_drive_startup_peak(tmp_path, capsys):
-    frequency, step, stop = 1e6, 60e-6, 100e-6
+    frequency, step, stop = 1e6, 80e-6, 120e-6
     time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
-    # 1 - exp(-x) cos(x) peaks 6.70% past its final value, here 400 uA
-    rise = np.where(time < step, 1 - np.exp(-time / 6e-6) * np.cos(time / 6e-6), 1)
-    envelope = np.where(time < step, 400e-6 * rise, 500e-6)
+    # 1 - exp(-x) cos(x) peaks 6.70% past its final value, here 500 uA from enable
+    rise = 1 - np.exp(-time / 6e-6) * np.cos(time / 6e-6)
+    envelope = np.where(time < step / 2, 500e-6 * rise, np.where(time < step, 400e-6, 500e-6))
     load = envelope * np.sin(2 * np.pi * frequency * time)
     values = run_drive(tmp_path, capsys, time, load, frequency, step, stop)
-    assert values["startup_peak_ua"] == pytest.approx(426.8, abs=1.5)
+    assert values["startup_peak_ua"] == pytest.approx(533.5, abs=1.5)
+    assert values["startup_peak_pct"] == pytest.approx(6.70, abs=0.3)
     assert values["iout_80_ua"] == pytest.approx(400, rel=1e-3)
+
+
+def recovery_record(folder, first, second, stop=180e-6, frequency=1e6):
+    """Write a recovery record: 500 uA, an envelope of first() after 20 us and second() after 100 us."""
+    time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
+    envelope = np.where(time < 20e-6, 500e-6, np.where(time < 100e-6, first(time - 20e-6), second(time - 100e-6)))
+    load = envelope * np.sin(2 * np.pi * frequency * time)
+    x = np.full_like(time, 2.5)
+    write(folder / "recovery.txt", time, [load, x + 0.15, x - 0.15, x, x])
+
+
+OPEN_PEAK = 1 + 0.2 * 5 * (1 - np.exp(-0.2))
+
+
+def open_load(elapsed):
+    """No current for 20 us, then 120% decaying to the set current with 5 us."""
+    return np.where(elapsed < 20e-6, 0.0, 500e-6 + 100e-6 * np.exp(-(elapsed - 20e-6) / 5e-6))
+
+
+def clock_loss(elapsed):
+    """Rising to 110% over the 20 us fault, then decaying with 8 us."""
+    return np.where(elapsed < 20e-6, 500e-6 + 50e-6 * elapsed / 20e-6,
+                    500e-6 + 50e-6 * np.exp(-(elapsed - 20e-6) / 8e-6))
+
+
+def test_recovery_figures(tmp_path, capsys):
+    recovery_record(tmp_path, open_load, clock_loss)
+    assert post.main(["recovery", "--folder", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["iout_ua"] == pytest.approx(500, rel=1e-3)
+    # the first whole period after the open load averages 100 uA exp(-t / 5 us) to 90.6 uA
+    assert values["open_peak_ratio"] == pytest.approx(OPEN_PEAK, abs=0.003)
+    assert values["clock_peak_ratio"] == pytest.approx(1.1, abs=0.003)
+    # 100 uA falls under 5 uA after 5 ln 20 = 15.0 us, 50 uA after 8 ln 10 = 18.4 us
+    assert values["open_recovery_us"] == pytest.approx(5 * np.log(20), abs=1.5)
+    assert values["clock_recovery_us"] == pytest.approx(8 * np.log(10), abs=1.5)
+    assert values["peak_ratio"] == pytest.approx(OPEN_PEAK, abs=0.003)
+    assert values["recovery_us"] == pytest.approx(8 * np.log(10), abs=1.5)
+    assert values["open_x_peak_v"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_recovery_picks_the_worst_in_either_order(tmp_path, capsys):
+    recovery_record(tmp_path, clock_loss, open_load)
+    assert post.main(["recovery", "--folder", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["open_peak_ratio"] == pytest.approx(1.1, abs=0.003)
+    assert values["clock_peak_ratio"] == pytest.approx(OPEN_PEAK, abs=0.003)
+    assert values["peak_ratio"] == pytest.approx(OPEN_PEAK, abs=0.003)
+    assert values["recovery_us"] == pytest.approx(8 * np.log(10), abs=1.5)
+
+
+def test_recovery_that_never_settles_fails(tmp_path, capsys):
+    recovery_record(tmp_path, open_load, lambda elapsed: 500e-6 + 50e-6 * elapsed / 80e-6)
+    assert post.main(["recovery", "--folder", str(tmp_path)]) == 1
+
+
+def test_recovery_without_record_or_with_odd_windows_fails(tmp_path, capsys):
+    assert post.main(["recovery", "--folder", str(tmp_path)]) == 1
+    recovery_record(tmp_path, open_load, clock_loss)
+    assert post.main(["recovery", "--folder", str(tmp_path), "--faults", "20e-6", "40e-6", "100e-6"]) == 1
+    assert post.main(["recovery", "--folder", str(tmp_path), "--faults", "40e-6", "20e-6", "100e-6", "120e-6"]) == 1

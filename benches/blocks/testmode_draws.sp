@@ -43,7 +43,7 @@ vxip xi_p 0 {vdd/2+xinphase/2}
 vxin xi_n 0 {vdd/2-xinphase/2}
 
 * the driver, in the order of circuits/mysdra.spice
-xbias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf vdd 0 bias
+xbias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf ib_guard vdd 0 bias
 xrsense outp ioutp ioutn outn 0 rsense
 xclk_i clki clkib iph1 iph1b iph2 iph2b igap igapb vdd 0 clkbuf
 xclk_q clkq clkqb qph1 qph1b qph2 qph2b qgap qgapb vdd 0 clkbuf

@@ -12,7 +12,7 @@ Carrier path for the model
 * supplies and bias
 vsupply vdd 0 {vdd}
 ibias 0 ibias 10u
-xbias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf vdd 0 bias
+xbias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf ib_guard vdd 0 bias
 rdda_i ib_dda_i 0 100k
 rdda_q ib_dda_q 0 100k
 rtbuf ib_tbuf 0 100k

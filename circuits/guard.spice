@@ -1,0 +1,64 @@
+* Envelope loop guard
+.subckt guard ia_p ia_n xi_p xi_n xq_p xq_n hold_i holdb_i ib vdd vss
+
+* bias from the 10 uA into ib
+xmn_ib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up hold of dda_i
+* The timer starts only when the bias current arrives, so dda_i stays held until the
+* DDA common modes and the current path are up. One sixteenth of ib, 0.6 uA.
+xmn_timer_ref timer_ref ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long PMOS pair, the copy stays accurate up to 1 V below vdd
+xmp_timer_ref timer_ref timer_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_timer timer timer_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2.5 pF at 0.6 uA crosses the inverter threshold about 10 us after the bias starts
+xc_timer timer vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* long inverter, little crowbar current while the timer ramps through its threshold
+xmn_hold hold_i timer vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_hold hold_i timer vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_holdb holdb_i hold_i vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_holdb holdb_i hold_i vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current limit
+* Copies of the current amplifiers' input diodes read the multipliers' summed output.
+* When one side exceeds the other by the 10 uA reference, its comparator node rises and
+* pulls both x pairs toward zero, so the load current peaks near 1.1 times 500 uA after
+* an open load or stopped clocks, whatever the corner.
+* cascode gate as the current amplifiers make it, 5 uA into a long PMOS diode
+xmn_cascode_ref cascode_gate ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_cascode_ref cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one eleventh of an input diode, 120/11 um, and of its cascode, 40/11 um
+xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10.91 l=0.5 ad=3.16 as=3.16 pd=22.4 ps=22.4
+xmp_casc_p1 over_p cascode_gate copy_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.64 l=1 ad=1.06 as=1.06 pd=7.86 ps=7.86
+xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10.91 l=0.5 ad=3.16 as=3.16 pd=22.4 ps=22.4
+xmp_casc_p2 mirror_p cascode_gate copy_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.64 l=1 ad=1.06 as=1.06 pd=7.86 ps=7.86
+xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10.91 l=0.5 ad=3.16 as=3.16 pd=22.4 ps=22.4
+xmp_casc_n1 over_n cascode_gate copy_n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.64 l=1 ad=1.06 as=1.06 pd=7.86 ps=7.86
+xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10.91 l=0.5 ad=3.16 as=3.16 pd=22.4 ps=22.4
+xmp_casc_n2 mirror_n cascode_gate copy_n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.64 l=1 ad=1.06 as=1.06 pd=7.86 ps=7.86
+
+* comparators, each side against the other plus the reference
+* NMOS mirrors at 1:1, L=2 for matching at 15 uA
+xmn_mirror_n mirror_n mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_against_p over_p mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_mirror_p mirror_p mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_against_n over_n mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 uA references, copies of ib
+xmn_reference_p over_p ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_reference_n over_n ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* discharge of x
+* Long switches draw a few uA, several times what a DDA output can deliver, so the
+* limit acts in proportion instead of collapsing x.
+xmn_limit_ip xi_p over_p xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_in xi_p over_n xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_qp xq_p over_p xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_qn xq_p over_n xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cw_timer timer vss 10f
+cw_over_p over_p vss 10f
+cw_over_n over_n vss 10f
+cw_ia_p ia_p vss 10f
+cw_ia_n ia_n vss 10f
+.ends guard
