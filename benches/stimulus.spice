@@ -5,11 +5,20 @@
 .param period={1/freq} gap=2n edge=1n
 .param envelope_on={1-ramped}
 
+* reference common-mode staircase, zero unless a bench alters its levels
+* Level k holds from (k-1) dwell to k dwell and is reached by a ramp of one edge.
+.param reference_cm_1=0 reference_cm_2=0 reference_cm_3=0 reference_cm_4=0
+.param reference_cm_dwell=15u reference_cm_edge=2u
+breference_cm reference_cm 0 v={reference_cm_1}
++ +({reference_cm_2}-{reference_cm_1})*min(max((time-{reference_cm_dwell})/{reference_cm_edge},0),1)
++ +({reference_cm_3}-{reference_cm_2})*min(max((time-2*{reference_cm_dwell})/{reference_cm_edge},0),1)
++ +({reference_cm_4}-{reference_cm_3})*min(max((time-3*{reference_cm_dwell})/{reference_cm_edge},0),1)
+
 * references, 0.5 V peak differential around mid-rail through 200 ohm
-bsinp sinp_source 0 v=v(vdd)/2+0.25*sin(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
-bsinn sinn_source 0 v=v(vdd)/2-0.25*sin(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
-bcosp cosp_source 0 v=v(vdd)/2+0.25*cos(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
-bcosn cosn_source 0 v=v(vdd)/2-0.25*cos(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
+bsinp sinp_source 0 v=v(vdd)/2+v(reference_cm)+0.25*sin(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
+bsinn sinn_source 0 v=v(vdd)/2+v(reference_cm)-0.25*sin(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
+bcosp cosp_source 0 v=v(vdd)/2+v(reference_cm)+0.25*cos(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
+bcosn cosn_source 0 v=v(vdd)/2+v(reference_cm)-0.25*cos(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))
 rsinp sinp_source sinp 200
 rsinn sinn_source sinn 200
 rcosp cosp_source cosp 200

@@ -18,6 +18,7 @@ PHASE_AGREEMENT_DEG = 0.03
 AMPLITUDE_AGREEMENT = 0.001
 FLAT_FREQUENCIES = {"100k": 1e5, "1m": 1e6, "5m": 5e6}
 DC_LIMIT = 5e-6
+REFERENCE_CM_TOLERANCE = 5e-3
 
 
 def run_folder(arguments):
@@ -164,6 +165,54 @@ def testmode(arguments):
     report("dc_ua", direct * 1e6)
 
 
+def refcm(arguments):
+    names = ["iload", "isupply", "outp", "outn", "vdd", "sinp", "sinn", "cosp", "cosn", "xi_p", "xi_n", "xq_p", "xq_n"]
+    time, wave = measure.read_wrdata(os.path.join(run_folder(arguments), "refcm.txt"), names)
+    frequency, dwell, periods = arguments.frequency, arguments.dwell, arguments.periods
+    print(f"refcm: {len(time)} points to {time[-1] * 1e6:.1f} us", flush=True)
+    middle = wave["vdd"] / 2
+    common_modes = {"sine": (wave["sinp"] + wave["sinn"]) / 2 - middle,
+                    "cosine": (wave["cosp"] + wave["cosn"]) / 2 - middle}
+    output_common_mode = (wave["outp"] + wave["outn"]) / 2 - middle
+    x_common_modes = {"sine": (wave["xi_p"] + wave["xi_n"]) / 2 - middle,
+                      "cosine": (wave["xq_p"] + wave["xq_n"]) / 2 - middle}
+
+    # whole periods at the end of each level
+    amplitudes, distortion, supplies, output_errors = [], [], [], []
+    for index, level in enumerate(arguments.levels):
+        end = (index + 1) * dwell
+        start = end - periods / frequency
+        amplitude, _ = measure.fundamental(time, wave["iload"], frequency, start, periods)
+        thd = measure.thd_dbc(time, wave["iload"], frequency, start, periods)
+        window = (time >= start) & (time <= end)
+        supply = -average(time[window], wave["isupply"][window])
+        output_error = float(np.max(np.abs(output_common_mode[window])))
+
+        # the stimulus must have reached the level on both references
+        for label, common_mode in common_modes.items():
+            reached = average(time[window], common_mode[window])
+            if abs(reached - level * 1e-3) > REFERENCE_CM_TOLERANCE:
+                raise measure.MeasureError(f"level {level:g} mV: the {label} reference's common mode is at "
+                                           f"{reached * 1e3:.1f} mV")
+        x_offsets = {label: average(time[window], x_common_modes[label][window] - common_modes[label][window])
+                     for label in common_modes}
+        print(f"level {level:+g} mV: {amplitude * 1e6:.3f} uA, THD {thd:.2f} dBc, {supply * 1e3:.3f} mA, "
+              f"output cm {output_error * 1e3:.1f} mV, x cm from y cm {x_offsets['sine'] * 1e3:+.1f} "
+              f"and {x_offsets['cosine'] * 1e3:+.1f} mV", flush=True)
+        amplitudes.append(amplitude)
+        distortion.append(thd)
+        supplies.append(supply)
+        output_errors.append(output_error)
+    if not amplitudes:
+        raise measure.MeasureError("no common-mode levels to measure")
+
+    report("thd_dbc", max(distortion))
+    report("iout_min_ua", min(amplitudes) * 1e6)
+    report("iout_max_ua", max(amplitudes) * 1e6)
+    report("idd_ma", max(supplies) * 1e3)
+    report("output_cm_mv", max(output_errors) * 1e3)
+
+
 def test_mode_delay(quadrature, inphase, reference):
     """Delay in degrees from the three test readings.
 
@@ -196,7 +245,7 @@ def common_mode_ready(time, common_mode, reference, tolerance=0.1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["drive", "phase", "flat", "testmode"])
+    parser.add_argument("bench", choices=["drive", "phase", "flat", "testmode", "refcm"])
     parser.add_argument("--folder")
     parser.add_argument("--frequency", type=float, default=1e6)
     parser.add_argument("--step", type=float, default=120e-6)
@@ -204,9 +253,12 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--window", type=float, default=10e-6, help="flat: window length in seconds")
     parser.add_argument("--state-ends", type=float, nargs=3, default=[60e-6, 90e-6, 120e-6])
+    parser.add_argument("--dwell", type=float, default=15e-6, help="refcm: time at each common-mode level")
+    parser.add_argument("--levels", type=float, nargs="+", default=[-100.0, -50.0, 50.0, 100.0],
+                        help="refcm: reference common-mode levels from mid-rail in mV")
     arguments = parser.parse_args(argv)
     try:
-        {"drive": drive, "phase": phase, "flat": flat, "testmode": testmode}[arguments.bench](arguments)
+        {"drive": drive, "phase": phase, "flat": flat, "testmode": testmode, "refcm": refcm}[arguments.bench](arguments)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

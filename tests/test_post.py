@@ -157,3 +157,77 @@ def test_drive_startup_peak(tmp_path, capsys):
     values = run_drive(tmp_path, capsys, time, load, frequency, step, stop)
     assert values["startup_peak_ua"] == pytest.approx(426.8, abs=1.5)
     assert values["iout_80_ua"] == pytest.approx(400, rel=1e-3)
+
+
+LEVELS_MV = (-100, -50, 50, 100)
+
+
+def refcm_record(folder, amplitudes, seconds, supplies, output_errors, stop=60e-6, dwell=15e-6, frequency=1e6,
+                 levels=LEVELS_MV):
+    """Write a reference common-mode record, one amplitude, second harmonic, supply and output CM a level."""
+    time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
+    index = np.minimum((time / dwell).astype(int), len(levels) - 1)
+    omega = 2 * np.pi * frequency
+    amplitude = np.array(amplitudes)[index]
+    load = amplitude * (np.sin(omega * time) + np.array(seconds)[index] * np.sin(2 * omega * time))
+    supply = -np.array(supplies)[index]
+    common_mode = 2.5 + np.array(levels)[index] * 1e-3
+    # output common mode rippling at 2f with the level's peak error
+    output = 2.5 + np.array(output_errors)[index] * np.cos(2 * omega * time)
+    sinp = common_mode + 0.25 * np.sin(omega * time)
+    sinn = common_mode - 0.25 * np.sin(omega * time)
+    cosp = common_mode + 0.25 * np.cos(omega * time)
+    cosn = common_mode - 0.25 * np.cos(omega * time)
+    x = np.full_like(time, 2.5)
+    write(folder / "refcm.txt", time, [load, supply, output, output, np.full_like(time, 5.0), sinp, sinn, cosp, cosn,
+                                       x, x, x, x])
+
+
+def run_refcm(folder):
+    return post.main(["refcm", "--folder", str(folder), "--frequency", "1e6", "--dwell", "15e-6", "--periods", "5",
+                      "--levels", *[str(level) for level in LEVELS_MV]])
+
+
+def test_refcm_figures(tmp_path, capsys):
+    # second harmonics of 1%, 0.1%, 0.3% and 3% are -40, -60, -50.5 and -30.5 dBc
+    refcm_record(tmp_path, [480e-6, 500e-6, 505e-6, 520e-6], [0.01, 0.001, 0.003, 0.03],
+                 [4.5e-3, 4.6e-3, 6.5e-3, 8.4e-3], [0.095, 0.002, 0.004, 0.010])
+    assert run_refcm(tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["thd_dbc"] == pytest.approx(20 * np.log10(0.03), abs=0.05)
+    assert values["iout_min_ua"] == pytest.approx(480, rel=1e-3)
+    assert values["iout_max_ua"] == pytest.approx(520, rel=1e-3)
+    assert values["idd_ma"] == pytest.approx(8.4, rel=1e-3)
+    assert values["output_cm_mv"] == pytest.approx(95, rel=1e-2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refcm_picks_the_worst_in_either_order(tmp_path, capsys, order):
+    amplitudes = [490e-6, 510e-6, 478e-6, 523e-6][::order]
+    seconds = [0.002, 0.02, 0.001, 0.005][::order]
+    supplies = [4.4e-3, 7.9e-3, 4.5e-3, 5.0e-3][::order]
+    output_errors = [0.003, 0.001, 0.060, 0.005][::order]
+    refcm_record(tmp_path, amplitudes, seconds, supplies, output_errors)
+    assert run_refcm(tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["thd_dbc"] == pytest.approx(-33.98, abs=0.05)
+    assert values["iout_min_ua"] == pytest.approx(478, rel=1e-3)
+    assert values["iout_max_ua"] == pytest.approx(523, rel=1e-3)
+    assert values["idd_ma"] == pytest.approx(7.9, rel=1e-3)
+    assert values["output_cm_mv"] == pytest.approx(60, rel=1e-2)
+
+
+def test_refcm_fails_on_a_missing_level(tmp_path):
+    refcm_record(tmp_path, [500e-6] * 4, [0.001] * 4, [4.5e-3] * 4, [0.002] * 4, stop=45e-6)
+    assert run_refcm(tmp_path) == 1
+
+
+def test_refcm_fails_when_the_reference_does_not_step(tmp_path):
+    refcm_record(tmp_path, [500e-6] * 4, [0.001] * 4, [4.5e-3] * 4, [0.002] * 4, levels=(0, 0, 0, 0))
+    assert run_refcm(tmp_path) == 1
+
+
+def test_refcm_fails_on_missing_or_garbled_record(tmp_path):
+    assert run_refcm(tmp_path) == 1
+    (tmp_path / "refcm.txt").write_text("0 1 2\nnot a number\n")
+    assert run_refcm(tmp_path) == 1
