@@ -6,13 +6,14 @@
 .param envelope_on={1-ramped}
 
 * reference common-mode staircase, zero unless a bench alters its levels
-* Level k holds from (k-1) dwell to k dwell and is reached by a ramp of one edge.
+* The common mode stays at mid-rail until start, then level k is reached by a ramp of
+* one edge at start + (k-1) dwell and held to start + k dwell.
 .param reference_cm_1=0 reference_cm_2=0 reference_cm_3=0 reference_cm_4=0
-.param reference_cm_dwell=15u reference_cm_edge=2u
-breference_cm reference_cm 0 v={reference_cm_1}
-+ +({reference_cm_2}-{reference_cm_1})*min(max((time-{reference_cm_dwell})/{reference_cm_edge},0),1)
-+ +({reference_cm_3}-{reference_cm_2})*min(max((time-2*{reference_cm_dwell})/{reference_cm_edge},0),1)
-+ +({reference_cm_4}-{reference_cm_3})*min(max((time-3*{reference_cm_dwell})/{reference_cm_edge},0),1)
+.param reference_cm_start=0 reference_cm_dwell=20u reference_cm_edge=4u
+breference_cm reference_cm 0 v={reference_cm_1}*min(max((time-{reference_cm_start})/{reference_cm_edge},0),1)
++ +({reference_cm_2}-{reference_cm_1})*min(max((time-{reference_cm_start}-{reference_cm_dwell})/{reference_cm_edge},0),1)
++ +({reference_cm_3}-{reference_cm_2})*min(max((time-{reference_cm_start}-2*{reference_cm_dwell})/{reference_cm_edge},0),1)
++ +({reference_cm_4}-{reference_cm_3})*min(max((time-{reference_cm_start}-3*{reference_cm_dwell})/{reference_cm_edge},0),1)
 
 * references, 0.5 V peak differential around mid-rail through 200 ohm
 bsinp sinp_source 0 v=v(vdd)/2+v(reference_cm)+0.25*sin(2*pi*{freq}*time)*({envelope_on}+{ramped}*min(time/{ramp},1))

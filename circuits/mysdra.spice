@@ -11,6 +11,7 @@
 .include tbuf.spice
 .include bias.spice
 .include servo.spice
+.include refcm.spice
 
 .subckt mysdra vdd vss sinp sinn cosp cosn clki clkib clkq clkqb vctlp vctln ibias tm0 tm1 ioutp ioutn atest
 
@@ -37,11 +38,12 @@ xlpf_qp dqp_p dqp_n fqp_p fqp_n vss lpf
 xlpf_qn dqn_p dqn_n fqn_p fqn_n vss lpf
 xlpf_c vctlp vctln fc_p fc_n vss lpf
 
-* amplitude loop
-xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p vcm vss vdd cms_i cms_i ib_dda_i vdd vss dda
+* amplitude loop, x at the sine references' common mode
+xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p sine_cm vss vdd cms_i cms_i ib_dda_i vdd vss dda
 
-* quadrature loop, held at zero in test mode
-xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_dda_q vdd vss dda
+* quadrature loop, held at zero in test mode, x at the cosine references' common mode
+* Pair c stays on the internal vcm, beside the filter outputs that pairs a and b see.
+xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p cosine_cm hold holdb cms_q cms_q ib_dda_q vdd vss dda
 
 * sine and cosine paths
 xmult_s xi_p xi_n sinp sinn ia_p ia_n ib_mult_s vdd vss fvs_p fvs_p fvs_n fvs_n mult
@@ -58,4 +60,7 @@ xtbuf tsel atest atest ib_tbuf vdd vss tbuf
 
 * differential DC servo, last so that the other blocks keep their mismatch draws
 xservo outp outn ia_p ia_n vdd vss servo
+
+* references' own common modes for the DDA outputs, after the servo for the same reason
+xrefcm sinp sinn cosp cosn sine_cm cosine_cm vss refcm
 .ends mysdra

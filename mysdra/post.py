@@ -168,7 +168,7 @@ def testmode(arguments):
 def refcm(arguments):
     names = ["iload", "isupply", "outp", "outn", "vdd", "sinp", "sinn", "cosp", "cosn", "xi_p", "xi_n", "xq_p", "xq_n"]
     time, wave = measure.read_wrdata(os.path.join(run_folder(arguments), "refcm.txt"), names)
-    frequency, dwell, periods = arguments.frequency, arguments.dwell, arguments.periods
+    frequency, start, dwell, periods = arguments.frequency, arguments.start, arguments.dwell, arguments.periods
     print(f"refcm: {len(time)} points to {time[-1] * 1e6:.1f} us", flush=True)
     middle = wave["vdd"] / 2
     common_modes = {"sine": (wave["sinp"] + wave["sinn"]) / 2 - middle,
@@ -180,11 +180,11 @@ def refcm(arguments):
     # whole periods at the end of each level
     amplitudes, distortion, supplies, output_errors = [], [], [], []
     for index, level in enumerate(arguments.levels):
-        end = (index + 1) * dwell
-        start = end - periods / frequency
-        amplitude, _ = measure.fundamental(time, wave["iload"], frequency, start, periods)
-        thd = measure.thd_dbc(time, wave["iload"], frequency, start, periods)
-        window = (time >= start) & (time <= end)
+        end = start + (index + 1) * dwell
+        first = end - periods / frequency
+        amplitude, _ = measure.fundamental(time, wave["iload"], frequency, first, periods)
+        thd = measure.thd_dbc(time, wave["iload"], frequency, first, periods)
+        window = (time >= first) & (time <= end)
         supply = -average(time[window], wave["isupply"][window])
         output_error = float(np.max(np.abs(output_common_mode[window])))
 
@@ -253,7 +253,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--window", type=float, default=10e-6, help="flat: window length in seconds")
     parser.add_argument("--state-ends", type=float, nargs=3, default=[60e-6, 90e-6, 120e-6])
-    parser.add_argument("--dwell", type=float, default=15e-6, help="refcm: time at each common-mode level")
+    parser.add_argument("--start", type=float, default=20e-6, help="refcm: time at mid-rail before the first level")
+    parser.add_argument("--dwell", type=float, default=20e-6, help="refcm: time at each common-mode level")
     parser.add_argument("--levels", type=float, nargs="+", default=[-100.0, -50.0, 50.0, 100.0],
                         help="refcm: reference common-mode levels from mid-rail in mV")
     arguments = parser.parse_args(argv)

@@ -162,16 +162,19 @@ def test_drive_startup_peak(tmp_path, capsys):
 LEVELS_MV = (-100, -50, 50, 100)
 
 
-def refcm_record(folder, amplitudes, seconds, supplies, output_errors, stop=60e-6, dwell=15e-6, frequency=1e6,
-                 levels=LEVELS_MV):
-    """Write a reference common-mode record, one amplitude, second harmonic, supply and output CM a level."""
+def refcm_record(folder, amplitudes, seconds, supplies, output_errors, stop=72e-6, start=12e-6, dwell=15e-6,
+                 frequency=1e6, levels=LEVELS_MV):
+    """Write a reference common-mode record, one amplitude, second harmonic, supply and output CM a level.
+
+    Before start the record holds mid-rail with the first level's figures except its common mode.
+    """
     time = np.arange(int(stop * frequency * 200) + 1) / (frequency * 200)
-    index = np.minimum((time / dwell).astype(int), len(levels) - 1)
+    index = np.clip(((time - start) / dwell).astype(int), 0, len(levels) - 1)
     omega = 2 * np.pi * frequency
     amplitude = np.array(amplitudes)[index]
     load = amplitude * (np.sin(omega * time) + np.array(seconds)[index] * np.sin(2 * omega * time))
     supply = -np.array(supplies)[index]
-    common_mode = 2.5 + np.array(levels)[index] * 1e-3
+    common_mode = 2.5 + np.where(time < start, 0.0, np.array(levels)[index] * 1e-3)
     # output common mode rippling at 2f with the level's peak error
     output = 2.5 + np.array(output_errors)[index] * np.cos(2 * omega * time)
     sinp = common_mode + 0.25 * np.sin(omega * time)
@@ -184,8 +187,8 @@ def refcm_record(folder, amplitudes, seconds, supplies, output_errors, stop=60e-
 
 
 def run_refcm(folder):
-    return post.main(["refcm", "--folder", str(folder), "--frequency", "1e6", "--dwell", "15e-6", "--periods", "5",
-                      "--levels", *[str(level) for level in LEVELS_MV]])
+    return post.main(["refcm", "--folder", str(folder), "--frequency", "1e6", "--start", "12e-6", "--dwell", "15e-6",
+                      "--periods", "5", "--levels", *[str(level) for level in LEVELS_MV]])
 
 
 def test_refcm_figures(tmp_path, capsys):
@@ -218,7 +221,7 @@ def test_refcm_picks_the_worst_in_either_order(tmp_path, capsys, order):
 
 
 def test_refcm_fails_on_a_missing_level(tmp_path):
-    refcm_record(tmp_path, [500e-6] * 4, [0.001] * 4, [4.5e-3] * 4, [0.002] * 4, stop=45e-6)
+    refcm_record(tmp_path, [500e-6] * 4, [0.001] * 4, [4.5e-3] * 4, [0.002] * 4, stop=57e-6)
     assert run_refcm(tmp_path) == 1
 
 
