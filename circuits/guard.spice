@@ -22,20 +22,20 @@ xmp_holdb holdb_i hold_i vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as
 * current limit
 * Copies of the current amplifiers' input diodes read the multipliers' summed output.
 * When one side exceeds the other by the 10 uA reference, its comparator node rises and
-* pulls both x pairs toward zero, so the load current peaks near 1.1 times 500 uA after
+* pulls both x pairs toward zero, so the load current peaks near 1.12 times 500 uA after
 * an open load or stopped clocks, whatever the corner.
 * cascode gate as the current amplifiers make it, 5 uA into a long PMOS diode
 xmn_cascode_ref cascode_gate ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_cascode_ref cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one eleventh of an input diode, 120/11 um, and of its cascode, 40/11 um
-xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10.91 l=0.5 ad=3.16 as=3.16 pd=22.4 ps=22.4
-xmp_casc_p1 over_p cascode_gate copy_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.64 l=1 ad=1.06 as=1.06 pd=7.86 ps=7.86
-xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10.91 l=0.5 ad=3.16 as=3.16 pd=22.4 ps=22.4
-xmp_casc_p2 mirror_p cascode_gate copy_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.64 l=1 ad=1.06 as=1.06 pd=7.86 ps=7.86
-xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10.91 l=0.5 ad=3.16 as=3.16 pd=22.4 ps=22.4
-xmp_casc_n1 over_n cascode_gate copy_n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.64 l=1 ad=1.06 as=1.06 pd=7.86 ps=7.86
-xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10.91 l=0.5 ad=3.16 as=3.16 pd=22.4 ps=22.4
-xmp_casc_n2 mirror_n cascode_gate copy_n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.64 l=1 ad=1.06 as=1.06 pd=7.86 ps=7.86
+* one 10.5th of an input diode and of its cascode, which puts the limit near 1.12 times 500 uA
+xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.43 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4
+xmp_casc_p1 over_p cascode_gate copy_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.81 l=1 ad=1.1 as=1.1 pd=8.2 ps=8.2
+xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.43 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4
+xmp_casc_p2 mirror_p cascode_gate copy_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.81 l=1 ad=1.1 as=1.1 pd=8.2 ps=8.2
+xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.43 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4
+xmp_casc_n1 over_n cascode_gate copy_n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.81 l=1 ad=1.1 as=1.1 pd=8.2 ps=8.2
+xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.43 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4
+xmp_casc_n2 mirror_n cascode_gate copy_n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.81 l=1 ad=1.1 as=1.1 pd=8.2 ps=8.2
 
 * comparators, each side against the other plus the reference
 * NMOS mirrors at 1:1, L=2 for matching at 15 uA
@@ -48,12 +48,11 @@ xmn_reference_p over_p ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 a
 xmn_reference_n over_n ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * discharge of x
-* Long switches draw a few uA, several times what a DDA output can deliver, so the
-* limit acts in proportion instead of collapsing x.
-xmn_limit_ip xi_p over_p xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_limit_in xi_p over_n xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_limit_qp xq_p over_p xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_limit_qn xq_p over_n xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switches must outrun a DDA output driven by its whole input error.
+xmn_limit_ip xi_p over_p xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_limit_in xi_p over_n xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_limit_qp xq_p over_p xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_limit_qn xq_p over_n xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads
 cw_timer timer vss 10f
