@@ -242,15 +242,33 @@ proc draw_mult {} {
     mult_tap substrate -18.6 18.6 [expr {$y2 + 7.0}]
 
     # FVF capacitors, top plates facing the axis
-    mult_place compp cap_mim_m3_1 -27.25 $y2 w 16 l 16
+    # The bottom plates stand 1.4 um clear of the vss trunks, as the MIM rules
+    # ask of unrelated metal3, and reach vss through the zero resistors on
+    # the outer sides.
+    mult_place compp cap_mim_m3_1 -28.75 $y2 w 16 l 16
     select cell compp
     sideways
     select clear
-    mult_place compn cap_mim_m3_1 27.25 $y2 w 16 l 16
-    wire m4 -19.0 [expr {$y2 - 0.3}] -1.145 [expr {$y2 + 0.3}]
-    wire m4 1.145 [expr {$y2 - 0.3}] 19.0 [expr {$y2 + 0.3}]
+    mult_place compn cap_mim_m3_1 28.75 $y2 w 16 l 16
+    wire m4 -20.5 [expr {$y2 - 0.3}] -1.145 [expr {$y2 + 0.3}]
+    wire m4 1.145 [expr {$y2 - 0.3}] 20.5 [expr {$y2 + 0.3}]
     mult_via3 -1.145 $y2
     mult_via3 1.145 $y2
+
+    # zero resistors, bottom plate on the upper pad and vss on the lower
+    set yr [expr {$y2 - 6.0}]
+    device zerop res_high_po_0p69 -39.9 $yr l 7.2
+    device zeron res_high_po_0p69 38.08 $yr l 7.2
+    foreach x {-38.99 38.99} edge {-37.5 37.5} {
+        set top [expr {$yr + 10.8425}]
+        mult_via1 $x $top
+        mult_via2 $x $top
+        wire m3 [expr {min($x, $edge) - 0.2}] [expr {$top - 0.2}] [expr {max($x, $edge) + 0.2}] [expr {$top + 0.2}]
+        # lower pad and ring tied down to the row 1 tap
+        wire m1 [expr {$x - 0.295}] 8.8 [expr {$x + 0.295}] [expr {$yr + 2.7}]
+        mult_box mcon $x $yr 0.17 0.17
+    }
+    wire m1 -39.285 8.8 -24.3 9.2
 
     # PMOS array, one letter a finger
     # B biasp, P sourcep, N sourcen, I subtractp, J subtractn. Each row is

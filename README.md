@@ -35,7 +35,7 @@ The core of the output path, mult, iamp and cmfb, is drawn by one Magic Tcl scri
 
 | block | size | matching | own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| mult | 76.1 x 73.4 um | squarer quad in common centroid, FVF pairs side by side, 106 PMOS units in one interleaved array | x for 50 uA a port (mult_row.x_full_v), 0.15 to 0.5 V | 0.317 V | 0.210 V | 0.481 V |
+| mult | 80.2 x 73.4 um | squarer quad in common centroid, FVF pairs side by side, 106 PMOS units in one interleaved array | x for 50 uA a port (mult_row.x_full_v), 0.15 to 0.5 V | 0.317 V | 0.210 V | 0.481 V |
 | iamp | 90.5 x 74.0 um | 1:10 mirror and cascodes as eleven units, the input unit in the middle | output impedance of one side at 1 MHz (iamp_row.zout_kohm), at least 158.6 kohm | 269 kohm | 312 kohm | 242 kohm |
 | cmfb | 134.2 x 85.6 um | tails and reference in one common-centroid row, ABBA sense pairs | CM-loop margin (cmfb.cmfb_margin_deg), at least 45 deg | 58.7 deg | 45.8 deg | 65.0 deg |
 

@@ -22,6 +22,7 @@ Each note gives the failure, its cause and the fix.
 | mult | The positive FVF input device had 0.21 V of saturation margin at ff_hot. | The level-shift follower's Vgs shrinks at fast and hot. | A narrower follower, 0.64 V of margin. |
 | mult | Quiescent current drifted to 40 uA a port. | The PMOS sources deliver 6 to 10% more at their higher Vds. | The subtraction source was resized, 26 to 30 uA over the corners. |
 | mult | The block bench read a 77 degree FVF margin where the stability bench read 53 degrees at the same point. | Its single voltage break left fvop unloaded by the feedback gate. | The FVF margins come from the stability bench alone, whose probes keep the loading. |
+| mult | The positive FVF at x = 0.5 V kept 40.7 deg of margin at ss_cold_passive_low, 41.9 at ff_cold_5v5 and 46.0 at ss_cold, against 45 at a crossing and 55 at a lock corner. | The 10 uA follower puts a pole near the 40 to 55 MHz crossover, because its small gm drives the 40/0.5 feedback gate at fvop. The squarer source node sits far higher, and a single 0.78 pF plate raised the worst margin only to 50 deg. | A res_high_po of 3.8 kohm in series with each 0.5 pF plate puts a zero near 80 MHz. It sits between the bottom plate and vss, so dp keeps its wiring. The worst FVF margin is now 64.6 deg at ss_cold_passive_low and 65.5 deg at ff_hot, with at least 22 dB of gain margin, and the cell grew from 76.1 to 80.2 um wide. A 20 uA follower tail alone gave 44.5 deg. |
 | cmfb | The first drawn cmfb kept 33.8 degrees of CM-loop margin at ss_cold in its block bench, against 52.8 on the schematic. | About 38 fF of wiring on each sense source bypassed the degeneration resistor. | The sense tails sit in the middle of the tail row above short, narrow source tracks, which carry about 20 fF. The block bench reads 45.8 degrees and the driver's stability bench 64 degrees at ss_cold. |
 | cmfb | The drawn degeneration resistors simulate near 159 kohm where the schematic meant 135 kohm. | The extraction names the kit's res_high_po_0p35 model, which reads 13% above the generic model of the schematic, and each of the twelve segment joints adds about 0.8 kohm. | Open. The driver simulates the drawn value, and its rows are met with it. |
 | mysdra | The drive bench took 9.2 minutes on the extracted mult and iamp against 3.5 on the schematic. | The extraction lists every drawn unit and dummy as its own transistor, 576 in the two multipliers and current amplifiers against 76. | `python3 -m mysdra.merge` writes each set of equal parallel units as one `m=N mult=N` instance and drops the dummies. The drive bench then takes 4.1 minutes and its figures move by under 0.03 dB. |
