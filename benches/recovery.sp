@@ -5,7 +5,7 @@
 .include benches/operating.spice
 
 * fault windows, 20 us each
-.param load_open=20u load_close=40u clock_stop=100u clock_restart=120u
+.param load_open=20u load_close=40u clock_stop=80u clock_restart=100u
 
 vsupply vdd 0 {vdd}
 ibias 0 ibias 10u
@@ -26,7 +26,7 @@ let mobility = ((@rload[temp] + 273.15) / 300.15)^(-1.5)
 alterparam mobility = $&mobility
 reset
 save i(vload) v(xdut.xi_p) v(xdut.xi_n) v(xdut.xq_p) v(xdut.xq_n)
-tran 5n 180u
+tran 5n 140u
 wrdata recovery.txt i(vload) v(xdut.xi_p) v(xdut.xi_n) v(xdut.xq_p) v(xdut.xq_n)
 .endc
 .end

@@ -21,38 +21,40 @@ xmp_holdb holdb_i hold_i vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as
 
 * current limit
 * Copies of the current amplifiers' input diodes read the multipliers' summed output.
-* When one side exceeds the other by the 10 uA reference, its comparator node rises and
-* pulls both x pairs toward zero, so the load current peaks near 1.12 times 500 uA after
+* When one side exceeds the other by the reference, its comparator node rises and
+* pulls both x pairs toward zero, so the load current peaks near 1.15 times 500 uA after
 * an open load or stopped clocks, whatever the corner.
 * cascode gate as the current amplifiers make it, 5 uA into a long PMOS diode
 xmn_cascode_ref cascode_gate ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_cascode_ref cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one 10.5th of an input diode and of its cascode, which puts the limit near 1.12 times 500 uA
-xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.43 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4
-xmp_casc_p1 over_p cascode_gate copy_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.81 l=1 ad=1.1 as=1.1 pd=8.2 ps=8.2
-xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.43 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4
-xmp_casc_p2 mirror_p cascode_gate copy_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.81 l=1 ad=1.1 as=1.1 pd=8.2 ps=8.2
-xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.43 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4
-xmp_casc_n1 over_n cascode_gate copy_n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.81 l=1 ad=1.1 as=1.1 pd=8.2 ps=8.2
-xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.43 l=0.5 ad=3.31 as=3.31 pd=23.4 ps=23.4
-xmp_casc_n2 mirror_n cascode_gate copy_n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.81 l=1 ad=1.1 as=1.1 pd=8.2 ps=8.2
+* 1/5.13 of an input diode and of its cascode against 20 uA puts the limit 5 to 10%
+* above 500 uA on DC. The large copies slew the comparators fast enough to trip on the carrier's peaks.
+xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=23.4 l=0.5 ad=6.79 as=6.79 pd=47.38 ps=47.38
+xmp_casc_p1 over_p cascode_gate copy_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18
+xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=23.4 l=0.5 ad=6.79 as=6.79 pd=47.38 ps=47.38
+xmp_casc_p2 mirror_p cascode_gate copy_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18
+xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=23.4 l=0.5 ad=6.79 as=6.79 pd=47.38 ps=47.38
+xmp_casc_n1 over_n cascode_gate copy_n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18
+xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=23.4 l=0.5 ad=6.79 as=6.79 pd=47.38 ps=47.38
+xmp_casc_n2 mirror_n cascode_gate copy_n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18
 
 * comparators, each side against the other plus the reference
-* NMOS mirrors at 1:1, L=2 for matching at 15 uA
-xmn_mirror_n mirror_n mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_against_p over_p mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_mirror_p mirror_p mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_against_n over_n mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA references, copies of ib
-xmn_reference_p over_p ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_reference_n over_n ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS mirrors at 1:1, L=2 for matching at 30 uA
+xmn_mirror_n mirror_n mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_against_p over_p mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_mirror_p mirror_p mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_against_n over_n mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 20 uA references, twice ib
+xmn_reference_p over_p ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_reference_n over_n ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * discharge of x
-* The switches must outrun a DDA output driven by its whole input error.
-xmn_limit_ip xi_p over_p xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_limit_in xi_p over_n xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_limit_qp xq_p over_p xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_limit_qn xq_p over_n xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Small switches still outrun a DDA output driven by its whole input error, and keep
+* the comparator nodes light.
+xmn_limit_ip xi_p over_p xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_in xi_p over_n xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_qp xq_p over_p xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_qn xq_p over_n xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cw_timer timer vss 10f

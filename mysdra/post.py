@@ -303,7 +303,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--window", type=float, default=10e-6, help="flat: window length in seconds")
     parser.add_argument("--state-ends", type=float, nargs=3, default=[60e-6, 90e-6, 120e-6])
-    parser.add_argument("--faults", type=float, nargs="+", default=[20e-6, 40e-6, 100e-6, 120e-6],
+    parser.add_argument("--faults", type=float, nargs="+", default=[20e-6, 40e-6, 80e-6, 100e-6],
                         help="recovery: start and end of each fault window")
     parser.add_argument("--labels", nargs="+", default=["open", "clock"], help="recovery: a name for each fault")
     parser.add_argument("--start", type=float, default=20e-6, help="refcm: time at mid-rail before the first level")

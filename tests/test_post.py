@@ -195,6 +195,7 @@ def recovery_record(folder, first, second, stop=180e-6, frequency=1e6):
     write(folder / "recovery.txt", time, [load, x + 0.15, x - 0.15, x, x])
 
 
+RECORD_FAULTS = ["--faults", "20e-6", "40e-6", "100e-6", "120e-6"]
 OPEN_PEAK = 1 + 0.2 * 5 * (1 - np.exp(-0.2))
 
 
@@ -211,7 +212,7 @@ def clock_loss(elapsed):
 
 def test_recovery_figures(tmp_path, capsys):
     recovery_record(tmp_path, open_load, clock_loss)
-    assert post.main(["recovery", "--folder", str(tmp_path)]) == 0
+    assert post.main(["recovery", "--folder", str(tmp_path)] + RECORD_FAULTS) == 0
     values = figures(capsys.readouterr().out)
     assert values["iout_ua"] == pytest.approx(500, rel=1e-3)
     # the first whole period after the open load averages 100 uA exp(-t / 5 us) to 90.6 uA
@@ -227,7 +228,7 @@ def test_recovery_figures(tmp_path, capsys):
 
 def test_recovery_picks_the_worst_in_either_order(tmp_path, capsys):
     recovery_record(tmp_path, clock_loss, open_load)
-    assert post.main(["recovery", "--folder", str(tmp_path)]) == 0
+    assert post.main(["recovery", "--folder", str(tmp_path)] + RECORD_FAULTS) == 0
     values = figures(capsys.readouterr().out)
     assert values["open_peak_ratio"] == pytest.approx(1.1, abs=0.003)
     assert values["clock_peak_ratio"] == pytest.approx(OPEN_PEAK, abs=0.003)
@@ -237,7 +238,7 @@ def test_recovery_picks_the_worst_in_either_order(tmp_path, capsys):
 
 def test_recovery_that_never_settles_fails(tmp_path, capsys):
     recovery_record(tmp_path, open_load, lambda elapsed: 500e-6 + 50e-6 * elapsed / 80e-6)
-    assert post.main(["recovery", "--folder", str(tmp_path)]) == 1
+    assert post.main(["recovery", "--folder", str(tmp_path)] + RECORD_FAULTS) == 1
 
 
 def test_recovery_without_record_or_with_odd_windows_fails(tmp_path, capsys):
