@@ -27,16 +27,16 @@ xmp_holdb holdb_i hold_i vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as
 * cascode gate as the current amplifiers make it, 5 uA into a long PMOS diode
 xmn_cascode_ref cascode_gate ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_cascode_ref cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/5.13 of an input diode and of its cascode against 20 uA puts the limit 5 to 10%
-* above 500 uA on DC. The large copies slew the comparators fast enough to trip on the carrier's peaks.
-xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=23.4 l=0.5 ad=6.79 as=6.79 pd=47.38 ps=47.38
-xmp_casc_p1 over_p cascode_gate copy_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18
-xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=23.4 l=0.5 ad=6.79 as=6.79 pd=47.38 ps=47.38
-xmp_casc_p2 mirror_p cascode_gate copy_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18
-xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=23.4 l=0.5 ad=6.79 as=6.79 pd=47.38 ps=47.38
-xmp_casc_n1 over_n cascode_gate copy_n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18
-xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=23.4 l=0.5 ad=6.79 as=6.79 pd=47.38 ps=47.38
-xmp_casc_n2 mirror_n cascode_gate copy_n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18
+* 1/5.25 of an input diode and of its cascode against 20 uA puts the limit 5 to 10%
+* above 500 uA on DC.
+xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22.86 l=0.5 ad=6.63 as=6.63 pd=46.3 ps=46.3
+xmp_casc_p1 over_p cascode_gate copy_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.62 l=1 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22.86 l=0.5 ad=6.63 as=6.63 pd=46.3 ps=46.3
+xmp_casc_p2 mirror_p cascode_gate copy_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.62 l=1 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22.86 l=0.5 ad=6.63 as=6.63 pd=46.3 ps=46.3
+xmp_casc_n1 over_n cascode_gate copy_n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.62 l=1 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22.86 l=0.5 ad=6.63 as=6.63 pd=46.3 ps=46.3
+xmp_casc_n2 mirror_n cascode_gate copy_n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.62 l=1 ad=2.21 as=2.21 pd=15.82 ps=15.82
 
 * comparators, each side against the other plus the reference
 * NMOS mirrors at 1:1, L=2 for matching at 30 uA
@@ -48,13 +48,24 @@ xmn_against_n over_n mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.
 xmn_reference_p over_p ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_reference_n over_n ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* trip detectors
+* A low-threshold inverter on each comparator node trips about 0.8 V above its rest,
+* where a switch gate would need 3 V, so the node slews far enough within a carrier peak.
+xmn_detect_p detect_p over_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_detect_p detect_p over_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_trip_p trip_p detect_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_trip_p trip_p detect_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_detect_n detect_n over_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_detect_n detect_n over_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_trip_n trip_n detect_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_trip_n trip_n detect_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * discharge of x
-* Small switches still outrun a DDA output driven by its whole input error, and keep
-* the comparator nodes light.
-xmn_limit_ip xi_p over_p xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_limit_in xi_p over_n xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_limit_qp xq_p over_p xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_limit_qn xq_p over_n xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Small switches still outrun a DDA output driven by its whole input error.
+xmn_limit_ip xi_p trip_p xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_in xi_p trip_n xi_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_qp xq_p trip_p xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_limit_qn xq_p trip_n xq_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cw_timer timer vss 10f

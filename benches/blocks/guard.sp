@@ -39,8 +39,8 @@ dc isignal -80u 80u 0.25u
 let trip = v(vdd)/2
 let limit_p = -1
 let limit_n = 1
-meas dc limit_p when v(xguard.over_p)=trip cross=1
-meas dc limit_n when v(xguard.over_n)=trip cross=1
+meas dc limit_p when v(xguard.trip_p)=trip cross=1
+meas dc limit_n when v(xguard.trip_n)=trip cross=1
 if limit_p < 0 | limit_n > 0
   echo "ERROR: a comparator never trips within 80 uA"
   quit 1
