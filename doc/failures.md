@@ -40,3 +40,4 @@ Each note gives the failure, its cause and the fix.
 | servo | At 100 kHz the servo put a second harmonic of -40 dBc into the load current, 1.18% THD in its block bench at tt. | The two RC sections leave about 270 mV of carrier at the integrator's input, which clips its weak-inversion pair. The diode side of its mirror then carries the log of a current that swings from zero to the tail, and that node is also the reference of the correction pair. | With the integrating capacitor between hold and the diode, half the pair's difference flows through the capacitor and both loads carry half the tail, so the diode stays still even while the pair clips. The block bench reads the second harmonic at -87.2 to -90.0 dBc and the third at -64.3 to -67.0 dBc over the three corners. The phase advance that the diode's own signal had given is gone, so the crossover is 8.7 to 9.8 kHz for a margin of 53.7 to 60.9 deg. |
 | smallsig | With the servo in, the held operating point missed the running x by 40%. | The servo takes the held drive for a DC error and cancels it. | smallsig opens the servo's reference for its held points, so the servo carries no current there and its noise is not in noise_1m. Its 2 Mohm sense legs stay in, and zout at ss_cold falls from 226 to 212 kohm. |
 | flat, testmode | The first whole run with the servo gave no flatness at tt, because flat's two 100 kHz windows at 60 and 70 us differed by 0.104% against the 0.1% agreement, and no test-mode error for tt sample 4, whose record held two equal time points. | The operating point sits at the cosine peak, so the servo starts about 20 uA off and decays with a 9 kHz loop, which moved the 100 kHz amplitude by 0.1% until 70 us. wrdata printed six digits, so two time steps 0.04 ns apart near a clock edge at 62.5 us printed as one time. | flat runs its 100 kHz case to 100 us, and every bench that writes a record sets numdgt to 12. The rerun at tt reads a flatness of 0.23% and all eight test-mode samples. |
+| servo | The servo loop kept 41.3 deg at ff_cold_5v5 and 43.6 deg at ss_cold_5v5 (1 kohm), and 53.6 deg at ss_cold, against 45 deg at every crossing and 55 deg at the lock's corners. | Its crossover ran from 6.0 kHz (ff_hot_passive_high) to 15.1 kHz (ff_cold_5v5). The weak-inversion pair's gain follows its tail current over the thermal voltage, the tail follows the supply through the 1 Mohm reference, and the second RC section, loaded by the first, put one of the two filter poles near 21 kHz. | Attempt 1, a 1 uA tail and 0.4 Mohm of degeneration a side, read 60 to 69 deg but only 41 dB of loop gain at 1 Hz, against 46 to 52 dB before. Attempt 2 added 60 kohm to each correction source and cut the gain to 29 dB without narrowing the spread, which comes from the passives. Kept: a 0.5 uA tail with 0.4 Mohm a side, two 20 um PMOS in series for each load (46 to 50 dB at 1 Hz), 6 Mohm and 0.14 pF in the second section, and 4.5 pF of integrator. The stability bench reads 60.6 to 67.8 deg at the lock's corners and 55.5 to 71.6 deg at the crossings. |
