@@ -122,6 +122,13 @@ def flat(arguments):
         amplitudes[label], delays[label] = steady(time, wave["iload"], wave["sinp"] - wave["sinn"], frequency,
                                                   time[-1], periods, f"flat {label}")
         distortion[label] = measure.thd_dbc(time, wave["iload"], frequency, time[-1] - periods / frequency, periods)
+
+        # DC load current at 100 kHz from the operating point
+        if label == "100k":
+            dc_ends, dc_means = measure.period_means(time, wave["iload"], frequency, time[0], time[-1])
+            dc_within = measure.within_time(dc_ends, dc_means, DC_LIMIT)
+            dc_peak = measure.largest(dc_means)
+            print(f"flat 100k: DC within 5 uA from {dc_within * 1e6:.1f} us, largest {dc_peak * 1e6:.2f} uA", flush=True)
     values = np.array(list(amplitudes.values()))
     report("flatness_pct", (values.max() - values.min()) / values.mean() * 100.0)
     report("delay_5m_deg", abs(delays["5m"]))
@@ -129,6 +136,8 @@ def flat(arguments):
         report(f"iout_{label}_ua", value * 1e6)
     for label, value in distortion.items():
         report(f"thd_{label}_dbc", value)
+    report("dc_within_100k_us", dc_within * 1e6)
+    report("dc_peak_100k_ua", dc_peak * 1e6)
 
 
 def testmode(arguments):

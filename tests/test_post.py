@@ -105,6 +105,47 @@ def test_flat_distortion_at_each_frequency(tmp_path, capsys):
     assert values["thd_1m_dbc"] == pytest.approx(-60.0, abs=0.05)
 
 
+def write_flat(folder, direct_100k, stop_100k=60e-6):
+    """Write the three flat records, with a DC current added at 100 kHz."""
+    for label, frequency, stop in (("100k", 1e5, stop_100k), ("1m", 1e6, 30e-6), ("5m", 5e6, 30e-6)):
+        time, load, sinp, sinn = sine_record(frequency, stop, 0.0)
+        if label == "100k":
+            load = load + direct_100k(time)
+        write(folder / f"flat_{label}.txt", time, [load, sinp, sinn])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_flat_dc_current_at_100k(tmp_path, capsys, sign):
+    # 30 uA decaying with 15 us averages 21.90, 11.24, 5.77 and 2.96 uA over the first four periods,
+    # so the period from 30 to 40 us first averages inside
+    write_flat(tmp_path, lambda time: sign * 30e-6 * np.exp(-time / 15e-6))
+    assert post.main(["flat", "--folder", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["dc_peak_100k_ua"] == pytest.approx(sign * 21.90, abs=0.05)
+    assert values["dc_within_100k_us"] == pytest.approx(40.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(8e-6, -12e-6), (-12e-6, 8e-6)])
+def test_flat_dc_peak_keeps_the_larger_with_its_sign(tmp_path, capsys, first, second):
+    # one value over the first period, the other over the second
+    write_flat(tmp_path, lambda time: np.where(time < 10e-6, first, np.where(time < 20e-6, second, 0.0)))
+    assert post.main(["flat", "--folder", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["dc_peak_100k_ua"] == pytest.approx(-12.0, abs=0.05)
+    assert values["dc_within_100k_us"] == pytest.approx(30.0, abs=1e-3)
+
+
+def test_flat_fails_when_the_dc_never_settles(tmp_path):
+    write_flat(tmp_path, lambda time: np.full_like(time, 6e-6))
+    assert post.main(["flat", "--folder", str(tmp_path)]) == 1
+
+
+def test_flat_fails_on_missing_100k_record(tmp_path):
+    write_flat(tmp_path, lambda time: np.zeros_like(time))
+    (tmp_path / "flat_100k.txt").unlink()
+    assert post.main(["flat", "--folder", str(tmp_path)]) == 1
+
+
 def run_drive(folder, capsys, time, load, frequency, step, stop):
     """Write a drive record around a load current and return the figures."""
     flat = np.full_like(time, 2.5)
