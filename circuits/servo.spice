@@ -38,6 +38,10 @@ xmp_load_low hold diode hold_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 nf=1 
 * It also starts at 0 V, with the correction pair balanced at power-up.
 * 4.5 pF sets the crossover near 9 kHz at a 1 kohm load
 xc_hold hold diode sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+* The hold node carries about 0.1 pF more to vss than the diode. While the supply ramps,
+* that difference charges the integrator and starts the correction 35 mV off, about 5 uA
+* in the load for 20 us. 0.1 pF on the diode matches the two.
+xc_balance diode vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * correction pair
 * The diode level is the balanced integrator level, so the pair splits evenly there.
