@@ -294,6 +294,8 @@ echo "stability: current injection done"
 * margin of each loop at its crossings
 * The measure printouts go to /dev/null, so that only the named figures below are printed.
 foreach loop $loops
+  * A failed let keeps the previous loop's vector, so clear them first.
+  unlet tv ti gain gain_db phase_deg
   let tv = {$voltage_plot}.tv_$loop
   let ti = ti_$loop
   let gain = (tv*ti-1)/(tv+ti+2)
