@@ -97,6 +97,13 @@ xsb1 smx outn ssb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=
 xsb2 cms vcm ssb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xrsb1 ssb1 tcb vss sky130_fd_pr__res_high_po w=0.35 l=133.7
 xrsb2 ssb2 tcb vss sky130_fd_pr__res_high_po w=0.35 l=401.2
+* lead across each sense pair's degeneration
+* 0.5 pF across the 534k of degeneration puts a zero near 600 kHz in the sense gain, with
+* its pole near 2.4 MHz where the devices' own 1/gm take over. It buys 7.5 deg at the
+* CM crossover against the PMOS input devices' source pole, and leaves the differential
+* path alone because pairs a and b cancel at cms for a differential signal.
+xlead_a ssa1 ssa2 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, more slows the start-up approach to vcm
+xlead_b ssb1 ssb2 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xsmx smx smx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ output-side sum
 xsmy cms cms vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ vcm-side sum, 1:1 to each PMOS tail
 

@@ -13,6 +13,7 @@ Each note gives the failure, its cause and the fix.
 | dda | Output common mode 58 mV below vcm at ss_cold and 50 mV above it at ff_hot, which cut the iamp input current at the signal trough and gave -46 dBc of THD at ff_hot. | The 2:1 PMOS mirror from the CM sense to the tails runs at unequal drain voltages, and the 600k degenerated sense pair had too little gain to null the error. | L=4 mirror and tails and a 200k sense pair, under 10 mV at every corner and -66 dBc at ff_hot. |
 | dda | With input pairs of a quarter of the area, the output stage oscillated rail to rail for 70 us after enable at ff_hot. | The smaller PMOS input devices no longer lifted the outputs with the supply ramp, and the DDA outputs overshot vcm by 0.2 V. Above vcm the squarers' quiescent falls below the subtraction current, the iamp inputs cut off, and the output common mode, the filter common mode and the DDA halves then close a positive loop. | The input pairs keep their full area, and the filter capacitor was made smaller instead. The multiplier's quiescent still depends on the x common mode against y, which is noted for the multiplier's next revision. |
 | dda | The CM loop kept only 37.5 degrees of margin at ff_hot once its sense pair had three times the gain. | The tail current reaches each output through the PMOS input devices, whose 4 pF gate capacitance and 6 uS source conductance put a pole near 260 kHz, right at the new crossover. | A 3 pF capacitor on each output brings the crossover to 165 kHz (53 degrees at ff_hot), and a 3:1 unbalanced sense pair raises the PMOS tails fourfold at start-up, so the outputs still reach vcm within 4 us of the supply. |
+| dda | The CM loop kept 52.9 deg of margin at ff_hot and 53.5 deg at ff_hot_4v5 in the stability bench, against 55 deg at the lock's corners. A copy of the stability deck without the multiplier load read 52.7 deg at ff_hot. | The loop crosses at 165 kHz at ff_hot, and the PMOS input devices' source pole near 260 kHz takes 32 deg there. Further poles in the mirror and the cascodes take another 5 deg, and the phase falls through -180 deg near 460 kHz. | Attempt 1 made each output capacitor 4 pF and the six integrating pieces 0.69 pF, so the differential capacitance and the unity-gain frequency stayed put. It read 61.6 deg at ff_hot, but the DDA bench's outputs came within 0.1 V of vcm 1.8 us later at ss_cold, which would bring the drive bench's 8.2 us there close to its 10 us. Attempt 2, kept, is a 0.5 pF capacitor across each sense pair's degeneration, a zero near 600 kHz in the sense gain. The stability bench reads 60.4 deg at ff_hot, 69.9 at tt and 78.0 at ss_cold, and at least 60.8 deg at every crossing. The gain margin at ff_hot rises from 11.1 to 12.4 dB. The unity-gain frequency, the DC gain, the output common mode and the held output are unchanged at the three corners. The derivative action slows the last part of the approach to vcm, so the DDA bench's cm_settle_us, which ends at 10 mV against a 9.6 mV static error at ss_cold, rises from 6.4 to 9.5 us there. The drive bench at ss_cold reads dda_cm_us of 8.67 us, against 8.19 us before in the first 16 us of the same deck, and 496.2 uA, 3.77% overshoot and a start-up peak of 532.5 uA. |
 | bias | Outputs gave 10.75 uA for 10 uA in. | Channel-length modulation of L=2 mirrors between the 1.4 V diode and the 3.75 V loads. | L=4 on both mirrors, now 10.5 uA. |
 | iamp | A plain L=0.5 cascode gave only 70 to 370 kohm and moved the 1:10 ratio by 2% with output voltage. | The 5 V PMOS at L=0.5 has an Early voltage near 2 V. | L=1 cascodes and a second output cascode, 4 to 5 Mohm on the PMOS side. |
 | iamp | The NMOS sink went into triode at ff_hot. | The cascode bias diodes did not track the sink's overdrive with temperature. | The upper bias diode is sized at the cascode's current density. |
