@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The differential DC servo came later, because mismatch left up to 20.6 uA of DC in the load, and it was reviewed in the same way from its circuit and the driver's benches. R19 to R24 are its faults. The last column names the run that covers it and its status, from the whole sign-off run that the README's results table quotes, with mult, iamp and cmfb extracted from their layout.
+The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The differential DC servo came later, because mismatch left up to 20.6 uA of DC in the load, and it was reviewed in the same way from its circuit and the driver's benches. R19 to R24 are its faults. R25 to R34 came from a review of the whole driver as built, run just outside the lock's corners and conditions: the references' common mode off mid-rail, the stability bench at the crossings, a start from enable at the full control, an open load, stopped clocks, a 100 kHz carrier, noise at low offsets and a fresh clone. R26, R31, R32 and R33 stay open for the next revision. The last column names the run that covers it and its status, from the whole sign-off run that the README's results table quotes, with mult, iamp and cmfb extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,53 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - The datasheet still said that no circuit holds the DC, the servo's comment gave an old crossover, and the servo's block bench stood under the heading of the whole-driver benches.
      - The documents, the comment and the bench list were brought up to date.
      - This document set. Done.
+   * - R25
+     - High
+     - The driver held its rows only with the references' common mode at its own mid-rail. 50 mV below it at tt THD was -27.7 dBc, 100 mV below it the output common mode never settled, and 100 mV above it the supply current was 8.4 mA. The squarers' quiescent follows y's common mode against x, which the DDAs held at the internal vcm, against a fixed subtraction source.
+     - The refcm block takes each reference pair's own common mode through two 1 Mohm legs and gives it to dda_i (sine) and dda_q (cosine) as their vcm, so x sits at the common mode of its own y.
+     - The refcm bench steps the references to -100, -50, +50 and +100 mV from mid-rail in one run a corner, with rows of its own for THD, current and supply current. FINAL_R25
+   * - R26
+     - High
+     - noise_1m leaves out the envelope loops' noise that the multipliers mix onto the carrier, about 470 pA/rtHz in all at tt against the 300 limit.
+     - Open for the next revision.
+     - noise_1m on the corrected estimate and the model's noise. Open.
+   * - R27
+     - High
+     - The stability bench never ran at the crossings. There the positive FVF read 40.7 deg (ss_cold_passive_low) and 39.2 deg (ff, -40 C, 5.5 V), and the servo 41.2 and 43.5 deg at -40 C and 5.5 V. The smallest margin at the lock's corners was 45.95 deg.
+     - A 3.8 kohm res_high_po in series with each FVF capacitor puts a zero near 80 MHz. The servo's integrator pair is degenerated and its second filter section moved. A 0.5 pF lead across each DDA common-mode sense pair's degeneration adds a zero near 600 kHz. ff_cold_5v5 and ss_cold_5v5 join the crossings, and ``make crossings`` runs the stability bench at every corner.
+     - The stability row, a row of the project's own at 55 deg at the lock's corners, and the stability table of doc/crossings.md. FINAL_R27
+   * - R28
+     - Medium
+     - The drive bench enabled at 80% of the control, so settling and the start-up peak were read at 400 uA. Enabled at the full control at ss_cold the current peaked at 655 uA, 32% above its final 496 uA.
+     - The guard block holds dda_i until a timer, charged from the bias current, trips about 13 us after the start. The drive bench enables at the full control, falls to 80% at 60 us and steps back to the full control at 120 us for the overshoot row.
+     - drive.startup_peak_pct, a row of the project's own at 10%, and the settle row, both from enable at 500 uA. FINAL_R28
+   * - R29
+     - Medium
+     - After 20 us of open load or of stopped clocks at tt, x_i wound up to 0.95 V and the current peaked at 1.28 mA, 2.6 times its set value.
+     - The guard block copies the current amplifiers' input diodes and compares the two sides' difference with a reference from the bias. When it trips, switches pull x_i and x_q toward zero. A fixed clamp on x could not serve, because x for 500 uA runs from 0.21 to 0.48 V over the corners.
+     - The recovery bench, open load then stopped clocks at tt and ss_cold, with rows of its own for the peak ratio (at most 1.2) and the recovery to 1% (within 100 us). FINAL_R29
+   * - R30
+     - Medium
+     - At 100 kHz the carrier at the servo's integrator clipped its weak-inversion pair, and from enable at ss_cold the DC load current stayed over 5 uA until about 70 us.
+     - The integrator pair is degenerated by 0.4 Mohm a side and keeps 0.95 of its gain under the carrier. The flatness bench prints the DC settling of its 100 kHz case.
+     - flat.dc_within_100k_us and flat.dc_peak_100k_ua. FINAL_R30
+   * - R31
+     - Medium
+     - smallsig opens the servo's reference at its held points, so zout_1m and noise_1m are read away from the running bias and leave out the servo's noise.
+     - Open for the next revision.
+     - zout_1m and noise_1m. Open.
+   * - R32
+     - Medium
+     - The model holds neither the servo nor the loops' noise, and the sweeps and sigma run were made on circuits before the servo.
+     - Open for the next revision.
+     - model_phase and the model's noise. Open.
+   * - R33
+     - Low
+     - The driver's closed-loop output impedance, 1.0 to 1.5 Mohm at 1 MHz and 1.1 Mohm at 4 MHz at tt, is not printed beside the static 212 kohm.
+     - Open for the next revision.
+     - A load-regulation figure of the project's own. Open.
+   * - R34
+     - High
+     - On a fresh clone ``make`` stopped at once, because the drive bench reads build/merged/mult.spice, which only ``make merged`` wrote. ``make bench-NAME`` and ``make parameters`` stopped the same way.
+     - Every target that simulates the driver or the block benches depends on the merged core, which is rebuilt when the layout script, the merge script or a drawn block's netlist or configuration changes.
+     - ``make`` on a fresh clone with an empty HOME. FINAL_R34
