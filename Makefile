@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCK_BENCHES := chop lpf bias tmux tbuf dda mult iamp cmfb servo
+BLOCK_BENCHES := chop lpf bias tmux tbuf dda mult iamp cmfb servo guard
 
 .PHONY: drive check test signoff blocks crossings layout merged pictures bench-% clean \
 	parameters sweep-frequency sweep-load sigma zout-split

@@ -24,9 +24,10 @@ FIGURES = {
     "iamp": ["zout_kohm", "phase_2m_deg", "thd_dbc", "iin_low_v", "cm_error_mv"],
     "cmfb": ["cmfb_margin_deg", "cm_dc_mv", "cm_2f_mv"],
     "servo": ["dc_run_ua", "crossover_khz", "margin_deg", "second_dbc", "third_dbc", "servo_noise_pa"],
+    "guard": ["limit_ratio", "limit_low_ratio", "release_us"],
     "stability": ["cmfb_margin_deg", "dda_cm_margin_deg", "fvf_margin_deg", "tbuf_margin_deg",
                   "servo_crossover_khz", "servo_margin_deg", "margin_deg"],
-    "drive": ["iout_ua", "thd_dbc", "settle_us", "overshoot_pct", "idd_ma", "dc_peak_ua", "dc_within_us", "started"],
+    "drive": ["iout_ua", "thd_dbc", "settle_us", "startup_peak_pct", "overshoot_pct", "idd_ma", "dc_peak_ua", "dc_within_us", "started"],
 }
 BEGIN = "<!-- crossings table, written by make crossings -->"
 END = "<!-- end of crossings table -->"

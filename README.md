@@ -1,13 +1,14 @@
 # Mysdra
 
-Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. It drives a sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz. Two slow loops set the current. The amplitude loop demodulates the voltage across two sense resistors with the in-phase clock and scales the sine path until the filtered level equals the control voltage. The quadrature loop demodulates the same voltage with the quadrature clock and scales a cosine path until the quadrature level is zero. Both paths are four-quadrant multipliers of flipped-voltage-follower squarers, summed into a pair of cascoded 1:10 current amplifiers with output common-mode feedback. A slow differential servo senses the DC across the load and the sense resistors and trims the current amplifiers' inputs, so the electrodes carry almost no DC.
+Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. It drives a sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz. Two slow loops set the current. The amplitude loop demodulates the voltage across two sense resistors with the in-phase clock and scales the sine path until the filtered level equals the control voltage. The quadrature loop demodulates the same voltage with the quadrature clock and scales a cosine path until the quadrature level is zero. Both paths are four-quadrant multipliers of flipped-voltage-follower squarers, summed into a pair of cascoded 1:10 current amplifiers with output common-mode feedback. A slow differential servo senses the DC across the load and the sense resistors and trims the current amplifiers' inputs, so the electrodes carry almost no DC. Each DDA holds its x at the common mode of its own references, so the references may sit up to 100 mV off mid-rail. A guard holds the amplitude loop from power-up until the current path is up, and limits the multipliers' summed output to about 1.1 times 500 uA, so an open load or stopped clocks cannot wind the current up.
 
 ```
  sinp,sinn --> mult_s --+                              +- rsense -> ioutp -+
                         +--> iamp_p, iamp_n (1:10) ----+                  load
  cosp,cosn --> mult_c --+        ^ cmfb, servo         +- rsense <- ioutn -+
-                ^ x       ^ x
+                ^ x       ^ x   <-- guard (start-up hold, current limit)
               dda_i     dda_q <-- hold -- tmux <-- tm0, tm1
+                ^ refcm   ^ refcm (references' common mode)
              ^  ^  ^    ^  ^                 |
        lpf_ip lpf_in lpf_c  lpf_qp lpf_qn    tbuf --> atest
              ^  ^              ^  ^
@@ -151,7 +152,7 @@ You need ngspice, Magic, the sky130A kit under PDK_ROOT, Python 3 with numpy, sc
 | `make layout` | draws mult, iamp and cmfb into build/layout |
 | `make merged` | draws, extracts and merges the core that the driver simulates |
 | `make pictures` | writes the block pictures in doc/figures |
-| `make crossings` | every block bench and the drive bench at the crossing corners of benches/blocks.toml |
+| `make crossings` | every block bench and the stability bench at every corner of benches/blocks.toml, and the drive bench at its crossings |
 | `make bench-phase CORNER=ss_cold` | one bench at one corner |
 | `make blocks` | every block bench at tt |
 | `make parameters` | the model bench at each corner, which writes build/model/CORNER/spec/model/CORNER/parameters.json |

@@ -1,14 +1,16 @@
 # Crossings
 
-The lock's three corners pair slow devices with cold, low supply and slow passives, and fast devices with hot, high supply and fast passives. The crossings below break those pairings once, outside CI, so that you can see whether any block depends on a pairing that the corners happen to favour. They are defined in benches/blocks.toml, and `make crossings` runs every block bench and the whole-driver drive bench at each of them.
+The lock's three corners pair slow devices with cold, low supply and slow passives, and fast devices with hot, high supply and fast passives. The crossings below break those pairings once, outside CI, so that you can see whether any block depends on a pairing that the corners happen to favour. They are defined in benches/blocks.toml, and `make crossings` runs every block bench and the stability bench at the lock's corners and at each crossing, and the whole-driver drive bench at each crossing. All of them simulate mult, iamp and cmfb from their merged extraction.
 
 | corner | process | supply | temperature | resistors | capacitors |
 |---|---|---|---|---|---|
 | ss_cold_passive_low | ss | 4.5 V | -40 C | low | low |
 | ff_hot_4v5 | ff | 4.5 V | 105 C | low | low |
 | ff_hot_passive_high | ff | 5.5 V | 105 C | high | high |
+| ff_cold_5v5 | ff | 5.5 V | -40 C | typical | typical |
+| ss_cold_5v5 | ss | 5.5 V | -40 C | typical | typical |
 
-The first case is slow and cold at low supply with fast passives. The second is fast and hot at low supply. The third puts slow passives against fast transistors, and the first the reverse.
+The first case is slow and cold at low supply with fast passives. The second is fast and hot at low supply. The third puts slow passives against fast transistors, and the first the reverse. The last two are cold at high supply, where the multiplier's FVF loops and the DC servo had their smallest margins. Every local loop must keep at least 45 deg at every crossing and 55 deg at the lock's corners.
 
 ## Results
 
