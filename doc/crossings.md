@@ -14,62 +14,77 @@ The first case is slow and cold at low supply with fast passives. The second is 
 
 ## Results
 
-The table gives each bench's main figures from one run of `make crossings` on the schematic on 23 December 2026. The servo's block bench and the drive bench were then run again at every corner of the table, once the servo's integrating capacitor had moved between hold and its mirror diode, and the other blocks did not change between the two runs. That target runs every block bench at the lock's three corners and at the three crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
+The table gives each bench's main figures from one run of `make crossings` on commit 2b153e0 on 23 December 2026. That target runs every block bench and the stability bench at the lock's three corners and at the five crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Every bench simulated mult, iamp and cmfb from their merged extraction, where the run before this one used their schematics, so the iamp, cmfb and mult figures moved a little. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
 
 <!-- crossings table, written by make crossings -->
-| bench | figure | tt | ss_cold | ff_hot | ss_cold_passive_low | ff_hot_4v5 | ff_hot_passive_high |
-|---|---|---|---|---|---|---|---|
-| chop | edge_ns | 0.4372 | 0.4686 | 0.4293 | 0.4548 | 0.499 | 0.4431 |
-| chop | clock_delay_ns | 0.226 | 0.237 | 0.216 | 0.237 | 0.245 | 0.216 |
-| lpf | pole_khz | 54.37 | 50.62 | 58.18 | 64.88 | 55.24 | 46.04 |
-| bias | ib_min_ua | 10.49 | 10.36 | 10.7 | 10.36 | 10.41 | 10.7 |
-| bias | vcm_error_mv | -6.661e-12 | -2.22e-11 | -5.151e-11 | 1.776e-12 | -4.263e-11 | 2.975e-11 |
-| bias | idd_ua | 114 | 109.7 | 119.6 | 115.3 | 112.8 | 113.6 |
-| tmux | decode_ok | 1 | 1 | 1 | 1 | 1 | 1 |
-| tmux | tap_ratio | 0.09999 | 0.09999 | 0.1002 | 0.09999 | 0.1002 | 0.1003 |
-| tbuf | tbuf_margin_deg | 90.22 | 90.48 | 90.26 | 90.48 | 90.29 | 90.26 |
-| tbuf | follower_error_mv | 1.412 | 3.292 | 2.756 | 3.292 | 1.554 | 2.756 |
-| dda | dc_gain_db | 63.06 | 63.86 | 62.16 | 63.84 | 62.02 | 62.18 |
-| dda | unity_khz | 19.08 | 15.96 | 22.91 | 26.02 | 22.46 | 14.23 |
-| dda | cmfb_margin_deg | 67.92 | 72.39 | 62.15 | 66.27 | 62.4 | 69.35 |
-| dda | cm_settle_us | 3.358 | 6.36 | 3.875 | 2.076 | 3.186 | 4.889 |
-| dda | cm_op_mv | -2.307 | -9.572 | 4.023 | -8.182 | 0.1205 | 4.792 |
-| mult | gm_ua_per_v2 | 630.5 | 955.9 | 414.9 | 955.9 | 408.9 | 414.9 |
-| mult | iq_ua | 27.37 | 26.17 | 30.17 | 26.17 | 21.1 | 30.17 |
-| mult | thd_dbc | -58.59 | -54.47 | -60.86 | -54.99 | -60.18 | -59.87 |
-| mult | lin_err_pct | 0.4717 | 0.273 | 0.2772 | 0.273 | 0.3234 | 0.2772 |
-| iamp | zout_kohm | 555.4 | 625 | 513.8 | 627.5 | 472.1 | 512.1 |
-| iamp | phase_2m_deg | 1.962 | 1.702 | 2.541 | 1.659 | 2.579 | 2.599 |
-| iamp | thd_dbc | -64.32 | -64.89 | -62.07 | -65.33 | -60.92 | -61.75 |
-| iamp | iin_low_v | 3.897 | 3.236 | 4.575 | 3.236 | 3.575 | 4.575 |
-| iamp | cm_error_mv | 11.34 | 8.73 | 24.81 | 7.529 | 25.65 | 29.26 |
-| cmfb | cmfb_margin_deg | 60.97 | 51.62 | 64.62 | 55.5 | 65.28 | 68.26 |
-| cmfb | cm_dc_mv | 2.441 | 2.417 | 2.553 | 2.256 | 2.851 | 2.76 |
-| cmfb | cm_2f_mv | 61.79 | 53.17 | 71.84 | 41.45 | 73.67 | 89.6 |
-| servo | dc_run_ua | 0.1213 | 0.214 | 0.08817 | 0.005209 | -0.1828 | 0.3551 |
-| servo | crossover_khz | 9.244 | 8.738 | 9.813 | 14.48 | 6.993 | 5.997 |
-| servo | margin_deg | 57.22 | 53.67 | 60.93 | 53.49 | 68.72 | 60.76 |
-| servo | second_dbc | -89.37 | -89.95 | -87.22 | -78.46 | -82.38 | -88.3 |
-| servo | third_dbc | -65.99 | -67.04 | -64.28 | -59.02 | -65.67 | -67.96 |
-| servo | servo_noise_pa | 13.52 | 12.56 | 14.44 | 14.18 | 12.98 | 12.83 |
-| drive | iout_ua |  |  |  | 495.4 | 494.7 | 495.6 |
-| drive | thd_dbc |  |  |  | -62.08 | -64.39 | -64.8 |
-| drive | settle_us |  |  |  | 25 | 43 | 39 |
-| drive | overshoot_pct |  |  |  | 3.446 | 0.01204 | 0.04777 |
-| drive | idd_ma |  |  |  | 4.983 | 3.715 | 4.454 |
-| drive | dc_peak_ua |  |  |  | -40.85 | -17.05 | -21.42 |
-| drive | dc_within_us |  |  |  | 10 | 9 | 12 |
-| drive | started |  |  |  | 1 | 1 | 1 |
+| bench | figure | tt | ss_cold | ff_hot | ss_cold_passive_low | ff_hot_4v5 | ff_hot_passive_high | ff_cold_5v5 | ss_cold_5v5 |
+|---|---|---|---|---|---|---|---|---|---|
+| chop | edge_ns | 0.4372 | 0.4686 | 0.4293 | 0.4548 | 0.499 | 0.4431 | 0.3416 | 0.3798 |
+| chop | clock_delay_ns | 0.226 | 0.237 | 0.216 | 0.237 | 0.245 | 0.216 | 0.192 | 0.209 |
+| lpf | pole_khz | 54.37 | 50.62 | 58.18 | 64.88 | 55.24 | 46.04 | 57 | 60.42 |
+| bias | ib_min_ua | 10.49 | 10.36 | 10.7 | 10.36 | 10.41 | 10.7 | 10.73 | 10.66 |
+| bias | vcm_error_mv | -6.661e-12 | -2.22e-11 | -5.151e-11 | 1.776e-12 | -4.263e-11 | 2.975e-11 | 8.882e-13 | -6.572e-11 |
+| bias | idd_ua | 124.5 | 120.1 | 130.3 | 125.7 | 123.2 | 124.3 | 128.6 | 129.4 |
+| tmux | decode_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| tmux | tap_ratio | 0.09999 | 0.09999 | 0.1002 | 0.09999 | 0.1002 | 0.1003 | 0.09999 | 0.09999 |
+| tbuf | tbuf_margin_deg | 90.22 | 90.48 | 90.26 | 90.48 | 90.29 | 90.26 | 90.17 | 90.52 |
+| tbuf | follower_error_mv | 1.412 | 3.292 | 2.756 | 3.292 | 1.554 | 2.756 | 1.861 | 7.073 |
+| dda | dc_gain_db | 63.06 | 63.86 | 62.16 | 63.84 | 62.02 | 62.18 | 63.58 | 63.66 |
+| dda | unity_khz | 19.08 | 15.96 | 22.91 | 26.02 | 22.46 | 14.23 | 19.98 | 20.53 |
+| dda | cmfb_margin_deg | 77.45 | 83.62 | 69.87 | 75.34 | 69.89 | 79.26 | 81.56 | 79.98 |
+| dda | cm_settle_us | 4.649 | 9.456 | 3.07 | 3.547 | 2.897 | 6.375 | 4.585 | 4.925 |
+| dda | cm_op_mv | -2.307 | -9.572 | 4.023 | -8.182 | 0.1205 | 4.792 | 0.2787 | -4.225 |
+| mult | gm_ua_per_v2 | 629.6 | 953.1 | 415.1 | 953.1 | 408.9 | 415.1 | 1001 | 964.5 |
+| mult | iq_ua | 27.36 | 25.53 | 30.75 | 25.53 | 21.62 | 30.75 | 32.71 | 52.11 |
+| mult | thd_dbc | -58.05 | -54.09 | -60.32 | -54.69 | -59.67 | -59.27 | -55.23 | -55.38 |
+| mult | lin_err_pct | 0.4697 | 0.2724 | 0.2746 | 0.2724 | 0.3214 | 0.2746 | 0.2745 | 0.4123 |
+| iamp | zout_kohm | 492.6 | 562.6 | 446.8 | 564.7 | 414.6 | 445.5 | 530.6 | 590.1 |
+| iamp | phase_2m_deg | 2.21 | 1.901 | 2.861 | 1.855 | 2.9 | 2.926 | 1.926 | 1.861 |
+| iamp | thd_dbc | -63.26 | -63.99 | -61.09 | -64.4 | -60.02 | -60.78 | -64.01 | -64.71 |
+| iamp | iin_low_v | 3.897 | 3.236 | 4.576 | 3.236 | 3.576 | 4.576 | 4.342 | 4.236 |
+| iamp | cm_error_mv | 19.68 | 15.98 | 36.05 | 12.61 | 37.06 | 43.19 | 14.38 | 14.25 |
+| cmfb | cmfb_margin_deg | 66.13 | 54.33 | 67.9 | 60.15 | 67.61 | 73.33 | 62.47 | 56 |
+| cmfb | cm_dc_mv | 2.307 | 2.305 | 2.413 | 2.133 | 2.714 | 2.625 | 1.509 | 2.05 |
+| cmfb | cm_2f_mv | 69.68 | 59.08 | 82.69 | 46.95 | 84.92 | 100 | 55.44 | 52.96 |
+| servo | dc_run_ua | 0.04271 | 0.03824 | 0.04981 | 0.03783 | 0.05316 | 0.0728 | 0.03215 | 0.03223 |
+| servo | crossover_khz | 9.308 | 8.978 | 9.741 | 14.88 | 7.851 | 5.929 | 12.8 | 13.83 |
+| servo | margin_deg | 64.36 | 60.62 | 67.87 | 60.56 | 71.63 | 67.77 | 56.16 | 55.51 |
+| servo | second_dbc | -87.97 | -89.43 | -85.57 | -75.25 | -84.72 | -96.79 | -84.67 | -83.16 |
+| servo | third_dbc | -72.63 | -73.45 | -69.29 | -66.73 | -67.73 | -69.67 | -72.82 | -72.99 |
+| servo | servo_noise_pa | 13.58 | 12.6 | 14.52 | 14.27 | 13.05 | 12.87 | 14.67 | 14.98 |
+| guard | limit_ratio | 1.081 | 1.107 | 1.052 | 1.107 | 1.053 | 1.052 | 1.067 | 1.103 |
+| guard | limit_low_ratio | 1.081 | 1.107 | 1.052 | 1.107 | 1.053 | 1.052 | 1.067 | 1.103 |
+| guard | release_us | 13.03 | 13.94 | 12.14 | 11.6 | 10.66 | 14.64 | 13.27 | 14.51 |
+| stability | cmfb_margin_deg | 69.19 | 64.01 | 67.24 | 65.08 | 66.67 | 74.05 | 68.97 | 63.58 |
+| stability | dda_cm_margin_deg | 69.94 | 77.97 | 60.44 | 66.83 | 60.82 | 72.48 | 74.68 | 72.73 |
+| stability | fvf_margin_deg | 71.3 | 77.82 | 65.55 | 64.63 | 65.71 | 77.84 | 72.22 | 72.03 |
+| stability | tbuf_margin_deg | 87.77 | 87.54 | 88.19 | 87.54 | 88.31 | 88.19 | 87.02 | 87.36 |
+| stability | servo_crossover_khz | 9.308 | 8.997 | 9.749 | 14.86 | 7.874 | 5.945 | 12.78 | 13.81 |
+| stability | servo_margin_deg | 64.35 | 60.56 | 67.84 | 60.6 | 71.58 | 67.7 | 56.2 | 55.55 |
+| stability | margin_deg | 64.35 | 60.56 | 60.44 | 60.6 | 60.82 | 67.7 | 56.2 | 55.55 |
+| drive | iout_ua |  |  |  | 495.4 | 494.7 | 495.6 | 496.2 | 495.9 |
+| drive | thd_dbc |  |  |  | -61.47 | -62.56 | -63.98 | -63.15 | -69.9 |
+| drive | settle_us |  |  |  | 33 | 49 | 52 | 36 | 38 |
+| drive | startup_peak_pct |  |  |  | 5.603 | 0.3429 | 0.9476 | 7.244 | 5.044 |
+| drive | overshoot_pct |  |  |  | 3.408 | 0.0117 | 0.04681 | 4.257 | 3.11 |
+| drive | idd_ma |  |  |  | 4.769 | 3.466 | 4.077 | 4.965 | 5.98 |
+| drive | dc_peak_ua |  |  |  | -12.32 | -5.119 | -7.575 | -15.83 | -14.21 |
+| drive | dc_within_us |  |  |  | 18 | 13 | 24 | 21 | 22 |
+| drive | started |  |  |  | 1 | 1 | 1 | 1 | 1 |
 <!-- end of crossings table -->
 
 ## Findings
 
-Every block works at every crossing, and the drive bench meets function, thd_1m, settle, overshoot, supply_current and startup at all three.
+Every block works at every crossing, and the drive bench meets function, thd_1m, settle, overshoot, supply_current and startup at all five, with a start-up peak of at most 7.2% (ff_cold_5v5) against the 10% of its own row.
 
-The envelope loops move most at the crossings that pair the passives against the transistors. At ss_cold_passive_low the fast resistors raise the DDA unity gain to 26.0 kHz and the filter pole to 64.9 kHz, so the amplitude loop crosses near 0.54 of its pole, above the 0.46 that the plan holds at the lock's corners, and the control step overshoots by 3.5%. At ff_hot_passive_high the slow resistors lower the unity gain to 14.2 kHz, so the crossover falls to about 7 kHz, and the drive bench settles in 39 us. Both crossover figures are the model's ff_hot and ss_cold crossovers scaled by the unity-gain ratio, not model runs at the crossings.
+Every local loop keeps at least 55.5 deg at every crossing and 60.4 deg at the lock's corners. The weakest loop at the crossings is the DC servo at 1 kohm, 55.5 deg at ss_cold_5v5 and 56.2 deg at ff_cold_5v5, and at the lock's corners the DDA common-mode loop at ff_hot, 60.4 deg. Before the FVF nulling resistors, the servo's degenerated integrator and the DDA's lead capacitors, the positive FVF read 40.7 deg at ss_cold_passive_low and the servo 41.3 deg at ff_cold_5v5.
 
-The servo crosses between 6.0 kHz (ff_hot_passive_high) and 14.5 kHz (ss_cold_passive_low) with at least 53.5 deg of margin, and holds the imposed 10 uA of its block bench to within 0.36 uA everywhere. At ss_cold_passive_low its second harmonic at 100 kHz rises to -78.5 dBc and its third to -59.0 dBc, because the fast resistors pass more of the carrier through its RC sections. After power-up the driver's DC load current peaks at -40.9 uA at ss_cold_passive_low while the supply ramp ends, and stays within 5 uA of zero from 10 us on.
+The guard's current limit sits 5.2 to 10.7% above 500 uA on DC over all eight corners, and its start-up hold releases 10.7 to 14.6 us after the start of the supply ramp.
 
-The iamp common-mode error grows to 29 mV at ff_hot_passive_high, against 25 mV at ff_hot, still well inside the 100 mV budget.
+The envelope loops move most at the crossings that pair the passives against the transistors. At ss_cold_passive_low the fast resistors raise the DDA unity gain to 26.0 kHz and the filter pole to 64.9 kHz, so the amplitude loop crosses near 0.54 of its pole, above the 0.46 that the plan holds at the lock's corners, and the control step overshoots by 3.4%. At ff_hot_passive_high the slow resistors lower the unity gain to 14.2 kHz, so the crossover falls to about 7 kHz, and the drive bench settles in 52 us.
+
+The servo crosses between 5.9 kHz (ff_hot_passive_high) and 14.9 kHz (ss_cold_passive_low), and holds the imposed 10 uA of its block bench to within 0.08 uA everywhere. At ss_cold_passive_low its second harmonic at 100 kHz rises to -75.3 dBc and its third to -66.7 dBc, because the fast resistors pass more of the carrier through its RC sections. After power-up the driver's DC load current peaks at -15.8 uA (ff_cold_5v5) and stays within 5 uA of zero from 24 us on at the latest.
+
+The iamp common-mode error in its block bench grows to 43 mV at ff_hot_passive_high, against 36 mV at ff_hot, still inside the 100 mV budget.
 
 The tmux bench reads each state from a settled transient, and it decodes every state at every corner and crossing, with the tap ratio within 0.3% of its design value.

@@ -81,12 +81,12 @@ The offset and gain of the test buffer cancel in the ratio. Wait at least 30 us 
 | load | 100 ohm to 1 kohm, floating | every figure below is taken at 1 kohm |
 | carrier | 100 kHz to 5 MHz | |
 | bias | 10 uA into ibias | |
-| references | 0.5 V peak differential around vdd/2 | verified through 200 ohm source resistors |
+| references | 0.5 V peak differential, common mode within 100 mV of vdd/2 | verified through 200 ohm source resistors, the common mode by the refcm bench |
 | clocks | 5 V CMOS, 2 ns gaps, 1 ns edges | verified through 50 ohm source resistors |
 | control | about pi Vctl / (4 Rs) of peak current | verified through 1 kohm source resistors |
 | pin capacitance | at most 0.3 pF on each of ioutp and ioutn | lies outside the loops |
 
-The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 5.5 V, 105 C, resistors and capacitors low). Three crossings of these pairings (slow and cold with fast passives, fast and hot at 4.5 V, fast and hot with slow passives) were run once outside CI, and the drive bench met its rows at all three (Crossings, section Findings).
+The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 5.5 V, 105 C, resistors and capacitors low). Five crossings of these pairings (slow and cold with fast passives, fast and hot at 4.5 V, fast and hot with slow passives, and fast or slow at -40 C and 5.5 V with typical passives) were run once outside CI with `make crossings` (Crossings, section Results).
 
 ### Clocks
 
