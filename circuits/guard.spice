@@ -2,7 +2,7 @@
 .subckt guard ia_p ia_n xi_p xi_n xq_p xq_n hold_i holdb_i ib vdd vss
 
 * bias from the 10 uA into ib
-xmn_ib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up hold of dda_i
 * The timer starts only when the bias current arrives, so dda_i stays held until the
@@ -22,31 +22,32 @@ xmp_holdb holdb_i hold_i vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as
 * current limit
 * Copies of the current amplifiers' input diodes read the multipliers' summed output.
 * When one side exceeds the other by the reference, its comparator node rises and
-* pulls both x pairs toward zero, so the load current peaks near 1.15 times 500 uA after
+* pulls both x pairs toward zero, so the load current stays near 1.25 times 500 uA after
 * an open load or stopped clocks, whatever the corner.
 * cascode gate as the current amplifiers make it, 5 uA into a long PMOS diode
 xmn_cascode_ref cascode_gate ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_cascode_ref cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/5.25 of an input diode and of its cascode against 20 uA puts the limit 5 to 10%
-* above 500 uA on DC.
-xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22.86 l=0.5 ad=6.63 as=6.63 pd=46.3 ps=46.3
+* Copies of 1/6.2 of an input diode against 20 uA put the limit 18 to 23% above 500 uA
+* on DC. Mismatch of these short copies against the diodes moves it by 3 to 4% (sigma),
+* and a limit within 10% tripped on the carrier's peaks in mismatch samples.
+xmp_copy_p1 copy_p1 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=19.3 l=0.5 ad=5.6 as=5.6 pd=39.2 ps=39.2
 xmp_casc_p1 over_p cascode_gate copy_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.62 l=1 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22.86 l=0.5 ad=6.63 as=6.63 pd=46.3 ps=46.3
+xmp_copy_p2 copy_p2 ia_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=19.3 l=0.5 ad=5.6 as=5.6 pd=39.2 ps=39.2
 xmp_casc_p2 mirror_p cascode_gate copy_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.62 l=1 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22.86 l=0.5 ad=6.63 as=6.63 pd=46.3 ps=46.3
+xmp_copy_n1 copy_n1 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=19.3 l=0.5 ad=5.6 as=5.6 pd=39.2 ps=39.2
 xmp_casc_n1 over_n cascode_gate copy_n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.62 l=1 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22.86 l=0.5 ad=6.63 as=6.63 pd=46.3 ps=46.3
+xmp_copy_n2 copy_n2 ia_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=19.3 l=0.5 ad=5.6 as=5.6 pd=39.2 ps=39.2
 xmp_casc_n2 mirror_n cascode_gate copy_n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.62 l=1 ad=2.21 as=2.21 pd=15.82 ps=15.82
 
 * comparators, each side against the other plus the reference
-* NMOS mirrors at 1:1, L=2 for matching at 30 uA
-xmn_mirror_n mirror_n mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_against_p over_p mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_mirror_p mirror_p mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_against_n over_n mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS mirrors at 1:1, L=4 for matching at 30 uA
+xmn_mirror_n mirror_n mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_against_p over_p mirror_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_mirror_p mirror_p mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_against_n over_n mirror_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 20 uA references, twice ib
-xmn_reference_p over_p ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_reference_n over_n ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_reference_p over_p ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_reference_n over_n ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * trip detectors
 * A low-threshold inverter on each comparator node trips about 0.8 V above its rest,

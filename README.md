@@ -1,6 +1,6 @@
 # Mysdra
 
-Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. It drives a sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz. Two slow loops set the current. The amplitude loop demodulates the voltage across two sense resistors with the in-phase clock and scales the sine path until the filtered level equals the control voltage. The quadrature loop demodulates the same voltage with the quadrature clock and scales a cosine path until the quadrature level is zero. Both paths are four-quadrant multipliers of flipped-voltage-follower squarers, summed into a pair of cascoded 1:10 current amplifiers with output common-mode feedback. A slow differential servo senses the DC across the load and the sense resistors and trims the current amplifiers' inputs, so the electrodes carry almost no DC. Each DDA holds its x at the common mode of its own references, so the references may sit up to 100 mV off mid-rail. A guard holds the amplitude loop from power-up until the current path is up, and limits the multipliers' summed output to about 1.1 times 500 uA, so an open load or stopped clocks cannot wind the current up.
+Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. It drives a sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz. Two slow loops set the current. The amplitude loop demodulates the voltage across two sense resistors with the in-phase clock and scales the sine path until the filtered level equals the control voltage. The quadrature loop demodulates the same voltage with the quadrature clock and scales a cosine path until the quadrature level is zero. Both paths are four-quadrant multipliers of flipped-voltage-follower squarers, summed into a pair of cascoded 1:10 current amplifiers with output common-mode feedback. A slow differential servo senses the DC across the load and the sense resistors and trims the current amplifiers' inputs, so the electrodes carry almost no DC. Each DDA holds its x at the common mode of its own references, so the references may sit up to 100 mV off mid-rail. A guard holds the amplitude loop from power-up until the current path is up, and limits the multipliers' summed output to about 1.2 times 500 uA, so an open load or stopped clocks cannot wind the current far up.
 
 ```
  sinp,sinn --> mult_s --+                              +- rsense -> ioutp -+

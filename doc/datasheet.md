@@ -6,14 +6,17 @@ The carrier path is open loop. Two four-quadrant multipliers built from flipped-
 
 Two slow loops act on the envelope of the carrier. The amplitude loop demodulates the voltage across each sense resistor with the in-phase clock, filters it, and integrates its difference from the filtered control voltage in a differential difference amplifier (DDA) whose output is the sine multiplier's x. The quadrature loop demodulates the same voltages with the quadrature clock and integrates the quadrature level toward zero through the cosine multiplier's x. Because the loops correct only the envelope, the carrier path needs no gain at the carrier frequency. The phase of the load current is set by the instant at which the quadrature demodulator switches, not by the poles of the transconductor, so the quadrature clock edges that you supply are the phase reference of the driver.
 
+Each DDA holds its outputs at the common mode of its own references, which a pair of 1 Mohm legs across each reference pair senses (refcm), so the squarers' quiescent current does not depend on where your references sit. A guard block holds the amplitude loop's DDA from power-up until a timer, charged from the bias current, releases it about 13 us later, so the current rises without winding up. The same block copies the current amplifiers' input diodes and pulls both multipliers' x toward zero whenever the summed output exceeds about 1.18 to 1.23 times the 500 uA level, so an open load or stopped clocks cannot wind the current up.
+
 Each demodulator shorts its outputs during the non-overlap gap of its clock, which keeps the effective edge at the centre of the gap. The control voltage passes a copy of the sense filter, so a control step sees the same pole as the sensed level and the amplitude settles without a zero in its step response.
 
 ```
  sinp,sinn --> mult_s --+                              +- rsense -> ioutp -+
                         +--> iamp_p, iamp_n (1:10) ----+                  load
  cosp,cosn --> mult_c --+        ^ cmfb, servo         +- rsense <- ioutn -+
-                ^ x       ^ x
+                ^ x       ^ x   <-- guard (start-up hold, current limit)
               dda_i     dda_q <-- hold -- tmux <-- tm0, tm1
+                ^ refcm   ^ refcm (references' common mode)
              ^  ^  ^    ^  ^                 |
        lpf_ip lpf_in lpf_c  lpf_qp lpf_qn    tbuf --> atest
              ^  ^              ^  ^
@@ -33,6 +36,8 @@ Mysdra does the following for you:
 - It lets a production tester read the driver's uncompensated phase with a DC meter on one pin.
 - It offers a differential output impedance of at least 212 kohm and a THD of -62 dBc or better at 1 MHz.
 - It holds the DC load current within 0.71 uA of zero over mismatch and corners, so the electrodes see no polarising current.
+- It accepts references whose common mode lies anywhere within 100 mV of vdd/2.
+- It starts from power-up at the full control within 10% of its final current, and after an open load or stopped clocks it returns at most about 1.3 times the set current, where it returned 2.6 times before, and settles again within 30 us.
 
 ## Ports
 
@@ -199,11 +204,11 @@ The output path's core, mult, iamp and cmfb, is drawn by one Magic Tcl script fr
 
 | block | size | matching | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| mult | 76.1 x 73.4 um | squarer quad in common centroid, FVF pairs side by side, 106 PMOS units in one interleaved array | x for 50 uA a port | 0.15 to 0.5 V | 0.317 V | 0.210 V | 0.481 V |
+| mult | 80.2 x 73.4 um | squarer quad in common centroid, FVF pairs side by side, 106 PMOS units in one interleaved array | x for 50 uA a port | 0.15 to 0.5 V | 0.317 V | 0.210 V | 0.481 V |
 | iamp | 90.5 x 74.0 um | 1:10 mirror and cascodes as eleven units, the input unit in the middle | output impedance of one side at 1 MHz | at least 158.6 kohm | 269 kohm | 312 kohm | 242 kohm |
 | cmfb | 134.2 x 85.6 um | tails and reference in one common-centroid row, ABBA sense pairs | CM-loop margin | at least 45 deg | 58.7 deg | 45.8 deg | 65.0 deg |
 
-The multiplier, with its PMOS array at the top and its two compensation capacitors in the middle row:
+The multiplier, with its PMOS array at the top and its two compensation capacitors, each with its nulling resistor, in the middle row:
 
 ![mult layout](figures/layout_mult.png)
 
@@ -215,7 +220,7 @@ The output common-mode loop, with its integrating capacitor as four MIM units at
 
 ![cmfb layout](figures/layout_cmfb.png)
 
-The other nine blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias and servo) are not drawn, and neither is the top level that joins the blocks, so no floorplan, routing between blocks or pin placement exists yet. The drawn cmfb degeneration resistors extract near 159 kohm where the schematic meant 135 kohm, because the extraction names the kit's res_high_po_0p35 model and each segment joint adds resistance. The driver simulates the drawn value and meets its rows with it (Design failures, cmfb).
+The other eleven blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias, servo, refcm and guard) are not drawn, and neither is the top level that joins the blocks, so no floorplan, routing between blocks or pin placement exists yet. The drawn cmfb degeneration resistors extract near 159 kohm where the schematic meant 135 kohm, because the extraction names the kit's res_high_po_0p35 model and each segment joint adds resistance. The driver simulates the drawn value and meets its rows with it (Design failures, cmfb).
 
 ## What is not checked
 
@@ -225,9 +230,11 @@ The other nine blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias and serv
 - The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (14.6%) in the CI run of commit bd89920. It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
 - The model holds neither the DC servo nor the DC load current, and the sweeps and the sigma run were made on the circuits before the servo.
-- The crossings ran once outside CI on the schematics of every block, and the servo and drive benches ran again there on the final servo, so the drawn core was not simulated at the crossings.
+- The crossings ran once outside CI, with the drawn core extracted, on commit 2b153e0, which holds the same circuits as the CI run. The recovery bench runs at tt and ss_cold only, and the refcm bench only at 1 MHz into 1 kohm.
 - The model's mismatch samples run the block decks on the schematics of every block, the drawn core included.
 - The model is compared with the transistors only on the delay at 2 MHz. Its figures at other frequencies and loads are compared with the transistors only where a CI row gives a figure (flatness and delay at 5 MHz into 1 kohm, output impedance and noise at 1 MHz).
 - In the CI run the flat and smallsig benches found their operating points only through ngspice's transient fallback. smallsig checks its held point against the running x (within 1.8%), and flat reads its figures only once two windows agree.
-- The servo's start-up is read only from the drive bench, whose supply ramps from 0 V in 5 us, at each corner and crossing.
+- The servo's start-up is read only from the drive bench, whose supply ramps from 0 V in 5 us, at each corner and crossing, at 1 MHz. At 100 kHz the flat bench reads the DC settling from its settled start, not from enable. A start-up deck outside the project, run while the servo's integrator was degenerated, put the DC within 5 uA from 75 us after enable at ss_cold at 100 kHz, against about 70 us before.
+- The guard's current limit is fixed near 1.2 times 500 uA. At a lower control it still allows that absolute level, so it bounds the current after a fault relative to the set value only at 500 uA. The fault peak of 1.29 times the set current misses the 1.2 of its own row (signoff/pending).
+- The guard's start-up hold starts its timer when the bias current arrives. After the bias is removed with the supply on, the timer capacitor stays charged, so a restart of the bias alone is not held.
 - Supply current is checked at tt alone, as the specification asks.

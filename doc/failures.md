@@ -53,3 +53,4 @@ Each note gives the failure, its cause and the fix.
 | guard | With strong switches the current still reached 1.15 to 1.20 times the set value after either fault, where the guard bench put the DC limit at 1.01 to 1.08. | A comparator node rested near 0.4 V and had to slew about 3 V with a few uA of excess current before a switch conducted, which took most of a carrier peak, so it tripped only 12 to 15% past its limit. Copies of twice the size doubled the current and the node capacitance alike and gained nothing. | A low-threshold inverter on each comparator node trips about 0.8 V above its rest and drives the switches. The recovery bench reads 1.13 at tt and 1.12 at ss_cold, with DC limits of 1.08 and 1.11 in the guard bench. |
 | recovery bench | The first open-load stimulus, a time-dependent rload, made every bench that reads its temperature from `@rload[temp]` fail. | ngspice turns a resistor with an expression into a behavioural element that has no temperature parameter. | The open load is a separate element `ropen` in series with the plain 1 kohm `rload`. |
 | drive bench | The supply current read 4.54 mA at tt where its time average is 4.13 mA. | It averaged the samples without weighting them by the time step, and the steps crowd at the clock edges. | The drive bench weights the supply current by time, as the refcm bench does. |
+| guard | In the first whole sign-off run with the guard, the phase bench at ss_cold sample 3 and the test-mode bench at tt sample 6 gave no value, because their two windows disagreed (0.18% and 0.06 deg). The amplitude of the tt sample rose and fell between 481 and 496 uA every 15 us. | The current limit sat 5 to 11% above 500 uA without mismatch, and the guard block bench over 8 samples put one side's limit as low as 0.99 of 500 uA at tt. Mismatch of the short L=0.5 copies against the current amplifiers' input diodes, together with the DC that the servo corrects, moves the limit by 3 to 4% (sigma). In those samples the limit tripped on the carrier's peaks in normal operation and cut x each time. Larger NMOS mirrors and references did not narrow the spread, and copies at L=1 needed 90 um widths, which would add about 1 pF to each current amplifier's input. | The copies are 19.3 um wide, so the limit sits 18 to 23% above 500 uA without mismatch and at least 9% above it over 8 samples at each corner. The fault peak rises with it (see signoff/pending). |
