@@ -14,7 +14,7 @@ The first case is slow and cold at low supply with fast passives. The second is 
 
 ## Results
 
-The table gives each bench's main figures from one run of `make crossings` on commit 2b153e0 on 23 December 2026. That target runs every block bench and the stability bench at the lock's three corners and at the five crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Every bench simulated mult, iamp and cmfb from their merged extraction, where the run before this one used their schematics, so the iamp, cmfb and mult figures moved a little. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
+The table gives each bench's main figures from one run of `make crossings` on commit 2b153e0 on 23 December 2026. The guard's current limit was then raised, and its block bench alone was run again at every corner on commit 16d77e6, whose guard rows the table gives. The drive runs at the crossings used the earlier limit, 5 to 11% above 500 uA, which none of them reached. That target runs every block bench and the stability bench at the lock's three corners and at the five crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Every bench simulated mult, iamp and cmfb from their merged extraction, where the run before this one used their schematics, so the iamp, cmfb and mult figures moved a little. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
 
 <!-- crossings table, written by make crossings -->
 | bench | figure | tt | ss_cold | ff_hot | ss_cold_passive_low | ff_hot_4v5 | ff_hot_passive_high | ff_cold_5v5 | ss_cold_5v5 |
@@ -52,9 +52,9 @@ The table gives each bench's main figures from one run of `make crossings` on co
 | servo | second_dbc | -87.97 | -89.43 | -85.57 | -75.25 | -84.72 | -96.79 | -84.67 | -83.16 |
 | servo | third_dbc | -72.63 | -73.45 | -69.29 | -66.73 | -67.73 | -69.67 | -72.82 | -72.99 |
 | servo | servo_noise_pa | 13.58 | 12.6 | 14.52 | 14.27 | 13.05 | 12.87 | 14.67 | 14.98 |
-| guard | limit_ratio | 1.081 | 1.107 | 1.052 | 1.107 | 1.053 | 1.052 | 1.067 | 1.103 |
-| guard | limit_low_ratio | 1.081 | 1.107 | 1.052 | 1.107 | 1.053 | 1.052 | 1.067 | 1.103 |
-| guard | release_us | 13.03 | 13.94 | 12.14 | 11.6 | 10.66 | 14.64 | 13.27 | 14.51 |
+| guard | limit_ratio | 1.208 | 1.232 | 1.182 | 1.232 | 1.187 | 1.182 | 1.187 | 1.228 |
+| guard | limit_low_ratio | 1.208 | 1.232 | 1.182 | 1.232 | 1.187 | 1.182 | 1.187 | 1.228 |
+| guard | release_us | 13.18 | 14.4 | 12.07 | 11.97 | 10.6 | 14.53 | 13.24 | 15.02 |
 | stability | cmfb_margin_deg | 69.19 | 64.01 | 67.24 | 65.08 | 66.67 | 74.05 | 68.97 | 63.58 |
 | stability | dda_cm_margin_deg | 69.94 | 77.97 | 60.44 | 66.83 | 60.82 | 72.48 | 74.68 | 72.73 |
 | stability | fvf_margin_deg | 71.3 | 77.82 | 65.55 | 64.63 | 65.71 | 77.84 | 72.22 | 72.03 |
@@ -79,7 +79,7 @@ Every block works at every crossing, and the drive bench meets function, thd_1m,
 
 Every local loop keeps at least 55.5 deg at every crossing and 60.4 deg at the lock's corners. The weakest loop at the crossings is the DC servo at 1 kohm, 55.5 deg at ss_cold_5v5 and 56.2 deg at ff_cold_5v5, and at the lock's corners the DDA common-mode loop at ff_hot, 60.4 deg. Before the FVF nulling resistors, the servo's degenerated integrator and the DDA's lead capacitors, the positive FVF read 40.7 deg at ss_cold_passive_low and the servo 41.3 deg at ff_cold_5v5.
 
-The guard's current limit sits 5.2 to 10.7% above 500 uA on DC over all eight corners, and its start-up hold releases 10.7 to 14.6 us after the start of the supply ramp.
+The guard's current limit sits 18.2 to 23.2% above 500 uA on DC over all eight corners without mismatch, and its start-up hold releases 10.6 to 15.0 us after the start of the supply ramp.
 
 The envelope loops move most at the crossings that pair the passives against the transistors. At ss_cold_passive_low the fast resistors raise the DDA unity gain to 26.0 kHz and the filter pole to 64.9 kHz, so the amplitude loop crosses near 0.54 of its pole, above the 0.46 that the plan holds at the lock's corners, and the control step overshoots by 3.4%. At ff_hot_passive_high the slow resistors lower the unity gain to 14.2 kHz, so the crossover falls to about 7 kHz, and the drive bench settles in 52 us.
 

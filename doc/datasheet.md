@@ -230,7 +230,7 @@ The other eleven blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias, servo
 - The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (14.6%) in the CI run of commit bd89920. It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
 - The model holds neither the DC servo nor the DC load current, and the sweeps and the sigma run were made on the circuits before the servo.
-- The crossings ran once outside CI, with the drawn core extracted, on commit 2b153e0, which holds the same circuits as the CI run. The recovery bench runs at tt and ss_cold only, and the refcm bench only at 1 MHz into 1 kohm.
+- The crossings ran once outside CI, with the drawn core extracted, on commit 2b153e0, whose guard had a lower current limit than the released one. The guard block bench was run again at every corner on the released guard. The recovery bench runs at tt and ss_cold only, and the refcm bench only at 1 MHz into 1 kohm.
 - The model's mismatch samples run the block decks on the schematics of every block, the drawn core included.
 - The model is compared with the transistors only on the delay at 2 MHz. Its figures at other frequencies and loads are compared with the transistors only where a CI row gives a figure (flatness and delay at 5 MHz into 1 kohm, output impedance and noise at 1 MHz).
 - In the CI run the flat and smallsig benches found their operating points only through ngspice's transient fallback. smallsig checks its held point against the running x (within 1.8%), and flat reads its figures only once two windows agree.
