@@ -14,7 +14,7 @@ The first case is slow and cold at low supply with fast passives. The second is 
 
 ## Results
 
-The table gives each bench's main figures from one run of `make crossings` on commit 2b153e0 on 23 December 2026. The guard's current limit was then raised, and its block bench alone was run again at every corner on commit 16d77e6, whose guard rows the table gives. The drive runs at the crossings used the earlier limit, 5 to 11% above 500 uA, which none of them reached. That target runs every block bench and the stability bench at the lock's three corners and at the five crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Every bench simulated mult, iamp and cmfb from their merged extraction, where the run before this one used their schematics, so the iamp, cmfb and mult figures moved a little. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
+The table gives each bench's main figures from one run of `make crossings` on commit 2b153e0 on 23 December 2026. The guard's current limit was then raised, and its block bench alone was run again at every corner on commit 16d77e6, whose guard rows the table gives. The drive runs at the crossings used the earlier limit, 5 to 11% above 500 uA, which the 7.2% start-up peak at ff_cold_5v5 may have touched. That target runs every block bench and the stability bench at the lock's three corners and at the five crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Every bench simulated mult, iamp and cmfb from their merged extraction, where the run before this one used their schematics, so the iamp, cmfb and mult figures moved a little. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
 
 <!-- crossings table, written by make crossings -->
 | bench | figure | tt | ss_cold | ff_hot | ss_cold_passive_low | ff_hot_4v5 | ff_hot_passive_high | ff_cold_5v5 | ss_cold_5v5 |
