@@ -8,8 +8,8 @@ vsupply vdd 0 {vdd}
 ibias 0 ibias 10u
 
 * states 01, 10 and 11, each held until its readings agree
-vtm0 tm0_source 0 pwl(0 {vdd} 60u {vdd} 60.01u 0 90u 0 90.01u {vdd})
-vtm1 tm1_source 0 pwl(0 0 60u 0 60.01u {vdd})
+vtm0 tm0_source 0 pwl(0 {vdd} 80u {vdd} 80.01u 0 110u 0 110.01u {vdd})
+vtm1 tm1_source 0 pwl(0 0 80u 0 80.01u {vdd})
 rtm0 tm0_source tm0 1k
 rtm1 tm1_source tm1 1k
 
@@ -25,7 +25,7 @@ let mobility = ((@rload[temp] + 273.15) / 300.15)^(-1.5)
 alterparam mobility = $&mobility
 reset
 save i(vload) v(sinp) v(sinn) v(atest)
-tran 5n 120u
+tran 5n 140u
 wrdata testmode.txt i(vload) v(sinp) v(sinn) v(atest)
 .endc
 .end

@@ -56,13 +56,13 @@ The driver's benches simulate the three drawn blocks from their extraction, with
 
 The command bench `model` in signoff/mysdra.toml runs `python3 -m mysdra.model.bench`, which runs these decks, writes the parameters to parameters.json in its run folder, runs the phase deck on the whole driver at 2 MHz, and prints each delay term, the envelope loops' figures, the model's delay, the driver's delay and `error_deg`, the magnitude of their difference. It exits 1 when a run fails or a figure is missing. `make sweep-frequency`, `make sweep-load` and `make sigma` run the model over the long sweeps outside CI and write doc/sweep_frequency.md, doc/sweep_load.md and doc/sigma.md with their plots in doc/figures/.
 
-The model bench in the CI run of commit bd89920 on 23 December 2026 printed the figures below. The loop figures hold with the other loop closed and the carrier's rotation at 5 MHz. They meet the plan's amplitude crossover of at least 11 kHz at ff_hot, its quadrature crossover of at least 8 kHz, and its ceiling of 0.46 of the filter pole at ss_cold, where the crossover is 0.42 of the 51.5 kHz pole. The drive bench's own overshoot, 0.36%, 3.8% and 0.01%, agrees with the model's.
+The model bench in the CI run of commit 4353326 on 23 December 2026 printed the figures below. The loop figures hold with the other loop closed and the carrier's rotation at 5 MHz. They meet the plan's amplitude crossover of at least 11 kHz at ff_hot, its quadrature crossover of at least 8 kHz, and its ceiling of 0.46 of the filter pole at ss_cold, where the crossover is 0.42 of the 51.5 kHz pole. The drive bench's own overshoot, 0.36%, 3.8% and 0.01%, agrees with the model's.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model's delay at 2 MHz | 0.236 deg | 0.238 deg | 0.240 deg |
-| driver's delay at 2 MHz, no mismatch | 0.219 deg | 0.222 deg | 0.217 deg |
-| model.error_deg (model_phase, at most 0.3 deg) | 0.018 deg | 0.016 deg | 0.023 deg |
+| driver's delay at 2 MHz, no mismatch | 0.215 deg | 0.218 deg | 0.213 deg |
+| model.error_deg (model_phase, at most 0.3 deg) | 0.022 deg | 0.020 deg | 0.027 deg |
 | envelope loop crossover | 16.2 kHz | 21.7 kHz | 11.6 kHz |
 | coupled phase margin | 67.5 deg | 61.8 deg | 71.1 deg |
 | coupled damping | 0.88 | 0.71 | 0.98 |
@@ -72,74 +72,90 @@ The model holds neither the DC servo nor the DC current. The servo's loop crosse
 
 ## Results
 
-All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone of commit bd89920 on 23 December 2026, the CI run of that commit, with mult, iamp and cmfb extracted. It ended SIGNOFF PASS, and signoff/mult.toml, iamp.toml and cmfb.toml ended SIGNOFF PASS. Rows with mismatch give the range over their 8 fixed-seed samples.
+All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone of commit 4353326 on 23 December 2026, the CI run of that commit, with mult, iamp and cmfb extracted. It ended SIGNOFF FAIL, because two of the 24 mismatch samples of phase_2m (ss_cold sample 3) and of testmode_1m (tt sample 6) gave no value while the guard's first current limit, 5 to 11% above 500 uA, tripped on the carrier's peaks in those samples (Design failures, guard). Every other row was met. The limit was then raised, so the recovery_peak figures here are those of that earlier limit, and the recovery bench on commit 16d77e6 reads 1.29 at tt and 1.27 at ss_cold (signoff/pending). signoff/mult.toml, iamp.toml and cmfb.toml ended SIGNOFF PASS in the same run. Rows with mismatch give the range over their 8 fixed-seed samples. Rows marked own are the project's own rows in signoff/mysdra.toml, and they gate CI as the locked rows do once met.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| function_tt (drive.iout_ua) | 485 to 515 uA | 495.5 uA | | | met |
-| function (drive.iout_ua) | 475 to 525 uA | 495.5 uA | 496.2 uA | 494.9 uA | met |
-| flatness (flat.flatness_pct) | at most 1% | 0.23% | 0.28% | 0.19% | met |
-| phase_2m (phase.delay_deg) | at most 3 deg | 0.03 to 0.25 deg | 0.05 to 0.25 deg | 0.02 to 0.25 deg | met |
-| zout_1m (smallsig.zout_kohm) | at least 100 kohm | 231 kohm | 212 kohm | 251 kohm | met |
-| thd_1m (drive.thd_dbc) | at most -40 dBc | -63.0 dBc | -62.0 dBc | -63.9 dBc | met |
-| noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 100 pA/rtHz | 110 pA/rtHz | 92 pA/rtHz | met |
-| settle (drive.settle_us) | at most 100 us | 35 us | 40 us | 41 us | met |
-| overshoot (drive.overshoot_pct) | at most 10% | 0.36% | 3.8% | 0.01% | met |
-| testmode_1m (testmode.error_deg) | at most 1 deg | 0.06 to 0.12 deg | 0.07 to 0.13 deg | 0.09 to 0.15 deg | met |
-| supply_current (drive.idd_ma) | at most 8 mA | 4.54 mA | | | met |
-| stability (stability.margin_deg) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | met |
-| startup (drive.started) | 1 | 1 | 1 | 1 | met |
-| model_phase (model.error_deg) | at most 0.3 deg | 0.018 deg | 0.016 deg | 0.023 deg | met |
-| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.53 deg | 0.52 deg | 0.51 deg | met |
-| zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 231 kohm | 212 kohm | 251 kohm | missed |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt (drive.iout_ua) | 485 to 515 uA | 495.5 uA |  |  |
+| function (drive.iout_ua) | 475 to 525 uA | 495.5 uA | 496.2 uA | 494.9 uA |
+| flatness (flat.flatness_pct) | at most 1% | 0.25 % | 0.31 % | 0.20 % |
+| phase_2m (phase.delay_deg) | at most 3 deg | 0.00 to 0.42 deg | 0.15 to 0.42 deg | 0.04 to 0.42 deg |
+| zout_1m (smallsig.zout_kohm) | at least 100 kohm | 231 kohm | 212 kohm | 251 kohm |
+| thd_1m (drive.thd_dbc) | at most -40 dBc | -62.8 dBc | -61.8 dBc | -63.7 dBc |
+| noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 100 pA/rtHz | 111 pA/rtHz | 92 pA/rtHz |
+| settle (drive.settle_us), from enable at 500 uA | at most 100 us | 33 us | 42 us | 49 us |
+| overshoot (drive.overshoot_pct) | at most 10% | 0.36 % | 3.77 % | 0.01 % |
+| testmode_1m (testmode.error_deg) | at most 1 deg | 0.07 to 0.16 deg | 0.08 to 0.15 deg | 0.09 to 0.18 deg |
+| supply_current (drive.idd_ma) | at most 8 mA | 4.24 mA |  |  |
+| stability (stability.margin_deg) | at least 45 deg | 64.4 deg | 60.6 deg | 60.4 deg |
+| startup (drive.started) | 1 | 1 | 1 | 1 |
+| model_phase (model.error_deg) | at most 0.3 deg | 0.022 deg | 0.020 deg | 0.027 deg |
+| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.52 deg | 0.50 deg | 0.50 deg |
+| zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 231 kohm | 212 kohm | 251 kohm |
+| refcm_thd, own (refcm.thd_dbc) | at most -40 dBc | -62.7 dBc | -61.3 dBc | -63.6 dBc |
+| refcm_current_min, own (refcm.iout_min_ua) | at least 475 uA | 494.1 uA | 494.0 uA | 493.7 uA |
+| refcm_current_max, own (refcm.iout_max_ua) | at most 525 uA | 498.0 uA | 500.4 uA | 496.8 uA |
+| refcm_supply_current, own (refcm.idd_ma) | at most 8 mA | 4.24 mA |  |  |
+| startup_peak, own (drive.startup_peak_pct) | at most 10% | 0.4 % | 6.6 % | 0.4 % |
+| recovery_peak, own (recovery.peak_ratio) | at most 1.2 | 1.12 | 1.12 |  |
+| recovery_time, own (recovery.recovery_us) | at most 100 us | 27 us | 24 us |  |
+| stability_lock, own (stability.margin_deg) | at least 55 deg | 64.4 deg | 60.6 deg | 60.4 deg |
 
 The benches also print figures of their own beside the rows.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC load current in the last test state, 8 samples (testmode.dc_ua) | -0.52 to 0.64 uA | -0.66 to 0.66 uA | -0.48 to 0.71 uA |
-| largest DC load current in a period after power-up (drive.dc_peak_ua) | -25.0 uA | -33.2 uA | -16.5 uA |
-| DC load current within 5 uA from (drive.dc_within_us) | 10 us | 12 us | 9 us |
-| THD at 100 kHz (flat.thd_100k_dbc) | -43.4 dBc | -41.0 dBc | -46.3 dBc |
-| THD at 5 MHz (flat.thd_5m_dbc) | -54.2 dBc | -55.1 dBc | -50.4 dBc |
-| DDA common modes within 0.1 V of vcm (drive.dda_cm_us) | 7.7 us | 8.7 us | 7.2 us |
-| amplitude peak on the way to the 400 uA level (drive.startup_peak_ua) | 418 uA | 529 uA | 397 uA |
-| uncompensated delay at 1 MHz, 8 samples (testmode.uncompensated_deg) | 0.19 to 2.29 deg | -0.47 to 2.61 deg | 0.96 to 2.34 deg |
-| DC servo crossover and margin at 1 kohm (stability.servo_crossover_khz, servo_margin_deg) | 9.2 kHz, 57.2 deg | 8.8 kHz, 53.6 deg | 9.8 kHz, 60.9 deg |
+| DC load current in the last test state, 8 samples (testmode.dc_ua) | -1.29 to 1.07 uA | -1.28 to 0.59 uA | -1.33 to 1.08 uA |
+| largest DC load current in a period after power-up (drive.dc_peak_ua) | -9.1 uA | -12.6 uA | -6.1 uA |
+| DC load current within 5 uA from (drive.dc_within_us) | 21 us | 22 us | 17 us |
+| DC load current within 5 uA at 100 kHz, from flat's settled start (flat.dc_within_100k_us) | 50 us | 50 us | 40 us |
+| largest DC load current at 100 kHz (flat.dc_peak_100k_ua) | -35.2 uA | -34.3 uA | -34.3 uA |
+| THD at 100 kHz (flat.thd_100k_dbc) | -43.5 dBc | -41.2 dBc | -46.1 dBc |
+| THD at 5 MHz (flat.thd_5m_dbc) | -52.7 dBc | -52.5 dBc | -49.4 dBc |
+| DDA common modes within 0.1 V of vcm (drive.dda_cm_us) | 7.5 us | 8.7 us | 7.0 us |
+| amplitude peak from enable at 500 uA (drive.startup_peak_ua) | 498 uA | 528 uA | 493 uA |
+| uncompensated delay at 1 MHz, 8 samples (testmode.uncompensated_deg) | -0.92 to 2.38 deg | -1.93 to 2.68 deg | 0.11 to 2.50 deg |
+| DC servo crossover at 1 kohm (stability.servo_crossover_khz) | 9.3 kHz | 9.0 kHz | 9.7 kHz |
+| DC servo margin (stability.servo_margin_deg) | 64.4 deg | 60.6 deg | 67.8 deg |
+| output common-mode error over the four reference common modes (refcm.output_cm_mv) | 13.4 mV | 13.0 mV | 15.1 mV |
+| peak after the open load (recovery.open_peak_ratio) | 1.125 | 1.084 |  |
+| peak after the stopped clocks (recovery.clock_peak_ratio) | 1.117 | 1.115 |  |
 
-The DC figures count from the start of the 5 us supply ramp. The largest DC falls while the supply ramp ends and the driver starts, and the servo brings it within 5 uA by the times above. The 100 kHz distortion is mostly third harmonic, from the 2f ripple of the envelope loops on x, and the second harmonic that the servo once added is gone (Design failures, servo). The test mode reads the real delay, so the spread of the uncompensated delay does not reach testmode_1m. In smallsig the held operating point reproduces the running x within 1.8%, and the fully-on switches carry less than 1e-5 % of the output noise. The weakest loop is the positive FVF of the multiplier at x = 0.5 V (46.0 deg at ss_cold). smallsig opens the servo's reference at its held points, so noise_1m leaves out the servo's own noise, which its block bench puts at 12.6 to 14.4 pA/rtHz across 1 kohm, about 1 pA/rtHz more in RSS.
+
+The DC figures of the drive bench count from the start of the 5 us supply ramp. The guard holds the amplitude loop until about 13 us, so the current and its DC transient start later than before, and the servo brings the DC within 5 uA by the times above. The 100 kHz DC figures count from the flatness bench's settled start at the cosine peak, not from enable. The 100 kHz distortion is mostly third harmonic, from the 2f ripple of the envelope loops on x. The test mode reads the real delay, so the spread of the uncompensated delay does not reach testmode_1m. In smallsig the held operating point reproduces the running x within 1.8%. The weakest local loop is the DDA common-mode loop at ff_hot. smallsig opens the servo's reference at its held points, so noise_1m leaves out the servo's own noise, which its block bench puts at 12.6 to 14.5 pA/rtHz across 1 kohm. The load current after an open load or stopped clocks misses the 1.2 of its own row, and signoff/pending lists it with its three recorded attempts.
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. All three were caught in the CI run of commit bd89920.
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. All three were caught in the CI run of commit 4353326.
 
 | fault | slip | caught by |
 |---|---|---|
-| dda_output_capacitor_slip | the DDA output capacitors written 3.8 um where 38 um was meant | the stability row in signoff/mysdra.toml, -56.6 deg at ff_hot |
+| dda_output_capacitor_slip | the DDA output capacitors written 3.8 um where 38 um was meant | the stability row in signoff/mysdra.toml, -54.8 deg at ff_hot |
 | iamp_missing_drain_via | one iamp output unit drawn without its drain vias | LVS in signoff/iamp.toml |
 | dda_degeneration_half_length | every DDA degeneration resistor drawn at half its length, which raises the integrators' unity-gain frequency about 1.8 times and, in the model, the amplitude loop's crossover at ss_cold from about 22 to 35 kHz against its 52 kHz filter pole | the overshoot row in signoff/mysdra.toml, 14.6% at ss_cold |
 
 ## CPU time
 
-Each bench is one ngspice process on one thread. The times below are the run times of each bench at tt in the CI run of commit bd89920, with 8 benches sharing 8 cores.
+Each bench is one ngspice process on one thread. The times below are the run times of each bench at tt in the CI run of commit 4353326, with 8 benches sharing 8 cores.
 
-| bench | simulated | CPU time at tt |
+| bench | simulated | run time at tt |
 |---|---|---|
-| drive | enable, 200 us at 1 MHz | 10.4 minutes |
-| phase | 60 us at 2 MHz, each of 8 samples | 4.4 minutes |
-| flat | 100 us at 100 kHz, 70 us at 1 MHz and 70 us at 5 MHz | 18.4 minutes |
-| testmode | 120 us at 1 MHz, each of 8 samples | 5.9 minutes |
-| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 3.3 minutes |
-| stability | .ac of eleven local loops | 33 seconds |
-| model | the three model decks, then 60 us of the driver at 2 MHz | 7.1 minutes |
+| drive | enable at the full control, 200 us at 1 MHz | 9.1 minutes |
+| phase | 60 us at 2 MHz, each of 8 samples | 4.0 minutes |
+| flat | 100 us at 100 kHz, 70 us at 1 MHz and 70 us at 5 MHz | 14.8 minutes |
+| testmode | 120 us at 1 MHz, each of 8 samples, now 140 us | 4.0 minutes |
+| smallsig | 60 us at 1 MHz, then two held operating points with .ac and .noise | 2.1 minutes |
+| stability | .ac of eleven local loops | 24 seconds |
+| refcm | 100 us at 1 MHz, four reference common modes | 3.7 minutes |
+| recovery | 140 us at 1 MHz, open load and stopped clocks | 4.7 minutes |
 
-The whole `.ci/run` took 59.5 minutes on 8 cores, 395 CPU-minutes in all, against the 30 minutes that CI aims at and the 150 CPU-minutes of the plan's budget. The machine of that run is slower than the one of the earlier whole runs. The phase deck of the commit before the servo took 5.8 minutes at tt on it, alone with one other run, where it took 2.6 minutes in the CI run of commit 3d48f11 with 8 benches sharing 8 cores, and the same deck with the servo took 5.4 minutes beside it. The fault that reruns the drive bench at three corners adds about 30 CPU-minutes. Drawing, extracting and merging the core take under a minute.
+`time bash .ci/run` on a clean clone with an empty HOME took 47.5 minutes and 328 CPU-minutes (user and system) for commit 4353326, mostly alone on this 8-core machine. The same command on commit ef3d76c took 42.9 minutes and 253 CPU-minutes on the same machine while other simulations ran beside it. So the run is over the 125% of ef3d76c's CPU time that its budget allows, and over the plan's 150 CPU-minutes, and signoff/pending lists it. The recovery bench adds about 10 CPU-minutes and the refcm bench about 11. The test-mode bench now runs 140 us instead of 120 us (Design failures, testmode), which adds about 16 CPU-minutes to the runs measured above. The fault that reruns the drive bench at three corners adds about 30 CPU-minutes. Drawing, extracting and merging the core take under a minute.
 
 ## Test-mode procedure
 
 Drive the chip at its operating point, then hold tm1 low and tm0 high and read atest (V01), set tm1 high and tm0 low and read V10, then set both high and read V11. The uncompensated phase delay is minus the arctangent of (V01 - V11) / (V10 - V11). The buffer's offset and gain cancel in the ratio. In every test state the quadrature correction is held at zero, and it starts again from zero when you return to normal mode.
 
-Wait at least 30 us after each change of state before you read atest, and average over whole periods of the drive. At a 3 degree delay the quadrature reading lies only about 2 mV from the reference, so a reading must be good to about 0.1 mV for 0.3 degree of accuracy. The test-mode bench reads 5 periods at 1 MHz after 60 us in state 01 and 30 us in each of the others.
+Wait at least 30 us after each change of state before you read atest, and average over whole periods of the drive. At a 3 degree delay the quadrature reading lies only about 2 mV from the reference, so a reading must be good to about 0.1 mV for 0.3 degree of accuracy. The test-mode bench reads 5 periods at 1 MHz after 80 us in state 01 and 30 us in each of the others.
 
 ## Commands
 

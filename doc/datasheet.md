@@ -95,58 +95,67 @@ The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors
 
 ### Clocks
 
-You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.35 ns after the gap centre at the clock source at tt in the model bench of the CI run of commit bd89920, which is 0.25 deg at 2 MHz. The chop block bench reads 0.40 ns (tt) and 0.43 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
+You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.35 ns after the gap centre at the clock source at tt in the model bench of the CI run of commit 4353326, which is 0.25 deg at 2 MHz. The chop block bench reads 0.40 ns (tt) and 0.43 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
 
 ### Control voltage
 
-The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model bench of the CI run of commit bd89920 gives Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
+The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model bench of the CI run of commit 4353326 gives Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
 
 If you fix the control at 0.32167 V, the value that gives 500 uA with the model's nominal tt parameters, the model gives 452.4 uA at ss_cold and 560.2 uA at ff_hot, 9.5% low and 12.0% high, while mismatch adds at most 0.91% (3 sigma) within a corner (Model sigma run, section Untrimmed amplitude at 1 MHz).
 
 ## Electrical characteristics
 
-Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of commit bd89920 come from the one whole `signoff run signoff/mysdra.toml` that CI made on a clean clone of that commit on 23 December 2026 (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other nine blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model bench of that CI run come from the bench `model` at each corner, which ran the model's block decks on the same netlists and the phase deck beside them. `make parameters` repeats it outside CI. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma` on the circuits before the DC servo, which the model does not hold. The sigma run's 16 mismatch samples a corner use the schematics of every block.
+Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of commit 4353326 come from the one whole `signoff run signoff/mysdra.toml` that `.ci/run` made on a clean clone of that commit on 23 December 2026 (Mysdra README, section Results), which ended SIGNOFF FAIL only because two mismatch samples gave no value, in which mult, iamp and cmfb were simulated from their extracted layout and the other nine blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model bench of that CI run come from the bench `model` at each corner, which ran the model's block decks on the same netlists and the phase deck beside them. `make parameters` repeats it outside CI. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma` on the circuits before the DC servo, which the model does not hold. The sigma run's 16 mismatch samples a corner use the schematics of every block.
 
 | parameter | condition | limit | typ (tt) | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|---|
-| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA |  |  | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.2 uA | 494.9 uA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.23% | 0.28% | 0.19% | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.03 to 0.25 deg | 0.05 to 0.25 deg | 0.02 to 0.25 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.53 deg | 0.52 deg | 0.51 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 231 kohm | 212 kohm | 251 kohm | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 231 kohm, missed | 212 kohm, missed | 251 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -63.0 dBc | -62.0 dBc | -63.9 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| THD of the load current | 100 kHz |  | -43.4 dBc | -41.0 dBc | -46.3 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| THD of the load current | 5 MHz |  | -54.2 dBc | -55.1 dBc | -50.4 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| output current noise | 1 MHz, .noise estimate with the loops held and the servo off (noise_1m) | at most 300 pA/rtHz | 100 pA/rtHz | 110 pA/rtHz | 92 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA |  |  | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.2 uA | 494.9 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.25 % | 0.31 % | 0.20 % | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.00 to 0.42 deg | 0.15 to 0.42 deg | 0.04 to 0.42 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.52 deg | 0.50 deg | 0.50 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 231 kohm | 212 kohm | 251 kohm | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 231 kohm, missed | 212 kohm, missed | 251 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -62.8 dBc | -61.8 dBc | -63.7 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| THD of the load current | 100 kHz |  | -43.5 dBc | -41.2 dBc | -46.1 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| THD of the load current | 5 MHz |  | -52.7 dBc | -52.5 dBc | -49.4 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| output current noise | 1 MHz, .noise estimate with the loops held and the servo off (noise_1m) | at most 300 pA/rtHz | 100 pA/rtHz | 111 pA/rtHz | 92 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
 | DC servo's share of the output noise | 1 MHz, across 1 kohm, servo block bench |  | 13.5 pA/rtHz | 12.6 pA/rtHz | 14.4 pA/rtHz | schematic, servo block bench | crossings run (Crossings, section Results) |
-| settling from enable | to 1% of final (settle) | at most 100 us | 35 us | 40 us | 41 us | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.36% | 3.8% | 0.01% | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| amplitude peak at start-up | on the way to the 80% level of 400 uA |  | 418 uA | 529 uA | 397 uA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp |  | 7.7 us | 8.7 us | 7.2 us | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| DC load current | test-mode bench, last 5 periods of the last state, 8 samples | under 5 uA (plan) | -0.52 to 0.64 uA | -0.66 to 0.66 uA | -0.48 to 0.71 uA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| DC load current after power-up | largest mean over one period, from the start of the supply ramp |  | -25.0 uA | -33.2 uA | -16.5 uA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| DC load current after power-up | time from the start of the supply ramp after which it stays within 5 uA |  | 10 us | 12 us | 9 us | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| DC servo loop | crossover and phase margin at 1 kohm |  | 9.2 kHz, 57.2 deg | 8.8 kHz, 53.6 deg | 9.8 kHz, 60.9 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| DC servo loop | phase margin at 100 ohm |  | 69.7 deg | 66.0 deg | 73.3 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.06 to 0.12 deg | 0.07 to 0.13 deg | 0.09 to 0.15 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| uncompensated delay | 1 MHz, quadrature loop held, 8 samples |  | 0.19 to 2.29 deg | -0.47 to 2.61 deg | 0.96 to 2.34 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.54 mA | 5.01 mA | 4.34 mA | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| local loop phase margin | worst of eleven local loops (stability) | at least 45 deg | 46.8 deg | 46.0 deg | 47.6 deg | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
-| output common mode, driver | largest excursion from vdd/2 over the last 10 periods at 1 MHz | within 100 mV (plan) | 13.4 mV | 13.1 mV | 14.9 mV | schematic with mult, iamp and cmfb extracted | CI run of commit bd89920 |
+| settling from enable | to 1% of final (settle) | at most 100 us | 33 us | 42 us | 49 us | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.36 % | 3.77 % | 0.01 % | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp |  | 7.5 us | 8.7 us | 7.0 us | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| amplitude peak at start-up | from enable at the full control, above the final current (startup_peak, own row) | at most 10% | 0.4 % | 6.6 % | 0.4 % | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| references' common mode | -100, -50, +50 and +100 mV from vdd/2, worst THD at 1 MHz (refcm_thd, own row) | at most -40 dBc | -62.7 dBc | -61.3 dBc | -63.6 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| references' common mode | same levels, peak load current from least to greatest (refcm_current_min and _max, own rows) | 475 to 525 uA | 494.1 to 498.0 uA | 494.0 to 500.4 uA | 493.7 to 496.8 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| references' common mode | same levels, supply current (refcm_supply_current, own row) | at most 8 mA at tt | 4.24 mA | 4.83 mA | 3.92 mA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| references' common mode | same levels, output common-mode error | within 100 mV (plan) | 13.4 mV | 13.0 mV | 15.1 mV | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| current after a fault | 20 us of open load, then 20 us of stopped clocks, largest amplitude over the set current (recovery_peak, own row) | at most 1.2 | 1.29 | 1.27 |  | schematic with mult, iamp and cmfb extracted | recovery bench on commit 16d77e6 |
+| recovery after a fault | to within 1% of the set current (recovery_time, own row) | at most 100 us | 27 us | 24 us |  | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| DC load current at 100 kHz | time from flat's settled start after which it stays within 5 uA |  | 50 us | 50 us | 40 us | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| DC load current at 100 kHz | largest mean over one period from flat's settled start |  | -35.2 uA | -34.3 uA | -34.3 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| local loop phase margin | worst of eleven local loops at the lock's corners (stability_lock, own row) | at least 55 deg | 64.4 deg | 60.6 deg | 60.4 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| DC load current | test-mode bench, last 5 periods of the last state, 8 samples | under 5 uA (plan) | -1.29 to 1.07 uA | -1.28 to 0.59 uA | -1.33 to 1.08 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| DC load current after power-up | largest mean over one period, from the start of the supply ramp |  | -9.1 uA | -12.6 uA | -6.1 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| DC load current after power-up | time from the start of the supply ramp after which it stays within 5 uA |  | 21 us | 22 us | 17 us | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| DC servo loop | crossover and phase margin at 1 kohm |  | 9.3 kHz, 64.4 deg | 9.0 kHz, 60.6 deg | 9.7 kHz, 67.8 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| DC servo loop | phase margin at 100 ohm |  | 75.2 deg | 72.0 deg | 78.1 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.07 to 0.16 deg | 0.08 to 0.15 deg | 0.09 to 0.18 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| uncompensated delay | 1 MHz, quadrature loop held, 8 samples |  | -0.92 to 2.38 deg | -1.93 to 2.68 deg | 0.11 to 2.50 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.24 mA | 4.83 mA | 3.92 mA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| local loop phase margin | worst of eleven local loops (stability) | at least 45 deg | 64.4 deg | 60.6 deg | 60.4 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| output common mode, driver | largest excursion from vdd/2 over the last 10 periods at 1 MHz | within 100 mV (plan) | 13.4 mV | 13.1 mV | 14.8 mV | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
 | output common mode | iamp pair with cmfb at 100 kHz, 1 MHz and 5 MHz, largest excursion from vdd/2 | within 100 mV (plan) | 11.5 mV | 8.8 mV | 25.3 mV | schematic, iamp block bench | crossings run (Crossings, section Results) |
-| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.018 deg | 0.016 deg | 0.023 deg | model against schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit bd89920 |
-| delay at 2 MHz, model | no mismatch |  | 0.236 deg | 0.238 deg | 0.240 deg | model | model bench of the CI run of commit bd89920 |
-| delay at 2 MHz, driver | phase bench, no mismatch |  | 0.219 deg | 0.222 deg | 0.217 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit bd89920 |
-| envelope loop crossover | both loops |  | 16.2 kHz | 21.7 kHz | 11.6 kHz | model | model bench of the CI run of commit bd89920 |
-| amplitude loop phase margin | alone |  | 73.8 deg | 67.2 deg | 79.2 deg | model | model bench of the CI run of commit bd89920 |
-| coupled phase margin | both loops closed, 5 MHz carrier rotation |  | 67.5 deg | 61.8 deg | 71.1 deg | model | model bench of the CI run of commit bd89920 |
-| amplitude loop damping | alone |  | 0.91 | 0.74 | 1.00 | model | model bench of the CI run of commit bd89920 |
-| coupled damping | both loops closed, 5 MHz carrier rotation |  | 0.88 | 0.71 | 0.98 | model | model bench of the CI run of commit bd89920 |
-| overshoot, model | control step, share of the step |  | 0.11% | 3.2% | 0% | model | model bench of the CI run of commit bd89920 |
-| settling, model | control step, to 1% |  | 27.2 us | 30.2 us | 50.0 us | model | model bench of the CI run of commit bd89920 |
+| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.022 deg | 0.020 deg | 0.027 deg | model against schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 4353326 |
+| delay at 2 MHz, model | no mismatch |  | 0.236 deg | 0.238 deg | 0.240 deg | model | model bench of the CI run of commit 4353326 |
+| delay at 2 MHz, driver | phase bench, no mismatch |  | 0.215 deg | 0.218 deg | 0.213 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 4353326 |
+| envelope loop crossover | both loops |  | 16.2 kHz | 21.7 kHz | 11.6 kHz | model | model bench of the CI run of commit 4353326 |
+| amplitude loop phase margin | alone |  | 73.8 deg | 67.2 deg | 79.2 deg | model | model bench of the CI run of commit 4353326 |
+| coupled phase margin | both loops closed, 5 MHz carrier rotation |  | 67.5 deg | 61.8 deg | 71.1 deg | model | model bench of the CI run of commit 4353326 |
+| amplitude loop damping | alone |  | 0.91 | 0.74 | 1.00 | model | model bench of the CI run of commit 4353326 |
+| coupled damping | both loops closed, 5 MHz carrier rotation |  | 0.88 | 0.71 | 0.98 | model | model bench of the CI run of commit 4353326 |
+| overshoot, model | control step, share of the step |  | 0.11% | 3.2% | 0% | model | model bench of the CI run of commit 4353326 |
+| settling, model | control step, to 1% |  | 27.2 us | 30.2 us | 50.0 us | model | model bench of the CI run of commit 4353326 |
 | amplitude flatness, model | 47 frequencies from 100 kHz to 5 MHz | at most 1% | 0.091% | 0.116% | 0.071% | model | Model frequency sweep, 23 December 2026 |
 | peak load current, model | 1 MHz, control set for 500 uA as the benches set it | 475 to 525 uA | 495.13 uA | 495.90 uA | 494.35 uA | model | Model frequency sweep, 23 December 2026 |
 | phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.597 deg | 0.604 deg | 0.602 deg | model | Model frequency sweep, 23 December 2026 |
@@ -168,7 +177,7 @@ At 100 kHz the distortion is mostly third harmonic, which the 2f ripple of the e
 
 The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and of at most 0.46 of the filter pole at ss_cold with a damping of at least 0.65 there, and for a quadrature crossover of at least 8 kHz at every corner with a coupled margin of at least 60 deg (Mysdra architecture, section Budgets). The model puts both loops at 11.6 kHz at ff_hot and at 21.7 kHz at ss_cold, which is 0.42 of the 51.5 kHz filter pole there, with a coupled damping of 0.71 and a coupled margin of 61.8 deg, so every target is met. The margin at ss_cold is thin because the loop factor follows the squarers' mobility and spreads 2.8 to 1 from ss_cold to ff_hot, while the DDA's res_high_po degeneration takes back only 1.4 to 1 of it. The filter has no capacitor of its own, so the DDA input gates set its pole.
 
-At 2 MHz the model's delay is the sum of the terms below, at tt in the model bench of the CI run of commit bd89920. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
+At 2 MHz the model's delay is the sum of the terms below, at tt in the model bench of the CI run of commit 4353326. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
 
 | term at 2 MHz, tt | delay |
 |---|---|
@@ -200,7 +209,7 @@ Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between -
 
 ## Layout
 
-The output path's core, mult, iamp and cmfb, is drawn by one Magic Tcl script from the kit's device generators. Each block passed DRC in KLayout and Magic with zero errors, matched in LVS with netgen, and met its own row on its extraction at the three corners in the CI run of commit bd89920. The driver's benches simulate these three blocks from their extraction, with capacitance only and each set of equal parallel units merged into one instance.
+The output path's core, mult, iamp and cmfb, is drawn by one Magic Tcl script from the kit's device generators. Each block passed DRC in KLayout and Magic with zero errors, matched in LVS with netgen, and met its own row on its extraction at the three corners in the CI run of commit 4353326. The driver's benches simulate these three blocks from their extraction, with capacitance only and each set of equal parallel units merged into one instance.
 
 | block | size | matching | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -227,7 +236,7 @@ The other eleven blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias, servo
 - ngspice has no periodic noise analysis, so the noise figure is a .noise estimate with the loops held at their operating point and the servo's reference open, not a measurement of the running, clocked driver. The servo's own share comes from its block bench.
 - Only mult, iamp and cmfb are drawn. The other nine blocks are simulated from their schematics with estimated wire loads, and the extraction holds capacitance only, with no wire resistance. Antenna and density rules are not run.
 - The stretch output impedance of 300 kohm is missed, 212 kohm at ss_cold, where it was 226 kohm before the servo's 2 Mohm sense legs joined the outputs. Before the servo, `make zout-split` put 1.78 of the 2.95 uS at 1 MHz in the envelope filter legs, whose outputs the DDA input gates hold at AC ground, and 1.09 uS in the current amplifiers at their peak. Three attempts reached at best 276 kohm in an undrawn copy (Design failures).
-- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (14.6%) in the CI run of commit bd89920. It is one fault, not a search over slips.
+- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (14.6%) in the CI run of commit 4353326. It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
 - The model holds neither the DC servo nor the DC load current, and the sweeps and the sigma run were made on the circuits before the servo.
 - The crossings ran once outside CI, with the drawn core extracted, on commit 2b153e0, whose guard had a lower current limit than the released one. The guard block bench was run again at every corner on the released guard. The recovery bench runs at tt and ss_cold only, and the refcm bench only at 1 MHz into 1 kohm.

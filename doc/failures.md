@@ -54,3 +54,4 @@ Each note gives the failure, its cause and the fix.
 | recovery bench | The first open-load stimulus, a time-dependent rload, made every bench that reads its temperature from `@rload[temp]` fail. | ngspice turns a resistor with an expression into a behavioural element that has no temperature parameter. | The open load is a separate element `ropen` in series with the plain 1 kohm `rload`. |
 | drive bench | The supply current read 4.54 mA at tt where its time average is 4.13 mA. | It averaged the samples without weighting them by the time step, and the steps crowd at the clock edges. | The drive bench weights the supply current by time, as the refcm bench does. |
 | guard | In the first whole sign-off run with the guard, the phase bench at ss_cold sample 3 and the test-mode bench at tt sample 6 gave no value, because their two windows disagreed (0.18% and 0.06 deg). The amplitude of the tt sample rose and fell between 481 and 496 uA every 15 us. | The current limit sat 5 to 11% above 500 uA without mismatch, and the guard block bench over 8 samples put one side's limit as low as 0.99 of 500 uA at tt. Mismatch of the short L=0.5 copies against the current amplifiers' input diodes, together with the DC that the servo corrects, moves the limit by 3 to 4% (sigma). In those samples the limit tripped on the carrier's peaks in normal operation and cut x each time. Larger NMOS mirrors and references did not narrow the spread, and copies at L=1 needed 90 um widths, which would add about 1 pF to each current amplifier's input. | The copies are 19.3 um wide, so the limit sits 18 to 23% above 500 uA without mismatch and at least 9% above it over 8 samples at each corner. The fault peak rises with it (see signoff/pending). |
+| testmode | In the whole sign-off run of commit 16d77e6, stopped before its end, test-mode sample 5 at ff_hot gave no value, because its estimate moved by 0.036 deg between the windows at 110 and 120 us against the 0.03 deg agreement. | Its load current carried no limit cycle. Its DC still fell from 0.96 to 0.67 uA between 54 and 90 us, and the degenerated servo integrator settles its last microamp more slowly than the clipping one did. Starting the servo's filters balanced by `.ic` made another sample worse (0.11 deg) and was not kept. | The test-mode bench holds state 01 for 80 us instead of 60 us, and reads the states at 80, 110 and 140 us. |
