@@ -97,7 +97,7 @@ xsb1 smx outn ssb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=
 xsb2 cms vcm ssb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xrsb1 ssb1 tcb vss sky130_fd_pr__res_high_po w=0.35 l=133.7
 xrsb2 ssb2 tcb vss sky130_fd_pr__res_high_po w=0.35 l=401.2
-* lead across each sense pair's degeneration
+* zero capacitor across each sense pair's degeneration
 * 0.5 pF across the 534k of degeneration puts a zero near 600 kHz in the sense gain, with
 * its pole near 2.4 MHz where the devices' own 1/gm take over. It buys 7.5 deg at the
 * CM crossover against the PMOS input devices' source pole, and leaves the differential

@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R27
      - High
      - The stability bench never ran at the crossings. There the positive FVF read 40.7 deg (ss_cold_passive_low) and 39.2 deg (ff, -40 C, 5.5 V), and the servo 41.2 and 43.5 deg at -40 C and 5.5 V. The smallest margin at the lock's corners was 45.95 deg.
-     - A 3.8 kohm res_high_po in series with each FVF capacitor puts a zero near 80 MHz. The servo's integrator pair is degenerated and its second filter section moved. A 0.5 pF lead across each DDA common-mode sense pair's degeneration adds a zero near 600 kHz. ff_cold_5v5 and ss_cold_5v5 join the crossings, and ``make crossings`` runs the stability bench at every corner.
+     - A 3.8 kohm res_high_po in series with each FVF capacitor puts a zero near 80 MHz. The servo's integrator pair is degenerated and its second filter section moved. A 0.5 pF capacitor across each DDA common-mode sense pair's degeneration adds a zero near 600 kHz. ff_cold_5v5 and ss_cold_5v5 join the crossings, and ``make crossings`` runs the stability bench at every corner.
      - The stability row, a row of the project's own at 55 deg at the lock's corners, and the stability table of doc/crossings.md. Met: at least 60.4 deg at the lock's corners in the CI run of commit 4353326, and at least 55.5 deg at every crossing in ``make crossings`` on commit 2b153e0.
    * - R28
      - Medium

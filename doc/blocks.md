@@ -20,7 +20,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, built from `sky1
 | chop | inp inn outp outn ph1 ph1b ph2 ph2b gap gapb vdd vss | straight in ph1, crossed in ph2, outputs shorted in the gap |
 | clkbuf | c1 c2 ph1 ph1b ph2 ph2b gap gapb vdd vss | pin to switch gate within 0.4 ns at ss_cold |
 | lpf | inp inn outp outn vss | 1 Mohm legs and no capacitor of its own, pole at 55.7 kHz at tt with the DDA input gates and the test taps as its load, in the model's envelope deck |
-| dda | ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss | integrator, unity-gain frequency near 18.9 kHz at tt, DC gain at least 54 dB, output common mode at vcm, CM loop with a 0.5 pF lead across each sense pair and at least 60 deg of margin in the stability bench |
+| dda | ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss | integrator, unity-gain frequency near 18.9 kHz at tt, DC gain at least 54 dB, output common mode at vcm, CM loop with a 0.5 pF zero capacitor across each sense pair and at least 60 deg of margin in the stability bench |
 | mult | xp xn yp yn iop ion ib vdd vss and the FVF loop-break pairs | differential sink current 100 uA peak (50 uA a port) at x = 0.32 V and y = 0.5 V peak |
 | iamp | iin out ctl ib vdd vss | output current 10 times the input current, at most 1 pF on the output |
 | cmfb | outp outn vcm ctl ib vdd vss | output common mode within 0.1 V of vdd/2 |

@@ -77,7 +77,7 @@ The table gives each bench's main figures from one run of `make crossings` on co
 
 Every block works at every crossing, and the drive bench meets function, thd_1m, settle, overshoot, supply_current and startup at all five, with a start-up peak of at most 7.2% (ff_cold_5v5) against the 10% of its own row.
 
-Every local loop keeps at least 55.5 deg at every crossing and 60.4 deg at the lock's corners. The weakest loop at the crossings is the DC servo at 1 kohm, 55.5 deg at ss_cold_5v5 and 56.2 deg at ff_cold_5v5, and at the lock's corners the DDA common-mode loop at ff_hot, 60.4 deg. Before the FVF nulling resistors, the servo's degenerated integrator and the DDA's lead capacitors, the positive FVF read 40.7 deg at ss_cold_passive_low and the servo 41.3 deg at ff_cold_5v5.
+Every local loop keeps at least 55.5 deg at every crossing and 60.4 deg at the lock's corners. The weakest loop at the crossings is the DC servo at 1 kohm, 55.5 deg at ss_cold_5v5 and 56.2 deg at ff_cold_5v5, and at the lock's corners the DDA common-mode loop at ff_hot, 60.4 deg. Before the FVF nulling resistors, the servo's degenerated integrator and the DDA's zero capacitors, the positive FVF read 40.7 deg at ss_cold_passive_low and the servo 41.3 deg at ff_cold_5v5.
 
 The guard's current limit sits 18.2 to 23.2% above 500 uA on DC over all eight corners without mismatch, and its start-up hold releases 10.6 to 15.0 us after the start of the supply ramp.
 
