@@ -1,7 +1,7 @@
 * Envelope loop guard
 .subckt guard ia_p ia_n xi_p xi_n xq_p xq_n hold_i holdb_i ib vdd vss
 
-* bias from the 10 uA into ib
+* bias from the 10 uA into ib, L=8 to match the 20 uA references
 xmn_ib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up hold of dda_i
@@ -11,7 +11,7 @@ xmn_timer_ref timer_ref ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29
 * long PMOS pair, the copy stays accurate up to 1 V below vdd
 xmp_timer_ref timer_ref timer_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_timer timer timer_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2.5 pF at 0.6 uA crosses the inverter threshold about 10 us after the bias starts
+* 2.5 pF at 0.6 uA releases the hold 10.6 to 15.0 us after the supply ramp starts (guard bench)
 xc_timer timer vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * long inverter, little crowbar current while the timer ramps through its threshold
 xmn_hold hold_i timer vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
