@@ -48,7 +48,7 @@ vb_p b_p vss {vdd/2+0.08}
 vb_n b_n vss {vdd/2-0.08}
 xlpf_a a_p a_n fa_p fa_n vss lpf
 xlpf_b b_p b_n fb_p fb_n vss lpf
-xlpf_c c_p c_n fc_p fc_n vss lpf
+xlpf_c c_p c_n fc_p fc_n vss lpf leg=62.75
 * servo through the control filter
 bsplit split_sense vss v=v(outp)-v(outn)
 rservo split_sense servo 1e12

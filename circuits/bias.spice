@@ -1,10 +1,10 @@
 * Bias distribution
 .subckt bias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf ib_guard vdd vss
 
-* input diode, L=4 so the copy holds 10 uA at any drain voltage
-xnin ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 copy into the PMOS reference
-xnref pref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input diode, 256 um2 against the flicker noise that every tail inherits
+xnin ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1:1 copy into the PMOS reference, as large
+xnref pref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * PMOS reference diode, L=4 for output resistance against the loads
 xpref pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 

@@ -33,11 +33,12 @@ xchop_qp outp ioutp dqp_p dqp_n qph1 qph1b qph2 qph2b qgap qgapb vdd vss chop
 xchop_qn ioutn outn dqn_p dqn_n qph1 qph1b qph2 qph2b qgap qgapb vdd vss chop
 
 * envelope filters
+* The control filter's 62.5 kohm legs load no output, so they are short for low noise.
 xlpf_ip dip_p dip_n fip_p fip_n vss lpf
 xlpf_in din_p din_n fin_p fin_n vss lpf
 xlpf_qp dqp_p dqp_n fqp_p fqp_n vss lpf
 xlpf_qn dqn_p dqn_n fqn_p fqn_n vss lpf
-xlpf_c vctlp vctln fc_p fc_n vss lpf
+xlpf_c vctlp vctln fc_p fc_n vss lpf leg=62.75
 
 * amplitude loop, x at the sine references' common mode, held from power-up until the current path is up
 xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p sine_cm hold_i holdb_i cms_i cms_i ib_dda_i vdd vss dda

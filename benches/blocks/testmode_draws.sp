@@ -55,7 +55,7 @@ xlpf_ip dip_p dip_n fip_p fip_n 0 lpf
 xlpf_in din_p din_n fin_p fin_n 0 lpf
 xlpf_qp dqp_p dqp_n fqp_p fqp_n 0 lpf
 xlpf_qn dqn_p dqn_n fqn_p fqn_n 0 lpf
-xlpf_c vctlp vctln fc_p fc_n 0 lpf
+xlpf_c vctlp vctln fc_p fc_n 0 lpf leg=62.75
 * dda_i drives spare nodes and rails there
 xdda_i fip_p fip_n fin_p fin_n fc_p fc_n spare_n spare_p vcm 0 vdd cms_i cms_i ib_dda_i vdd 0 dda
 xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_dda_q vdd 0 dda

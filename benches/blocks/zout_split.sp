@@ -51,7 +51,7 @@ xlpf_ip lip_p lip_n fip_p fip_n vss lpf
 xlpf_in lin_p lin_n fin_p fin_n vss lpf
 xlpf_qp lqp_p lqp_n fqp_p fqp_n vss lpf
 xlpf_qn lqn_p lqn_n fqn_p fqn_n vss lpf
-xlpf_c vctlp vctln fc_p fc_n vss lpf
+xlpf_c vctlp vctln fc_p fc_n vss lpf leg=62.75
 
 * test taps on the sensed filter outputs
 vp_tip_p fip_p tip_p 0
