@@ -53,6 +53,12 @@ vload load ioutn dc 0 ac 1
 rmeter atest 0 10meg
 cmeter atest 0 100p
 
+* Servo held balanced. The held drive looks like a DC error to the servo, which would
+* cancel it, so at the held points its hold node is tied to its diode. The correction
+* pair then splits its 16 uA evenly as it does running, and every current amplifier
+* device keeps its running bias. The tie is the bench's own, so it makes no noise.
+rservo_tie xdut.xservo.hold xdut.xservo.diode r={1+1e15*(1-held)} noisy=0
+
 * replica sense pair
 xreplica replica_p 0 replica_n 0 0 rsense
 ireplica_p 0 replica_p 500u
@@ -90,6 +96,15 @@ set quadrature_pfets = ( xchop_qp.xp1p xchop_qp.xp1n xchop_qn.xp1p xchop_qn.xp1n
 set nfet = .msky130_fd_pr__nfet_g5v0d10v5
 set pfet = .msky130_fd_pr__pfet_g5v0d10v5
 
+* servo devices, for their share of the output noise
+set servo_nfets = ( xmn_ref xmn_tail xmn_pair_p xmn_pair_n xmn_correct_tail xmn_correct_p xmn_correct_n )
+set servo_pfets = ( xmp_load_diode xmp_load_diode_low xmp_load xmp_load_low )
+set servo_resistors = ( xr_ref xr_first_p xr_first_n xr_second_p xr_second_n xr_degen_p xr_degen_n )
+set body = .rbody
+set head = .rhead
+set correct_p = @m.xdut.xservo.xmn_correct_p.msky130_fd_pr__nfet_g5v0d10v5[id]
+set correct_n = @m.xdut.xservo.xmn_correct_n.msky130_fd_pr__nfet_g5v0d10v5[id]
+
 * held at the peak, then at 20% of it
 set zout_worst = 1e30
 set noise_worst = 0
@@ -99,20 +114,18 @@ foreach share 1 0.2
     set zout_name = zout_peak_kohm
     set noise_name = noise_peak_pa
     set share_name = switch_share_peak_pct
+    set servo_name = servo_share_peak_pct
     set noise_file = smallsig_noise_peak.txt
   else
     set point = low
     set zout_name = zout_low_kohm
     set noise_name = noise_low_pa
     set share_name = switch_share_low_pct
+    set servo_name = servo_share_low_pct
     set noise_file = smallsig_noise_low.txt
   end
   alterparam share = $share
   reset
-
-  * The servo takes the held drive for a DC error and would cancel it, so its
-  * reference is opened for the held point. Reset restores it for the transient.
-  alter @r.xdut.xservo.xr_ref.rbody[resistance] = 1e15
 
   * operating point
   op
@@ -124,6 +137,20 @@ foreach share 1 0.2
     quit 1
   end
   echo "held_$point at $share of the peak, $&current uA, x $&x_held V"
+
+  * servo correction, on and balanced
+  let correct_held_p = $correct_p * 1e6
+  let correct_held_n = $correct_n * 1e6
+  if correct_held_p > 1 and correct_held_n > 1 and correct_held_p < 1e4 and correct_held_n < 1e4
+  else
+    echo "error: the servo's correction pair is off at $share of the peak"
+    quit 1
+  end
+  echo "servo_held_$point at $share of the peak, $&correct_held_p uA and $&correct_held_n uA"
+  if $share = 1
+    set correct_held_peak_p = "$&correct_held_p"
+    set correct_held_peak_n = "$&correct_held_n"
+  end
   if $share = 1
     set x_held_peak = "$&x_held"
   else
@@ -172,6 +199,25 @@ foreach share 1 0.2
     quit 1
   end
   echo "$share_name = $&switch_share"
+
+  * share of the servo
+  let servo_power = 0
+  foreach device $servo_nfets
+    let servo_power = servo_power + "onoise.m.xdut.xservo.$device$nfet"
+  end
+  foreach device $servo_pfets
+    let servo_power = servo_power + "onoise.m.xdut.xservo.$device$pfet"
+  end
+  foreach device $servo_resistors
+    let servo_power = servo_power + "onoise_r.xdut.xservo.$device$body" + "onoise_r.xdut.xservo.$device$head"
+  end
+  let servo_share = servo_power / onoise_spectrum * 100
+  if servo_share > 0 and servo_share < 1e10
+  else
+    echo "error: no servo noise at $share of the peak"
+    quit 1
+  end
+  echo "$servo_name = $&servo_share"
 end
 
 * Running x from a transient that starts at the held peak's x, because the .ic value
@@ -183,7 +229,7 @@ optran 1 1 1 100n 10u 0
 alterparam held = 0
 alterparam x_inphase = $x_held_peak
 reset
-save v(xdut.xi_p) v(xdut.xi_n)
+save v(xdut.xi_p) v(xdut.xi_n) $correct_p $correct_n
 tran 10n 60u
 let x = v(xdut.xi_p) - v(xdut.xi_n)
 let x_early = -1e30
@@ -203,6 +249,26 @@ if x_drift > 0.2
   quit 1
 end
 
+* running servo correction against the held one
+let correct_running_p = $correct_p * 1e6
+let correct_running_n = $correct_n * 1e6
+let servo_running_p_ua = -1e30
+let servo_running_n_ua = -1e30
+meas tran servo_running_p_ua avg correct_running_p from=50u to=60u
+meas tran servo_running_n_ua avg correct_running_n from=50u to=60u
+if servo_running_p_ua > 0 and servo_running_n_ua > 0 and servo_running_p_ua < 1e4 and servo_running_n_ua < 1e4
+else
+  echo "error: the running servo correction was not measured"
+  quit 1
+end
+let servo_error_p = abs($correct_held_peak_p - servo_running_p_ua)
+let servo_error_n = abs($correct_held_peak_n - servo_running_n_ua)
+let servo_error = servo_error_p
+if servo_error_n > servo_error_p
+  let servo_error = servo_error_n
+end
+echo "servo_error_ua = $&servo_error"
+
 * held x against the running x
 let x_error_peak = abs($x_held_peak / x_late - 1) * 100
 let x_error_low = abs($x_held_low / x_late - 1) * 100
@@ -219,6 +285,11 @@ echo "zout_kohm = $zout_worst"
 echo "noise_pa = $noise_worst"
 if x_error > 2
   echo "error: a held operating point misses the running x by $&x_error %, more than 2 %"
+  quit 1
+end
+* The correction pair carries about 8 uA a side, so 0.8 uA is 10% of its running bias.
+if servo_error > 0.8
+  echo "error: the held servo correction misses the running one by $&servo_error uA, more than 0.8 uA"
   quit 1
 end
 .endc

@@ -41,6 +41,7 @@ Each note gives the failure, its cause and the fix.
 | servo | After power-up the servo pushed about 40 uA of DC into the load for the first 100 us. | Its hold capacitor went to vss alone, so hold started at 0 V, far from its balanced level one PMOS Vsg below vdd, and the integrator slewed back at 0.25 uA. A split of the capacitor three to one between vdd and vss matched that level only near tt, because the load's Vsg runs from 0.5 V (ff_hot) to 1.75 V (ss_cold). With a filter capacitor from the diode to vdd as well, the drive bench at the crossings read 88 uA (ss_cold_passive_low) and 75 uA (ff_hot_4v5) of DC after the start, within 5 uA only after 55 and 34 us. | The integrating capacitor sits between hold and the diode, so it starts at 0 V with the correction pair balanced. |
 | servo | At 100 kHz the servo put a second harmonic of -40 dBc into the load current, 1.18% THD in its block bench at tt. | The two RC sections leave about 270 mV of carrier at the integrator's input, which clips its weak-inversion pair. The diode side of its mirror then carries the log of a current that swings from zero to the tail, and that node is also the reference of the correction pair. | With the integrating capacitor between hold and the diode, half the pair's difference flows through the capacitor and both loads carry half the tail, so the diode stays still even while the pair clips. The block bench reads the second harmonic at -87.2 to -90.0 dBc and the third at -64.3 to -67.0 dBc over the three corners. The phase advance that the diode's own signal had given is gone, so the crossover is 8.7 to 9.8 kHz for a margin of 53.7 to 60.9 deg. |
 | smallsig | With the servo in, the held operating point missed the running x by 40%. | The servo takes the held drive for a DC error and cancels it. | smallsig opens the servo's reference for its held points, so the servo carries no current there and its noise is not in noise_1m. Its 2 Mohm sense legs stay in, and zout at ss_cold falls from 226 to 212 kohm. |
+| smallsig | With the servo's reference opened at the held points, its correction pair carried no current, so each current amplifier ran about 80 uA off its running bias, and noise_1m left out the servo's noise. | Opening the reference was the way to keep the servo from cancelling the held drive, which it takes for a DC error. | The bench ties the servo's hold node to its diode at the held points, so the correction pair splits its tail evenly as it does running. The held pair carries 8.28, 6.81 and 10.04 uA a side at tt, ss_cold and ff_hot, within 0.06 uA of the running transient's, and the deck fails beyond 0.8 uA. zout_1m reads 221.6, 205.0 and 235.7 kohm and noise_1m 100.9, 111.0 and 93.5 pA/rtHz, where the servo's devices give 0.4 to 0.7% of the noise power. |
 | flat, testmode | The first whole run with the servo gave no flatness at tt, because flat's two 100 kHz windows at 60 and 70 us differed by 0.104% against the 0.1% agreement, and no test-mode error for tt sample 4, whose record held two equal time points. | The operating point sits at the cosine peak, so the servo starts about 20 uA off and decays with a 9 kHz loop, which moved the 100 kHz amplitude by 0.1% until 70 us. wrdata printed six digits, so two time steps 0.04 ns apart near a clock edge at 62.5 us printed as one time. | flat runs its 100 kHz case to 100 us, and every bench that writes a record sets numdgt to 12. The rerun at tt reads a flatness of 0.23% and all eight test-mode samples. |
 | mysdra | With the references' common mode stepped from mid-rail in the refcm bench at tt, the THD reached -13.6 dBc and the output common mode sat 2.43 V off at -100 mV, the current spread from 313 uA (-100 mV) to 650 uA (-50 mV), and the supply current reached 8.0 mA at +100 mV. At +50 mV the supply current was 6.0 mA. | The squarers' quiescent current follows the references' common mode against that of x, and the DDAs held x at the internal vcm while the subtraction source is fixed. | The refcm block takes each reference pair's common mode from the midpoint of two 1 Mohm legs, decoupled by 1 pF, and feeds it to the vcm port of the DDA of the same path, so x follows the references. The rerun at tt reads -62.8 dBc at worst, 494.2 to 498.0 uA, 4.13 mA and 13.4 mV of output common mode over the four levels. |
 | refcm bench | Its first version read 480.6 uA at ff_hot at -100 mV, 3% below the other levels, and 509.7 uA at ss_cold at +50 mV on a decaying overshoot. | It held the first level from the start at the `.ic` values, where the loops were still settling, and its 2 us edges moved y faster than the DDAs' common-mode loops move x, which dipped the current by up to 20% at ss_cold. | The bench holds mid-rail for 20 us before the first level, then 20 us a level with 4 us edges. It reads 493.8 to 496.8 uA at ff_hot and 494.2 to 500.4 uA at ss_cold. |
