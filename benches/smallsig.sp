@@ -1,7 +1,29 @@
 * Small-signal bench, output impedance and noise at 1 MHz with the drive held
+*
+* noise_pa is an estimate from .noise at held operating points, the root-sum-square
+* of three terms in load current at the carrier.
+*   noise_carrier_pa, the carrier path's noise at a 1 MHz offset, worst of the peak
+*   and 20% points.
+*   noise_amplitude_pa, the load current noise at 1 kHz at the held peak, where the
+*   amplitude loop is closed at DC. A static demodulator passes the peak where the
+*   running one passes its 2/pi average, so the running loop refers its noise to a
+*   current pi/2 times larger. Mixing onto the carrier halves it in amplitude. The
+*   figure holds the carrier path's own noise at 1 kHz as well, a few percent of it.
+*   noise_quadrature_pa, the input-referred noise of lpf_qp, lpf_qn, their test taps
+*   and dda_q at 1 kHz, over the running quadrature sense of 2 x Rsense x 2/pi of
+*   summed filter level per ampere, halved likewise.
+* The quadrature loop's input noise comes from a third point, the load current at its
+* zero crossing. The sine is held at zero and the cosine at its peak, so dda_q runs
+* out of reset and closes its loop at DC through the static quadrature demodulator,
+* holding the sensed current at zero. dda_i is held there by the guard's timer. A test
+* current into the sense path gives the gain to x_q, and the quadrature blocks' noise
+* at x_q over that gain is their noise as sensed current, which 2 x Rsense turns into
+* summed filter level. The filter legs alone must read sqrt(4kTR) a leg.
+* Each loop term also prints the shares of its 1 kHz noise power by block, from the
+* per-device noise vectors.
 .include circuits/mysdra.spice
 .param freq=1e6 vctl_full=0.3183 ctl_initial=1 step_time=1 ramp=5u ramped=0
-.param held=1 share=1
+.param held=1 share=1 crossing=0
 .param period={1/freq} gap=2n edge=1n
 .include benches/operating.spice
 
@@ -9,11 +31,12 @@ vsupply vdd 0 {vdd}
 ibias 0 ibias 10u
 
 * References, running for the transient and held at share of their peak for the
-* operating point, where the cosine is at its zero crossing.
+* operating point, where the cosine is at its zero crossing. At the crossing point
+* the sine is at zero and the cosine at its peak.
 bsinp sinp_source 0 v=v(vdd)/2+0.25*((1-{held})*sin(2*pi*{freq}*time)+{held}*{share})
 bsinn sinn_source 0 v=v(vdd)/2-0.25*((1-{held})*sin(2*pi*{freq}*time)+{held}*{share})
-bcosp cosp_source 0 v=v(vdd)/2+0.25*(1-{held})*cos(2*pi*{freq}*time)
-bcosn cosn_source 0 v=v(vdd)/2-0.25*(1-{held})*cos(2*pi*{freq}*time)
+bcosp cosp_source 0 v=v(vdd)/2+0.25*((1-{held})*cos(2*pi*{freq}*time)+{held}*{crossing})
+bcosn cosn_source 0 v=v(vdd)/2-0.25*((1-{held})*cos(2*pi*{freq}*time)+{held}*{crossing})
 rsinp sinp_source sinp 200
 rsinn sinn_source sinn 200
 rcosp cosp_source cosp 200
@@ -40,8 +63,8 @@ bctln ctln_source 0 v=v(vdd)/2-0.5*{vctl_full}*(1-{held}+{held}*pi/2*{share})
 rctlp ctlp_source vctlp 1k
 rctln ctln_source vctln 1k
 
-* dda_q held in test-mode reset for the operating point
-vtm0 tm0_source 0 {vdd*held}
+* dda_q held in test-mode reset for the operating point, running at the crossing point
+vtm0 tm0_source 0 {vdd*held*(1-crossing)}
 rtm0 tm0_source tm0 1k
 rtm1 tm1 0 1k
 
@@ -49,7 +72,7 @@ xdut vdd 0 sinp sinn cosp cosn clki clkib clkq clkqb vctlp vctln ibias tm0 tm1 i
 
 * The load is noiseless, so the noise across it is the driver's alone.
 rload ioutp load 1k noisy=0
-vload load ioutn dc 0 ac 1
+vload load ioutn dc 0 ac {1-crossing}
 rmeter atest 0 10meg
 cmeter atest 0 100p
 
@@ -59,10 +82,24 @@ cmeter atest 0 100p
 * device keeps its running bias. The tie is the bench's own, so it makes no noise.
 rservo_tie xdut.xservo.hold xdut.xservo.diode r={1+1e15*(1-held)} noisy=0
 
+* dda_i held at the crossing point
+* Its loop is open there, since the sine is zero. The tie holds the guard's start-up
+* timer low, so the guard keeps dda_i in reset.
+rguard_tie xdut.xguard.timer 0 r={1k+1e15*(1-crossing)} noisy=0
+
+* test current into the sense path at the crossing point
+* It enters at outp and leaves at outn, as the current amplifiers' own current does.
+itest xdut.outn xdut.outp dc 0 ac {crossing}
+
 * replica sense pair
 xreplica replica_p 0 replica_n 0 0 rsense
 ireplica_p 0 replica_p 500u
 ireplica_n 0 replica_n 500u
+
+* replica filter legs, for the known answer of the quadrature loop's noise
+xleg_replica leg_p leg_n 0 0 0 lpf
+ileg_replica_p 0 leg_p 100n
+ileg_replica_n 0 leg_n 100n
 
 .control
 set num_threads=1
@@ -81,6 +118,16 @@ end
 alterparam vctl_full = $&control
 let mobility = ((@rload[temp] + 273.15) / 300.15)^(-1.5)
 alterparam mobility = $&mobility
+set sense_ohm = "$&sense"
+let leg_ohm = (v(leg_p) + v(leg_n)) / 2 / 100e-9
+if leg_ohm > 1e5 and leg_ohm < 1e7
+else
+  echo "error: no replica filter leg resistance"
+  quit 1
+end
+set leg_ohm = "$&leg_ohm"
+let kelvin = @rload[temp] + 273.15
+set kelvin = "$&kelvin"
 
 * Newton fails on the held driver at ff_hot. The fallback is a transient with the
 * sources held, so it is made 1 ms long for the slow loops to settle.
@@ -89,8 +136,8 @@ optran 1 1 1 1u 1m 0
 * Switches fully on when held. The kit gives a fully-on nfet negative thermal noise,
 * so their summed share of the output noise is printed for each point, and every
 * device's contribution goes to a file.
-set inphase_nfets = ( xchop_ip.xn1p xchop_ip.xn1n xchop_in.xn1p xchop_in.xn1n )
-set inphase_pfets = ( xchop_ip.xp1p xchop_ip.xp1n xchop_in.xp1p xchop_in.xp1n )
+set inphase_nfets = ( xchop_ip.xn1p xchop_ip.xn1n xchop_in.xn1p xchop_in.xn1n xdda_i.xhn )
+set inphase_pfets = ( xchop_ip.xp1p xchop_ip.xp1n xchop_in.xp1p xchop_in.xp1n xdda_i.xhp )
 set quadrature_nfets = ( xchop_qp.xn1p xchop_qp.xn1n xchop_qn.xn1p xchop_qn.xn1n xdda_q.xhn )
 set quadrature_pfets = ( xchop_qp.xp1p xchop_qp.xp1n xchop_qn.xp1p xchop_qn.xp1n xdda_q.xhp )
 set nfet = .msky130_fd_pr__nfet_g5v0d10v5
@@ -105,9 +152,22 @@ set head = .rhead
 set correct_p = @m.xdut.xservo.xmn_correct_p.msky130_fd_pr__nfet_g5v0d10v5[id]
 set correct_n = @m.xdut.xservo.xmn_correct_n.msky130_fd_pr__nfet_g5v0d10v5[id]
 
+* envelope loop devices, for the loop terms and their shares
+set dda_mosfets = ( xmib$nfet xmbp$nfet xmca$nfet xmcb$nfet xmfs$nfet xmfo$nfet xna1$nfet xna2$nfet xtna$nfet xnb1$nfet xnb2$nfet xtnb$nfet xnc1$nfet xnc2$nfet xtnc$nfet xsa1$nfet xsa2$nfet xsb1$nfet xsb2$nfet xhn$nfet xmpd$pfet xmfu$pfet xpa1$pfet xpa2$pfet xtpa$pfet xpb1$pfet xpb2$pfet xtpb$pfet xpc1$pfet xpc2$pfet xtpc$pfet xcsp$pfet xcsn$pfet xsmx$pfet xsmy$pfet xhp$pfet )
+set dda_resistors = ( xrfu xrna1a xrna1b xrna2a xrna2b xrpa1a xrpa1b xrpa2a xrpa2b xrnb1a xrnb1b xrnb2a xrnb2b xrpb1a xrpb1b xrpb2a xrpb2b xrnc1a xrnc1b xrnc2a xrnc2b xrpc1a xrpc1b xrpc2a xrpc2b xrsa1 xrsa2 xrsb1 xrsb2 )
+set pair_c_mosfets = ( xnc1$nfet xnc2$nfet xtnc$nfet xpc1$pfet xpc2$pfet xtpc$pfet )
+set pair_c_resistors = ( xrnc1a xrnc1b xrnc2a xrnc2b xrpc1a xrpc1b xrpc2a xrpc2b )
+set inphase_legs = ( xlpf_ip.xrp xlpf_ip.xrn xlpf_in.xrp xlpf_in.xrn )
+set control_legs = ( xlpf_c.xrp xlpf_c.xrn )
+set quadrature_legs = ( xlpf_qp.xrp xlpf_qp.xrn xlpf_qn.xrp xlpf_qn.xrn )
+set taps = ( xtq1 xtq2 xtq3 xtq4 xti1 xti2 xti3 xti4 xtr1 xtr2 xtr3 xtr4 xtc1 xtc2 )
+set quadrature_taps = ( xtq1 xtq2 xtq3 xtq4 xtr3 xtr4 )
+
 * held at the peak, then at 20% of it
 set zout_worst = 1e30
 set noise_worst = 0
+set noise_amplitude = 0
+set noise_quadrature = 0
 foreach share 1 0.2
   if $share = 1
     set point = peak
@@ -218,7 +278,286 @@ foreach share 1 0.2
     quit 1
   end
   echo "$servo_name = $&servo_share"
+
+  * amplitude loop, the load current at 1 kHz at the held peak
+  if $share = 1
+    noise v(ioutp, load) vload lin 1 1k 1k 1
+    print all > smallsig_noise_peak_1k.txt
+    let noise_held = sqrt(onoise_spectrum) / 1000 * 1e12
+    if onoise_spectrum > 0 and noise_held < 1e10
+    else
+      echo "error: no output noise at 1 kHz at the peak"
+      quit 1
+    end
+    echo "noise_peak_1k_pa = $&noise_held"
+    let noise_amplitude = noise_held * pi / 4
+    echo "noise_amplitude_pa = $&noise_amplitude"
+    set noise_amplitude = "$&noise_amplitude"
+    * share of the switches that carry signal
+    let switch_power = 0
+    foreach device $inphase_nfets $quadrature_nfets
+      let switch_power = switch_power + "onoise.m.xdut.$device$nfet"
+    end
+    foreach device $inphase_pfets $quadrature_pfets
+      let switch_power = switch_power + "onoise.m.xdut.$device$pfet"
+    end
+    let switch_share = switch_power / onoise_spectrum * 100
+    if abs(switch_share) < 1e10
+    else
+      echo "error: no switch noise at 1 kHz at the peak"
+      quit 1
+    end
+    echo "switch_share_peak_1k_pct = $&switch_share"
+
+    * shares of the 1 kHz noise power
+    let power_dda = 0
+    foreach device $dda_mosfets
+      let term = -1e30
+      let term = "onoise.m.xdut.xdda_i.$device"
+      if term > -1e29
+        let power_dda = power_dda + term
+      else
+        echo "error: no noise vector for xdda_i.$device"
+        quit 1
+      end
+    end
+    foreach device $dda_resistors
+      let term = -1e30
+      let term = "onoise_r.xdut.xdda_i.$device$body" + "onoise_r.xdut.xdda_i.$device$head"
+      if term > -1e29
+        let power_dda = power_dda + term
+      else
+        echo "error: no noise vector for xdda_i.$device"
+        quit 1
+      end
+    end
+    let power_lpf = 0
+    foreach device $inphase_legs
+      let term = -1e30
+      let term = "onoise_r.xdut.$device$body" + "onoise_r.xdut.$device$head"
+      if term > -1e29
+        let power_lpf = power_lpf + term
+      else
+        echo "error: no noise vector for $device"
+        quit 1
+      end
+    end
+    let power_lpf_c = 0
+    foreach device $control_legs
+      let term = -1e30
+      let term = "onoise_r.xdut.$device$body" + "onoise_r.xdut.$device$head"
+      if term > -1e29
+        let power_lpf_c = power_lpf_c + term
+      else
+        echo "error: no noise vector for $device"
+        quit 1
+      end
+    end
+    let power_taps = 0
+    foreach device $taps
+      let term = -1e30
+      let term = "onoise_r.xdut.xtmux.$device$body" + "onoise_r.xdut.xtmux.$device$head"
+      if term > -1e29
+        let power_taps = power_taps + term
+      else
+        echo "error: no noise vector for xtmux.$device"
+        quit 1
+      end
+    end
+    if power_dda > 0 and power_lpf > 0 and power_lpf_c > 0 and power_taps > 0
+    else
+      echo "error: a block of the amplitude loop has no noise"
+      quit 1
+    end
+    let share_dda = power_dda / onoise_spectrum * 100
+    let share_lpf = power_lpf / onoise_spectrum * 100
+    let share_lpf_c = power_lpf_c / onoise_spectrum * 100
+    let share_taps = power_taps / onoise_spectrum * 100
+    let share_other = 100 - share_dda - share_lpf - share_lpf_c - share_taps
+    if abs(share_other) < 1e10
+    else
+      echo "error: no shares of the amplitude loop's noise"
+      quit 1
+    end
+    echo "noise_share_amplitude_dda_i_pct = $&share_dda"
+    echo "noise_share_amplitude_lpf_pct = $&share_lpf"
+    echo "noise_share_amplitude_lpf_c_pct = $&share_lpf_c"
+    echo "noise_share_amplitude_taps_pct = $&share_taps"
+    echo "noise_share_amplitude_other_pct = $&share_other"
+  end
 end
+
+* Crossing point, the quadrature loop running
+* The load current sits at its zero crossing, so the quadrature sense is zero and every
+* quadrature device runs at its running bias. The 1 kHz gain from the test current to
+* x_q and the quadrature blocks' noise at x_q give their noise as sensed current.
+alterparam share = 0
+alterparam crossing = 1
+reset
+op
+let x_crossing_q = v(xdut.xq_p) - v(xdut.xq_n)
+let x_crossing_i = v(xdut.xi_p) - v(xdut.xi_n)
+let current = abs(i(vload)) * 1e6
+if abs(x_crossing_q) < 10 and abs(x_crossing_i) < 10 and current < 1e10
+else
+  echo "error: no operating point at the crossing"
+  quit 1
+end
+echo "held_crossing, $&current uA, x_q $&x_crossing_q V, x_i $&x_crossing_i V"
+if current > 5 or abs(x_crossing_q) > 0.1 or abs(x_crossing_i) > 0.01
+  echo "error: the quadrature loop did not hold the load current at zero, or dda_i was not held"
+  quit 1
+end
+
+* gain from the test current to x_q
+ac lin 1 1k 1k
+let gain_q = abs(v(xdut.xq_p) - v(xdut.xq_n))
+if gain_q > 0 and gain_q < 1e30
+else
+  echo "error: no gain to x_q at the crossing"
+  quit 1
+end
+echo "gain_crossing_v_per_a = $&gain_q"
+set gain_q = "$&gain_q"
+
+* noise at x_q
+noise v(xdut.xq_p, xdut.xq_n) itest lin 1 1k 1k 1
+print all > smallsig_noise_crossing_1k.txt
+let gain_noise = sqrt(onoise_spectrum / inoise_spectrum)
+let gain_agreement = abs(gain_noise / $gain_q - 1) * 100
+if onoise_spectrum > 0 and inoise_spectrum > 0 and gain_agreement < 1
+else
+  echo "error: no noise at x_q, or its gain misses the ac gain by $&gain_agreement %"
+  quit 1
+end
+
+* share of the switches that carry signal
+let switch_power = 0
+foreach device $inphase_nfets $quadrature_nfets
+  let switch_power = switch_power + "onoise.m.xdut.$device$nfet"
+end
+foreach device $inphase_pfets $quadrature_pfets
+  let switch_power = switch_power + "onoise.m.xdut.$device$pfet"
+end
+let switch_share = switch_power / onoise_spectrum * 100
+if abs(switch_share) < 1e10
+else
+  echo "error: no switch noise at the crossing"
+  quit 1
+end
+echo "switch_share_crossing_pct = $&switch_share"
+
+* quadrature blocks at x_q
+let power_dda = 0
+foreach device $dda_mosfets
+  let term = -1e30
+  let term = "onoise.m.xdut.xdda_q.$device"
+  if term > -1e29
+    let power_dda = power_dda + term
+  else
+    echo "error: no noise vector for xdda_q.$device"
+    quit 1
+  end
+end
+foreach device $dda_resistors
+  let term = -1e30
+  let term = "onoise_r.xdut.xdda_q.$device$body" + "onoise_r.xdut.xdda_q.$device$head"
+  if term > -1e29
+    let power_dda = power_dda + term
+  else
+    echo "error: no noise vector for xdda_q.$device"
+    quit 1
+  end
+end
+let power_pair_c = 0
+foreach device $pair_c_mosfets
+  let term = -1e30
+  let term = "onoise.m.xdut.xdda_q.$device"
+  if term > -1e29
+    let power_pair_c = power_pair_c + term
+  else
+    echo "error: no noise vector for xdda_q.$device"
+    quit 1
+  end
+end
+foreach device $pair_c_resistors
+  let term = -1e30
+  let term = "onoise_r.xdut.xdda_q.$device$body" + "onoise_r.xdut.xdda_q.$device$head"
+  if term > -1e29
+    let power_pair_c = power_pair_c + term
+  else
+    echo "error: no noise vector for xdda_q.$device"
+    quit 1
+  end
+end
+let power_lpf = 0
+foreach device $quadrature_legs
+  let term = -1e30
+  let term = "onoise_r.xdut.$device$body" + "onoise_r.xdut.$device$head"
+  if term > -1e29
+    let power_lpf = power_lpf + term
+  else
+    echo "error: no noise vector for $device"
+    quit 1
+  end
+end
+let power_taps = 0
+foreach device $quadrature_taps
+  let term = -1e30
+  let term = "onoise_r.xdut.xtmux.$device$body" + "onoise_r.xdut.xtmux.$device$head"
+  if term > -1e29
+    let power_taps = power_taps + term
+  else
+    echo "error: no noise vector for xtmux.$device"
+    quit 1
+  end
+end
+if power_dda > 0 and power_pair_c > 0 and power_lpf > 0 and power_taps > 0
+else
+  echo "error: a block of the quadrature loop has no noise"
+  quit 1
+end
+let power_quadrature = power_dda + power_lpf + power_taps
+
+* referred to the summed filter level
+* Held, the static demodulators pass each sense resistor's voltage, so a sensed ampere
+* gives 2 x Rsense of summed level. Running, they pass its 2/pi average.
+let sense_held = 2 * $sense_ohm
+let sense_running = 2 * $sense_ohm * 2 / pi
+let input_noise = sqrt(power_quadrature) / $gain_q * sense_held * 1e9
+let leg_noise = sqrt(power_lpf) / $gain_q * sense_held / 2 * 1e9
+let leg_expected = sqrt(4 * 1.380649e-23 * $kelvin * $leg_ohm) * 1e9
+let leg_error = abs(leg_noise / leg_expected - 1) * 100
+if sense_running > 0 and input_noise > 0 and input_noise < 1e10 and leg_noise > 0 and leg_expected > 0 and leg_error < 1e10
+else
+  echo "error: no input noise of the quadrature loop"
+  quit 1
+end
+echo "quadrature_sense_v_per_a = $&sense_running"
+echo "noise_quadrature_input_nv = $&input_noise"
+echo "noise_quadrature_leg_nv = $&leg_noise"
+echo "noise_quadrature_leg_expected_nv = $&leg_expected"
+echo "noise_quadrature_leg_error_pct = $&leg_error"
+* known answer, each 1 Mohm leg gives sqrt(4kTR)
+if leg_error > 2
+  echo "error: the filter legs read $&leg_error % away from sqrt(4kTR)"
+  quit 1
+end
+let noise_quadrature = input_noise * 1e-9 / sense_running / 2 * 1e12
+echo "noise_quadrature_pa = $&noise_quadrature"
+set noise_quadrature = "$&noise_quadrature"
+
+* shares of the quadrature loop's noise power, pair c as a part of dda_q
+let share_dda = power_dda / power_quadrature * 100
+let share_pair_c = power_pair_c / power_quadrature * 100
+let share_lpf = power_lpf / power_quadrature * 100
+let share_taps = power_taps / power_quadrature * 100
+echo "noise_share_quadrature_dda_q_pct = $&share_dda"
+echo "noise_share_quadrature_dda_q_pair_c_pct = $&share_pair_c"
+echo "noise_share_quadrature_lpf_pct = $&share_lpf"
+echo "noise_share_quadrature_taps_pct = $&share_taps"
+alterparam crossing = 0
+alterparam share = 1
 
 * Running x from a transient that starts at the held peak's x, because the .ic value
 * of x suits the tt multiplier and lies 30 to 50% away at ss_cold and ff_hot. The loops
@@ -282,7 +621,17 @@ echo "x_error_pct = $&x_error"
 
 * worst of the two points
 echo "zout_kohm = $zout_worst"
-echo "noise_pa = $noise_worst"
+
+* total, root-sum-square of the three terms
+let noise_carrier = $noise_worst
+let noise_total = sqrt(noise_carrier^2 + $noise_amplitude^2 + $noise_quadrature^2)
+if noise_carrier > 0 and $noise_amplitude > 0 and $noise_quadrature > 0 and noise_total < 1e10
+else
+  echo "error: a term of the output noise is missing"
+  quit 1
+end
+echo "noise_carrier_pa = $&noise_carrier"
+echo "noise_pa = $&noise_total"
 if x_error > 2
   echo "error: a held operating point misses the running x by $&x_error %, more than 2 %"
   quit 1

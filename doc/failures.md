@@ -56,3 +56,6 @@ Each note gives the failure, its cause and the fix.
 | drive bench | The supply current read 4.54 mA at tt where its time average is 4.13 mA. | It averaged the samples without weighting them by the time step, and the steps crowd at the clock edges. | The drive bench weights the supply current by time, as the refcm bench does. |
 | guard | In the first whole sign-off run with the guard, the phase bench at ss_cold sample 3 and the test-mode bench at tt sample 6 gave no value, because their two windows disagreed (0.18% and 0.06 deg). The amplitude of the tt sample rose and fell between 481 and 496 uA every 15 us. | The current limit sat 5 to 11% above 500 uA without mismatch, and the guard block bench over 8 samples put one side's limit as low as 0.99 of 500 uA at tt. Mismatch of the short L=0.5 copies against the current amplifiers' input diodes, together with the DC that the servo corrects, moves the limit by 3 to 4% (sigma). In those samples the limit tripped on the carrier's peaks in normal operation and cut x each time. Larger NMOS mirrors and references did not narrow the spread, and copies at L=1 needed 90 um widths, which would add about 1 pF to each current amplifier's input. | The copies are 19.3 um wide, so the limit sits 18 to 23% above 500 uA without mismatch and at least 9% above it over 8 samples at each corner. The fault peak rises with it (see signoff/pending). |
 | testmode | In the whole sign-off run of commit 16d77e6, stopped before its end, test-mode sample 5 at ff_hot gave no value, because its estimate moved by 0.036 deg between the windows at 110 and 120 us against the 0.03 deg agreement. | Its load current carried no limit cycle. Its DC still fell from 0.96 to 0.67 uA between 54 and 90 us, and the degenerated servo integrator settles its last microamp more slowly than the clipping one did. Starting the servo's filters balanced by `.ic` made another sample worse (0.11 deg) and was not kept. | The test-mode bench holds state 01 for 80 us instead of 60 us, and reads the states at 80, 110 and 140 us. |
+| smallsig bench | The first run with the quadrature loop's crossing point stopped with "no such device or model name r.xdut." where it read the filter legs' resistance. | The control language read `$device.rbody[resistance]` as the name of one variable, so the device path never reached the `@` reference. | The bench no longer reads the legs' resistance by `@` reference (next row). |
+| smallsig bench | The quadrature filter legs' noise read 1.4% below sqrt(4kTR) at ss_cold and 2.3% above it at ff_hot, against 0.08% at tt, when R was the legs' `resistance` parameter. | The kit's res_high_po reports its resistance at the model's tnom of 30 C, while its noise follows the resistance at the run temperature. A one-resistor deck read 883 kohm by the parameter and 923 kohm at its terminals at 105 C. | A replica of lpf on the bench carries 100 nA a leg, and its drop gives the legs' resistance at the run temperature. The legs now read within 0.11% of sqrt(4kTR) at all three corners. |
+| mysdra | noise_1m reads 486, 414 and 577 pA/rtHz at tt, ss_cold and ff_hot against at most 300, once it holds the noise of both envelope loops mixed onto the carrier. | The amplitude loop adds 357, 301 and 425 pA/rtHz and the quadrature loop 314, 261 and 378, against the carrier path's 101, 111 and 94. dda_i gives 47% of the amplitude loop's 1 kHz power, its sense filters 32% and the control filter 13%. dda_q gives 55% of the quadrature loop's, 18% from its pair c alone, and its sense filters 41%. | Open. The DDA degeneration, the control filter and pair c of dda_q add noise without loading the output, and the sense legs trade noise against zout_1m. |
