@@ -41,6 +41,7 @@ Each note gives the failure, its cause and the fix.
 | servo | After power-up the servo pushed about 40 uA of DC into the load for the first 100 us. | Its hold capacitor went to vss alone, so hold started at 0 V, far from its balanced level one PMOS Vsg below vdd, and the integrator slewed back at 0.25 uA. A split of the capacitor three to one between vdd and vss matched that level only near tt, because the load's Vsg runs from 0.5 V (ff_hot) to 1.75 V (ss_cold). With a filter capacitor from the diode to vdd as well, the drive bench at the crossings read 88 uA (ss_cold_passive_low) and 75 uA (ff_hot_4v5) of DC after the start, within 5 uA only after 55 and 34 us. | The integrating capacitor sits between hold and the diode, so it starts at 0 V with the correction pair balanced. |
 | servo | At 100 kHz the servo put a second harmonic of -40 dBc into the load current, 1.18% THD in its block bench at tt. | The two RC sections leave about 270 mV of carrier at the integrator's input, which clips its weak-inversion pair. The diode side of its mirror then carries the log of a current that swings from zero to the tail, and that node is also the reference of the correction pair. | With the integrating capacitor between hold and the diode, half the pair's difference flows through the capacitor and both loads carry half the tail, so the diode stays still even while the pair clips. The block bench reads the second harmonic at -87.2 to -90.0 dBc and the third at -64.3 to -67.0 dBc over the three corners. The phase advance that the diode's own signal had given is gone, so the crossover is 8.7 to 9.8 kHz for a margin of 53.7 to 60.9 deg. |
 | smallsig | With the servo in, the held operating point missed the running x by 40%. | The servo takes the held drive for a DC error and cancels it. | smallsig opens the servo's reference for its held points, so the servo carries no current there and its noise is not in noise_1m. Its 2 Mohm sense legs stay in, and zout at ss_cold falls from 226 to 212 kohm. |
+| smallsig | With the servo's reference opened at the held points, its correction pair carried no current, so each current amplifier ran about 80 uA off its running bias, and noise_1m left out the servo's noise. | Opening the reference was the way to keep the servo from cancelling the held drive, which it takes for a DC error. | The bench ties the servo's hold node to its diode at the held points, so the correction pair splits its tail evenly as it does running. The held pair carries 8.28, 6.81 and 10.04 uA a side at tt, ss_cold and ff_hot, within 0.06 uA of the running transient's, and the deck fails beyond 0.8 uA. zout_1m reads 221.6, 205.0 and 235.7 kohm and noise_1m 100.9, 111.0 and 93.5 pA/rtHz, where the servo's devices give 0.4 to 0.7% of the noise power. |
 | flat, testmode | The first whole run with the servo gave no flatness at tt, because flat's two 100 kHz windows at 60 and 70 us differed by 0.104% against the 0.1% agreement, and no test-mode error for tt sample 4, whose record held two equal time points. | The operating point sits at the cosine peak, so the servo starts about 20 uA off and decays with a 9 kHz loop, which moved the 100 kHz amplitude by 0.1% until 70 us. wrdata printed six digits, so two time steps 0.04 ns apart near a clock edge at 62.5 us printed as one time. | flat runs its 100 kHz case to 100 us, and every bench that writes a record sets numdgt to 12. The rerun at tt reads a flatness of 0.23% and all eight test-mode samples. |
 | mysdra | With the references' common mode stepped from mid-rail in the refcm bench at tt, the THD reached -13.6 dBc and the output common mode sat 2.43 V off at -100 mV, the current spread from 313 uA (-100 mV) to 650 uA (-50 mV), and the supply current reached 8.0 mA at +100 mV. At +50 mV the supply current was 6.0 mA. | The squarers' quiescent current follows the references' common mode against that of x, and the DDAs held x at the internal vcm while the subtraction source is fixed. | The refcm block takes each reference pair's common mode from the midpoint of two 1 Mohm legs, decoupled by 1 pF, and feeds it to the vcm port of the DDA of the same path, so x follows the references. The rerun at tt reads -62.8 dBc at worst, 494.2 to 498.0 uA, 4.13 mA and 13.4 mV of output common mode over the four levels. |
 | refcm bench | Its first version read 480.6 uA at ff_hot at -100 mV, 3% below the other levels, and 509.7 uA at ss_cold at +50 mV on a decaying overshoot. | It held the first level from the start at the `.ic` values, where the loops were still settling, and its 2 us edges moved y faster than the DDAs' common-mode loops move x, which dipped the current by up to 20% at ss_cold. | The bench holds mid-rail for 20 us before the first level, then 20 us a level with 4 us edges. It reads 493.8 to 496.8 uA at ff_hot and 494.2 to 500.4 uA at ss_cold. |
@@ -55,3 +56,6 @@ Each note gives the failure, its cause and the fix.
 | drive bench | The supply current read 4.54 mA at tt where its time average is 4.13 mA. | It averaged the samples without weighting them by the time step, and the steps crowd at the clock edges. | The drive bench weights the supply current by time, as the refcm bench does. |
 | guard | In the first whole sign-off run with the guard, the phase bench at ss_cold sample 3 and the test-mode bench at tt sample 6 gave no value, because their two windows disagreed (0.18% and 0.06 deg). The amplitude of the tt sample rose and fell between 481 and 496 uA every 15 us. | The current limit sat 5 to 11% above 500 uA without mismatch, and the guard block bench over 8 samples put one side's limit as low as 0.99 of 500 uA at tt. Mismatch of the short L=0.5 copies against the current amplifiers' input diodes, together with the DC that the servo corrects, moves the limit by 3 to 4% (sigma). In those samples the limit tripped on the carrier's peaks in normal operation and cut x each time. Larger NMOS mirrors and references did not narrow the spread, and copies at L=1 needed 90 um widths, which would add about 1 pF to each current amplifier's input. | The copies are 19.3 um wide, so the limit sits 18 to 23% above 500 uA without mismatch and at least 9% above it over 8 samples at each corner. The fault peak rises with it (see signoff/pending). |
 | testmode | In the whole sign-off run of commit 16d77e6, stopped before its end, test-mode sample 5 at ff_hot gave no value, because its estimate moved by 0.036 deg between the windows at 110 and 120 us against the 0.03 deg agreement. | Its load current carried no limit cycle. Its DC still fell from 0.96 to 0.67 uA between 54 and 90 us, and the degenerated servo integrator settles its last microamp more slowly than the clipping one did. Starting the servo's filters balanced by `.ic` made another sample worse (0.11 deg) and was not kept. | The test-mode bench holds state 01 for 80 us instead of 60 us, and reads the states at 80, 110 and 140 us. |
+| smallsig bench | The first run with the quadrature loop's crossing point stopped with "no such device or model name r.xdut." where it read the filter legs' resistance. | The control language read `$device.rbody[resistance]` as the name of one variable, so the device path never reached the `@` reference. | The bench no longer reads the legs' resistance by `@` reference (next row). |
+| smallsig bench | The quadrature filter legs' noise read 1.4% below sqrt(4kTR) at ss_cold and 2.3% above it at ff_hot, against 0.08% at tt, when R was the legs' `resistance` parameter. | The kit's res_high_po reports its resistance at the model's tnom of 30 C, while its noise follows the resistance at the run temperature. A one-resistor deck read 883 kohm by the parameter and 923 kohm at its terminals at 105 C. | A replica of lpf on the bench carries 100 nA a leg, and its drop gives the legs' resistance at the run temperature. The legs now read within 0.11% of sqrt(4kTR) at all three corners. |
+| mysdra | noise_1m reads 486, 414 and 577 pA/rtHz at tt, ss_cold and ff_hot against at most 300, once it holds the noise of both envelope loops mixed onto the carrier. | The amplitude loop adds 357, 301 and 425 pA/rtHz and the quadrature loop 314, 261 and 378, against the carrier path's 101, 111 and 94. dda_i gives 47% of the amplitude loop's 1 kHz power, its sense filters 32% and the control filter 13%. dda_q gives 55% of the quadrature loop's, 18% from its pair c alone, and its sense filters 41%. | Open. The DDA degeneration, the control filter and pair c of dda_q add noise without loading the output, and the sense legs trade noise against zout_1m. |
