@@ -56,7 +56,7 @@ cservo servo vss 1
 bc_p c_p vss v={vdd/2+0.16-split/2}+0.5*v(servo)
 bc_n c_n vss v={vdd/2-0.16+split/2}-0.5*v(servo)
 * integrator as dda_i is wired
-xdda fa_p fa_n fb_p fb_n fc_p fc_n outp outn vcm vss vdd cms cmc ib_dda vdd vss dda
+xdda fa_p fa_n fb_p fb_n fc_p fc_n outp outn vcm vss vdd cms cmc ib_dda ib_dda cmc vdd vss dda
 * sine mult as the load
 ry_p half y_p 200
 ry_n half y_n 200

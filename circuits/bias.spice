@@ -20,7 +20,7 @@ xp8 ib_tbuf pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 p
 xp9 ib_guard pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * vcm divider, 125 kohm a side for 20 uA at 5 V
-* The gates of dda_q's pair c put about 20 pF on vcm beside the decoupling, so the
+* The gates of dda_q's pair c, off but still on vcm, put about 20 pF there beside the decoupling, so the
 * divider is low enough to bring vcm up in 2 us and let the DDA common modes follow.
 xrt vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=125.5
 xrb vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=125.5

@@ -3,7 +3,7 @@
 * Each input pair is complementary: an NMOS half and a PMOS half, each degenerated
 * with res_high_po and each with its own tail. The halves' bias currents meet at the
 * outputs and cancel, so no load current source adds offset. CMFB sets the PMOS tails.
-.subckt dda ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss
+.subckt dda ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib bias_c control_c vdd vss
 
 * bias from the 10 uA into ib, 0.5 uA units
 xmib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units, 0.5 uA each
@@ -59,6 +59,9 @@ xrpb2b rpb2 tpb vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xtpb tpb cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ as pair a
 
 * c: subtracted, so its positive input drives outp
+* Its tails take their gates from bias_c and control_c, tied to ib and cmc where pair c
+* carries a signal. Tied to vss and vdd they turn it off, with its noise, where it would
+* only compare vcm with itself.
 * c: NMOS half
 xnc1 outp cp snc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
 xnc2 outn cn snc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
@@ -66,7 +69,7 @@ xrnc1a snc1 rnc1 vss sky130_fd_pr__res_high_po w=0.69 l=132.55
 xrnc1b rnc1 tnc vss sky130_fd_pr__res_high_po w=0.69 l=132.55
 xrnc2a snc2 rnc2 vss sky130_fd_pr__res_high_po w=0.69 l=132.55
 xrnc2b rnc2 tnc vss sky130_fd_pr__res_high_po w=0.69 l=132.55
-xtnc tnc ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as pair a
+xtnc tnc bias_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as pair a
 * c: PMOS half
 xpc1 qp cp spc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=10 ad=58 as=58 pd=400.6 ps=400.6 $ as pair a
 xpc2 qn cn spc2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=10 ad=58 as=58 pd=400.6 ps=400.6 $ as pair a
@@ -74,7 +77,7 @@ xrpc1a spc1 rpc1 vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpc1b rpc1 tpc vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpc2a spc2 rpc2 vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpc2b rpc2 tpc vss sky130_fd_pr__res_high_po w=0.69 l=106.03
-xtpc tpc cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ as pair a
+xtpc tpc control_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ as pair a
 
 * PMOS cascodes raise the output resistance of the PMOS halves
 xcsp outp vgc qp vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 6 uA, L 4 keeps impact ionization out of the output resistance at ss_cold

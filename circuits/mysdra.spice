@@ -41,11 +41,11 @@ xlpf_qn dqn_p dqn_n fqn_p fqn_n vss lpf
 xlpf_c vctlp vctln fc_p fc_n vss lpf leg=62.75
 
 * amplitude loop, x at the sine references' common mode, held from power-up until the current path is up
-xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p sine_cm hold_i holdb_i cms_i cms_i ib_dda_i vdd vss dda
+xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p sine_cm hold_i holdb_i cms_i cms_i ib_dda_i ib_dda_i cms_i vdd vss dda
 
 * quadrature loop, held at zero in test mode, x at the cosine references' common mode
-* Pair c stays on the internal vcm, beside the filter outputs that pairs a and b see.
-xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p cosine_cm hold holdb cms_q cms_q ib_dda_q vdd vss dda
+* Pair c stays on the internal vcm, beside the filter outputs that pairs a and b see, and is off.
+xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p cosine_cm hold holdb cms_q cms_q ib_dda_q vss vdd vdd vss dda
 
 * sine and cosine paths
 xmult_s xi_p xi_n sinp sinn ia_p ia_n ib_mult_s vdd vss fvs_p fvs_p fvs_n fvs_n mult

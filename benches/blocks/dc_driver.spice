@@ -62,8 +62,8 @@ xlpf_qp dqp_p dqp_n fqp_p fqp_n 0 lpf
 xlpf_qn dqn_p dqn_n fqn_p fqn_n 0 lpf
 xlpf_c vctlp vctln fc_p fc_n 0 lpf leg=62.75
 * dda_i drives spare nodes and rails there
-xdda_i fip_p fip_n fin_p fin_n fc_p fc_n spare_n spare_p vcm 0 vdd cms_i cms_i ib_dda_i vdd 0 dda
-xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_dda_q vdd 0 dda
+xdda_i fip_p fip_n fin_p fin_n fc_p fc_n spare_n spare_p vcm 0 vdd cms_i cms_i ib_dda_i ib_dda_i cms_i vdd 0 dda
+xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_dda_q 0 vdd vdd 0 dda
 xmult_s xi_p xi_n sinp sinn sp_port sn_port ib_mult_s vdd 0 fvs_p fvs_p fvs_n fvs_n mult
 xmult_c xq_p xq_n cosp cosn cp_port cn_port ib_mult_c vdd 0 fvc_p fvc_p fvc_n fvc_n mult
 xiamp_p inp_port outp_port ctl ib_iamp_p ddp_port 0 iamp

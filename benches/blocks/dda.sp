@@ -47,7 +47,7 @@ rinj injc cmc 1e15
 cxp outp 0 0.1p
 cxn outn 0 0.1p
 
-xdut ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib vdd vss dda
+xdut ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib ib cmc vdd vss dda
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ vholdb holdb 0 0
 cxp outp 0 0.1p
 cxn outn 0 0.1p
 
-xdut ap an bp bn vcm vcm outp outn vcm hold holdb cms cms ib vdd vss dda
+xdut ap an bp bn vcm vcm outp outn vcm hold holdb cms cms ib ib cms vdd vss dda
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ xlpf inp inn outp outn 0 lpf
 
 * next stage, one DDA pair with the others at vcm
 * Hold keeps the DDA outputs at vcm, so its input devices stay in saturation.
-xdda outp outn vcm vcm vcm vcm doutp doutn vcm vdd 0 cms cms ib vdd 0 dda
+xdda outp outn vcm vcm vcm vcm doutp doutn vcm vdd 0 cms cms ib ib cms vdd 0 dda
 
 .control
 ac dec 50 100 10meg

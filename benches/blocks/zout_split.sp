@@ -72,8 +72,8 @@ vp_aqp_p fqp_p aqp_p 0
 vp_aqp_n fqp_n aqp_n 0
 vp_aqn_p fqn_p aqn_p 0
 vp_aqn_n fqn_n aqn_n 0
-xdda_i aip_p aip_n ain_p ain_n fc_p fc_n xi_n xi_p vcm vss vdd cms_i cms_i ib_dda_i vdd vss dda
-xdda_q aqp_p aqp_n aqn_p aqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_dda_q vdd vss dda
+xdda_i aip_p aip_n ain_p ain_n fc_p fc_n xi_n xi_p vcm vss vdd cms_i cms_i ib_dda_i ib_dda_i cms_i vdd vss dda
+xdda_q aqp_p aqp_n aqn_p aqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_dda_q vss vdd vdd vss dda
 xmult_s xi_p xi_n sinp sinn ia_p ia_n ib_mult_s vdd vss fvs_p fvs_p fvs_n fvs_n mult
 xmult_c xq_p xq_n cosp cosn ia_p ia_n ib_mult_c vdd vss fvc_p fvc_p fvc_n fvc_n mult
 
