@@ -58,4 +58,4 @@ Each note gives the failure, its cause and the fix.
 | testmode | In the whole sign-off run of commit 16d77e6, stopped before its end, test-mode sample 5 at ff_hot gave no value, because its estimate moved by 0.036 deg between the windows at 110 and 120 us against the 0.03 deg agreement. | Its load current carried no limit cycle. Its DC still fell from 0.96 to 0.67 uA between 54 and 90 us, and the degenerated servo integrator settles its last microamp more slowly than the clipping one did. Starting the servo's filters balanced by `.ic` made another sample worse (0.11 deg) and was not kept. | The test-mode bench holds state 01 for 80 us instead of 60 us, and reads the states at 80, 110 and 140 us. |
 | smallsig bench | The first run with the quadrature loop's crossing point stopped with "no such device or model name r.xdut." where it read the filter legs' resistance. | The control language read `$device.rbody[resistance]` as the name of one variable, so the device path never reached the `@` reference. | The bench no longer reads the legs' resistance by `@` reference (next row). |
 | smallsig bench | The quadrature filter legs' noise read 1.4% below sqrt(4kTR) at ss_cold and 2.3% above it at ff_hot, against 0.08% at tt, when R was the legs' `resistance` parameter. | The kit's res_high_po reports its resistance at the model's tnom of 30 C, while its noise follows the resistance at the run temperature. A one-resistor deck read 883 kohm by the parameter and 923 kohm at its terminals at 105 C. | A replica of lpf on the bench carries 100 nA a leg, and its drop gives the legs' resistance at the run temperature. The legs now read within 0.11% of sqrt(4kTR) at all three corners. |
-| mysdra | noise_1m reads 486, 414 and 577 pA/rtHz at tt, ss_cold and ff_hot against at most 300, once it holds the noise of both envelope loops mixed onto the carrier. | The amplitude loop adds 357, 301 and 425 pA/rtHz and the quadrature loop 314, 261 and 378, against the carrier path's 101, 111 and 94. dda_i gives 47% of the amplitude loop's 1 kHz power, its sense filters 32% and the control filter 13%. dda_q gives 55% of the quadrature loop's, 18% from its pair c alone, and its sense filters 41%. | Open. The DDA degeneration, the control filter and pair c of dda_q add noise without loading the output, and the sense legs trade noise against zout_1m. |
+| mysdra | noise_1m read 486, 414 and 577 pA/rtHz at tt, ss_cold and ff_hot against at most 300, once it held the noise of both envelope loops mixed onto the carrier. | The amplitude loop added 357, 301 and 425 pA/rtHz and the quadrature loop 314, 261 and 378, against the carrier path's 101, 111 and 94. dda_i gave 47% of the amplitude loop's 1 kHz power, mostly its degeneration resistors, its sense filters 32% and the control filter 13%. dda_q gave 55% of the quadrature loop's, 18% from its pair c alone, and its sense filters 41%. | Four attempts, each read at the held peak at 1 kHz in a copy of smallsig and then in smallsig itself. Attempt 1 halved the sense filter legs and the test taps: 454 to 399 pA/rtHz at tt, with zout at the held peak falling from 231 to 166 kohm. Attempt 2 added a DDA degeneration of a quarter with four times the tail current and capacitance: 268 pA/rtHz at tt but 318 at ff_hot, an amplitude term near 250 pA/rtHz there alone. Attempt 3 took the DDA to an eighth, the sense legs to a third, the control filter's legs to 62.5 kohm with taps to match, and the bias diodes to 256 um2: noise_1m 283.9 pA/rtHz at ff_hot, but the DDA's CM loop fell to 51.9 deg there, because eight times the PMOS tail gate area sat on the cms diode. Eight times the CM sense current and sizes restored 82.8 deg. Attempt 4, kept, also turns off dda_q's pair c. smallsig reads noise_1m of 237.3 and 276.9 pA/rtHz at tt and ff_hot and zout_1m of 128.9 and 125.7 kohm, on the schematic of the non-drawn blocks. |
