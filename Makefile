@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := chop lpf bias tmux tbuf dda mult iamp cmfb servo guard
 
 .PHONY: drive check test signoff blocks crossings layout merged pictures bench-% clean \
-	parameters sweep-frequency sweep-load sigma zout-split
+	parameters sweep-frequency sweep-load sigma zout-split zout-closed
 
 # make alone runs the drive bench
 .DEFAULT_GOAL := drive
@@ -91,6 +91,10 @@ crossings: $(MERGED)
 # output admittance split at 1 MHz on the drawn core, outside CI
 zout-split: $(MERGED)
 	signoff sim benches/analysis.toml zout_split --corner ss_cold --out build/zout_split
+
+# closed-loop output impedance at 1 and 4 MHz from two loads, outside CI, about 26 CPU-minutes
+zout-closed: $(MERGED)
+	signoff sim benches/analysis.toml zout_closed --corner $(CORNER) --out build/zout_closed
 
 # the model's long sweeps and sigma run, outside CI
 MODEL_CORNERS := tt ss_cold ff_hot
