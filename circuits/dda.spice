@@ -22,8 +22,8 @@ xcgc vgc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ quiet cascode gate
 * input pairs, identical
 * The degeneration sets the loops' noise. Each side's resistance and the tail current
 * are an eighth and eight times those of the first design, so the drop and the linear range
-* stay, the resistors' noise voltage falls by sqrt(8), and the integrating capacitors grow
-* eightfold to keep the unity-gain frequency.
+* stay, the resistors' noise voltage falls by sqrt(8), and the integrating capacitance grows
+* about eightfold in sum to keep the unity-gain frequency.
 * a: NMOS half
 xna1 outn ap sna1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ 2000 um2 for 0.16 mV Vth sigma
 xna2 outp an sna2 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ 2000 um2 for 0.16 mV Vth sigma
@@ -84,14 +84,14 @@ xcsp outp vgc qp vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=16
 xcsn outn vgc qn vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 6 uA, L 4 keeps impact ionization out of the output resistance at ss_cold
 
 * integrating capacitance, 2 Cd + Cg with the device capacitance near 100 pF
-xcd1 outp outn sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ six pieces, plates alternated, 6.3 pF each
-xcd2 outn outp sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xcd3 outp outn sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xcd4 outn outp sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xcd5 outp outn sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xcd6 outn outp sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=107.5 l=107.5 $ 23 pF a side keeps the CM loop crossover below the PMOS input devices' source pole near 2 MHz
-xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=107.5 l=107.5
+xcd1 outp outn sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ six pieces, plates alternated, 7.2 pF each
+xcd2 outn outp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcd3 outp outn sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcd4 outn outp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcd5 outp outn sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcd6 outn outp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcgp outp vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76 $ 11.5 pF a side keeps the CM loop crossover near 370 kHz at ff_hot, below the PMOS input devices' source pole near 2 MHz
+xcgn outn vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 
 * CM sense, a difference pair for each output against vcm
 * The pairs are unbalanced 3:1, so the vcm side carries a quarter of its tail at

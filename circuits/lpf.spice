@@ -6,8 +6,12 @@
 xrp inp outp vss sky130_fd_pr__res_high_po w=0.35 l={leg}
 xrn inn outn vss sky130_fd_pr__res_high_po w=0.35 l={leg}
 
-* No capacitor of its own. The DDA input gates, about 3.6 pF on each output, set the
-* differential pole near 150 kHz at tt, well above the loops' crossover.
+* differential capacitor
+* The DDA input gates put about 3.1 pF on each output. With 333 kohm legs they alone
+* would set the pole near 150 kHz and pass 2.5 times the 2f ripple at 100 kHz, so this
+* plate brings the sense filters' pole back near 55 kHz. It loads no common mode, and
+* so no output.
+xcd outp outn sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * wire loads
 cw_inp inp vss 5f
