@@ -39,7 +39,7 @@ xrpa1a spa1 rpa1 vss sky130_fd_pr__res_high_po w=0.69 l=106.03 $ 100 kohm, less 
 xrpa1b rpa1 tpa vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpa2a spa2 rpa2 vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpa2b rpa2 tpa vss sky130_fd_pr__res_high_po w=0.69 l=106.03
-xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=313.3 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ 4 uA tail, set by the CMFB, L 4 so the ratio to cms holds at every corner. 2% narrower than the cms diode, because the PMOS halves at 2 uA a side sit higher and the tails would otherwise leave the outputs 5 to 12 mV above vcm
+xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=313.3 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ 4 uA tail, set by the CMFB, L 4 so the ratio to cms holds at every corner. 2% narrower than the cms diode, which centres the outputs' common mode on vcm over the corners, where equal widths left it 5 to 12 mV above
 
 * b: NMOS half
 xnb1 outn bp snb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
