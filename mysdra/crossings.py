@@ -2,8 +2,9 @@
 
 Reads the block, stability and drive bench logs that `make crossings` leaves in a folder,
 BENCH.CORNER.log each, and writes their main figures as the table of
-doc/crossings.md, between its two marker lines. A missing log or figure stops
-the run with exit 1.
+doc/crossings.md, between its two marker lines. A run that signoff reports as
+failed fills its column with "failed", and the command then writes the table and
+exits 1. A missing log or figure, or a line it cannot read, stops it at once.
 """
 import argparse
 import os
@@ -37,12 +38,22 @@ class CrossingsError(Exception):
     pass
 
 
+class RunFailed(CrossingsError):
+    """signoff printed the bench's failure instead of its figures."""
+
+
+# how signoff reports a run that gave no figures
+FAILURE_STARTS = ("ngspice: ", "the post of bench ")
+
+
 def figures(text, bench, corner):
     """The name=value figures of the line 'BENCH CORNER: ...' in a log."""
     prefix = f"{bench} {corner}: "
     lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
     if len(lines) != 1:
         raise CrossingsError(f"{bench} at {corner}: expected one figure line, found {len(lines)}")
+    if lines[0].startswith(FAILURE_STARTS):
+        raise RunFailed(f"{bench} at {corner}: {lines[0]}")
     values = {}
     for item in lines[0].split(", "):
         name, separator, value = item.partition("=")
@@ -64,21 +75,33 @@ def read(folder, bench, corner):
 
 
 def table(folder):
+    """The table's text and the runs that failed, as (text, failures)."""
     rows = ["| bench | figure | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    failures = []
     for bench, names in FIGURES.items():
-        runs = {corner: read(folder, bench, corner) for corner in CORNERS
-                if not (bench == "drive" and corner in LOCK_CORNERS)}
+        runs = {}
+        for corner in CORNERS:
+            if bench == "drive" and corner in LOCK_CORNERS:
+                continue
+            try:
+                runs[corner] = read(folder, bench, corner)
+            except RunFailed as failure:
+                failures.append(str(failure))
+                runs[corner] = None
         for name in names:
             cells = []
             for corner in CORNERS:
                 if corner not in runs:
                     cells.append("")
                     continue
+                if runs[corner] is None:
+                    cells.append("failed")
+                    continue
                 if name not in runs[corner]:
                     raise CrossingsError(f"{bench} at {corner}: no figure {name}")
                 cells.append(f"{runs[corner][name]:.4g}")
             rows.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
-    return "\n".join(rows)
+    return "\n".join(rows), failures
 
 
 def replace_table(document, text):
@@ -94,7 +117,7 @@ def main(argv=None):
     parser.add_argument("--document", default="doc/crossings.md")
     arguments = parser.parse_args(argv)
     try:
-        text = table(arguments.folder)
+        text, failures = table(arguments.folder)
         with open(arguments.document) as handle:
             document = replace_table(handle.read(), text)
     except (CrossingsError, OSError) as error:
@@ -103,7 +126,9 @@ def main(argv=None):
     with open(arguments.document, "w") as handle:
         handle.write(document)
     print(f"crossings: wrote the table of {arguments.document}", flush=True)
-    return 0
+    for failure in failures:
+        print(f"crossings: failed run, {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

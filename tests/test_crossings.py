@@ -27,7 +27,9 @@ def test_figures_rejects_a_sampled_range():
 
 def test_table_puts_each_corner_in_its_column(tmp_path):
     write_logs(tmp_path)
-    rows = crossings.table(tmp_path).splitlines()
+    text, failures = crossings.table(tmp_path)
+    rows = text.splitlines()
+    assert failures == []
     lpf = next(row for row in rows if row.startswith("| lpf | pole_khz"))
     assert lpf == "| lpf | pole_khz | 0.5 | 1.5 | 2.5 | 3.5 | 4.5 | 5.5 | 6.5 | 7.5 |"
     drive = next(row for row in rows if row.startswith("| drive | iout_ua"))
@@ -54,3 +56,24 @@ def test_main_fails_without_markers(tmp_path):
     document = tmp_path / "crossings.md"
     document.write_text("# Crossings\n")
     assert crossings.main([str(tmp_path), "--document", str(document)]) == 1
+
+
+def test_failed_run_fills_its_column_and_fails_main(tmp_path):
+    write_logs(tmp_path)
+    (tmp_path / "drive.ff_hot_passive_high.log").write_text(
+        "drive ff_hot_passive_high: the post of bench drive exited with 1: error: not settled; see x\n")
+    text, failures = crossings.table(tmp_path)
+    settle = next(row for row in text.splitlines() if row.startswith("| drive | settle_us"))
+    assert settle == "| drive | settle_us |  |  |  | 3.5 | 4.5 | failed | 6.5 | 7.5 |"
+    assert len(failures) == 1 and "drive at ff_hot_passive_high" in failures[0]
+    document = tmp_path / "crossings.md"
+    document.write_text(f"{crossings.BEGIN}\nstale\n{crossings.END}\n")
+    assert crossings.main([str(tmp_path), "--document", str(document)]) == 1
+    assert "| failed |" in document.read_text()
+
+
+def test_unknown_line_still_stops_the_table(tmp_path):
+    write_logs(tmp_path)
+    (tmp_path / "dda.tt.log").write_text("dda tt: something went wrong\n")
+    with pytest.raises(crossings.CrossingsError, match="cannot read"):
+        crossings.table(tmp_path)
