@@ -96,8 +96,9 @@ zout-split: $(MERGED)
 MODEL_CORNERS := tt ss_cold ff_hot
 SIGMA_SAMPLES := 16
 SIGMA_JOBS := 2
-MODEL_SOURCES := $(wildcard circuits/*.spice benches/model/*.sp) benches/phase.sp benches/operating.spice \
-	benches/stimulus.spice mysdra/model/bench.py mysdra/model/extract.py mysdra/model/parameters.py
+MODEL_SOURCES := $(wildcard circuits/*.spice benches/model/*.sp) benches/phase.sp benches/smallsig.sp \
+	benches/operating.spice benches/stimulus.spice mysdra/model/bench.py mysdra/model/extract.py \
+	mysdra/model/parameters.py
 model_parameters = build/model/$(1)/spec/model/$(1)/parameters.json
 
 # the model's nominal parameters and its delay against the driver, one run a corner

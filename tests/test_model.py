@@ -2,14 +2,18 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import signal
 
-from mysdra.model import delay, envelope, flatness, impedance, noise, parameters, ripple
+from mysdra.model import bench, delay, envelope, extract, flatness, impedance, noise, parameters, ripple, servo
 
-from typical import TYPICAL
+from mysdra.model.parameters import load
+
+CASES = Path(__file__).resolve().parent / "cases"
+TYPICAL = load(CASES / "typical.json")
 
 
 def vary(**changes):
@@ -75,7 +79,10 @@ def test_bad_number_fails(tmp_path, text):
 
 @pytest.mark.parametrize("name, value", [("sense_resistance", 0.0), ("filter_pole", -36e3),
                                          ("integrator_gain", 0.0), ("side_capacitance", -1e-12),
-                                         ("supply", 0.0), ("current_noise", -1e-12), ("tap_attenuation", 1.2)])
+                                         ("supply", 0.0), ("current_noise", -1e-12), ("tap_attenuation", 1.2),
+                                         ("tap_attenuation", 1.0), ("servo_pole", -40.0),
+                                         ("servo_first_capacitance", 0.0), ("filter_leg_resistance", 0.0),
+                                         ("servo_noise", -1e-12), ("inphase_dda_noise", -1e-9)])
 def test_unphysical_value_fails(tmp_path, name, value):
     data = dict(dataclasses.asdict(TYPICAL), **{name: value})
     with pytest.raises(parameters.ParameterError, match=name):
@@ -241,8 +248,9 @@ def test_delay_terms_by_hand():
     assert delay.pin_lag(TYPICAL, 2e6, 1e3) == pytest.approx(0.10800, rel=1e-4)
     assert delay.reference_lag(TYPICAL, 2e6) == pytest.approx(0.043200, rel=1e-4)
     assert delay.quadrature_offset_term(vary(quadrature_offset=1e-3)) == pytest.approx(0.19500, rel=1e-4)
-    assert delay.uncompensated_phase(TYPICAL, 1e6) == pytest.approx(1.27424, rel=1e-5)
-    assert delay.uncompensated_phase(vary(multiplier_offset=1e-3), 1e6) == pytest.approx(1.09519, rel=1e-5)
+    lag = servo.carrier_lag(TYPICAL, 1e6, 1e3)
+    assert delay.uncompensated_phase(TYPICAL, 1e6) == pytest.approx(1.27424 + lag, rel=1e-5)
+    assert delay.uncompensated_phase(vary(multiplier_offset=1e-3), 1e6) == pytest.approx(1.09519 + lag, rel=1e-5)
 
 
 def test_delay_signs():
@@ -270,12 +278,14 @@ def test_closed_loop_delay_is_the_sum_of_its_terms():
 
 
 def test_test_mode_by_hand():
-    assert delay.test_mode_delay(TYPICAL, 1e6, 1e3) == pytest.approx(1.27425 + 0.05400, rel=1e-4)
-    assert delay.test_mode_estimate(TYPICAL, 1e6) == pytest.approx(1.27425 + 0.02160 - 0.20160, rel=1e-4)
+    lag = servo.carrier_lag(TYPICAL, 1e6, 1e3)
+    assert delay.test_mode_delay(TYPICAL, 1e6, 1e3) == pytest.approx(1.27425 + lag + 0.05400, rel=1e-4)
+    assert delay.test_mode_estimate(TYPICAL, 1e6) == pytest.approx(1.27425 + lag + 0.02160 - 0.20160, rel=1e-4)
 
 
 def test_loop_rotation_by_hand():
-    assert delay.loop_rotation(TYPICAL, 5e6) == pytest.approx(4.9270 + 1.4321 + 0.1080 - 1.0080, abs=1e-3)
+    assert delay.loop_rotation(TYPICAL, 5e6) == pytest.approx(4.9270 + 1.4321 + 0.1080 - 1.0080
+                                                              + servo.carrier_lag(TYPICAL, 5e6, 1e3), abs=1e-3)
 
 
 # flatness and load
@@ -319,17 +329,151 @@ def test_pin_capacitance_lowers_the_load_current():
 # output impedance and noise
 
 def test_output_impedance_by_hand():
-    corner = 1 / (2 * math.pi * 1.2e6 * 0.6e-12)
-    assert impedance.output_impedance(TYPICAL, corner) == pytest.approx(math.hypot(1.2e6 + 1e3, 1.2e6))
-    side = 1.2e6 / math.hypot(1, 2 * math.pi * 1e6 * 1.2e6 * 0.6e-12)
-    assert impedance.output_impedance(TYPICAL, 1e6) == pytest.approx(2 * side, rel=2e-3)
-    assert impedance.shunt_factor(TYPICAL, 1.0, 1e3) == pytest.approx(2.4e6 / (2.4e6 + 2e3), abs=1e-8)
+    print("model test: output impedance of 1 uS sides, four 0.5 uS filter legs and a 2 Mohm servo leg")
+    # tiny filter capacitance, large servo capacitors and no servo loop gain to speak of
+    p = vary(side_resistance=1e6, side_capacitance=1e-18, filter_leg_resistance=1e6, tap_attenuation=0.5,
+             filter_pole=1e12, servo_first_resistance=2e6, servo_first_capacitance=1e-9,
+             servo_second_capacitance=1e-9, servo_transconductance=1e-12)
+    assert impedance.filter_leg_admittance(p, 1e6) == pytest.approx(0.5e-6, rel=1e-6)
+    assert servo.leg_admittance(p, 1e6) == pytest.approx(0.5e-6, rel=1e-3)
+    assert impedance.side_admittance(p, 1e6) == pytest.approx(3.5e-6, rel=1e-3)
+    assert impedance.output_impedance(p, 1e6) == pytest.approx(1 / 1.75e-6 + 1e3, rel=1e-3)
+
+
+def test_filter_leg_by_hand():
+    # DC: leg and tap in series, 13 R_f; high up: R_f alone
+    assert impedance.filter_leg_admittance(TYPICAL, 1e-3) == pytest.approx(1 / 13e6, rel=1e-6)
+    assert abs(impedance.filter_leg_admittance(TYPICAL, 1e12)) == pytest.approx(1e-6, rel=1e-6)
+    # at the filter pole s R_t C_f = j 13, so Y = 1 / (R_f (1 + 12 / (1 + 13j)))
+    expected = 1 / (1e6 * (1 + 12 / (1 + 13j)))
+    assert impedance.filter_leg_admittance(TYPICAL, 36e3) == pytest.approx(expected, rel=1e-9)
+
+
+def test_servo_shunts_the_load_near_dc():
+    assert abs(impedance.shunt_factor(TYPICAL, 0.01, 1e3)) < 0.01
+    assert abs(impedance.shunt_factor(TYPICAL, 1e6, 1e3)) == pytest.approx(1, abs=0.01)
+    assert impedance.output_impedance(TYPICAL, 100e3) < impedance.output_impedance(TYPICAL, 1e6)
+
+
+def test_output_impedance_needs_every_part():
+    for name in ("filter_leg_resistance", "servo_first_resistance", "side_resistance"):
+        data = dataclasses.asdict(TYPICAL)
+        del data[name]
+        with pytest.raises(TypeError):
+            parameters.Parameters(**data)
+
+
+# servo
+
+def test_servo_ladder_by_hand():
+    print("model test: servo ladder with 1 Mohm and 1 pF sections at 1 Mrad/s")
+    p = vary(servo_first_resistance=1e6, servo_first_capacitance=1e-12, servo_second_resistance=1e6,
+             servo_second_capacitance=1e-12)
+    frequency = 1e6 / (2 * math.pi)
+    assert servo.ladder(p, frequency) == pytest.approx((0.2 - 0.6j) * 1e6, rel=1e-9)
+    assert servo.leg_admittance(p, frequency) == pytest.approx((2 + 1j) / 3 * 1e-6, rel=1e-9)
+    assert servo.sense_filter(p, frequency) == pytest.approx(-1j / 3, rel=1e-9)
+    assert servo.sense_filter(p, 1e-3) == pytest.approx(1, rel=1e-6)
+
+
+def test_servo_integrator_by_hand():
+    assert servo.integrator(TYPICAL, 40.0) == pytest.approx(0.025 / (1 + 1j), rel=1e-9)
+    assert servo.integrator(TYPICAL, 1e-6) == pytest.approx(0.025, rel=1e-6)
+    expected = 5 * servo.integrator(TYPICAL, 5e3) * servo.sense_filter(TYPICAL, 5e3)
+    assert servo.loop_admittance(TYPICAL, 5e3) == pytest.approx(expected, rel=1e-12)
+    assert servo.loop_gain(TYPICAL, 5e3, 1e3) == pytest.approx(2e3 * expected, rel=1e-12)
+
+
+def test_servo_crossover_and_margin_by_hand():
+    print("model test: servo as a pure integrator, T = 250 / (1 + j f / 40 Hz)")
+    p = vary(servo_first_capacitance=1e-18, servo_second_capacitance=1e-18)
+    assert servo.crossover(p, 1e3) == pytest.approx(40 * math.sqrt(250 ** 2 - 1), rel=1e-6)
+    assert servo.phase_margin(p, 1e3) == pytest.approx(90 + math.degrees(math.atan(1 / math.sqrt(250 ** 2 - 1))),
+                                                       abs=1e-4)
+    # the ladder's lag takes margin, and a smaller load slows the loop
+    assert servo.phase_margin(TYPICAL, 1e3) < servo.phase_margin(p, 1e3) - 20
+    assert servo.crossover(TYPICAL, 100) < servo.crossover(TYPICAL, 1e3)
+    # 1 + T at the crossover of the pure integrator lies 45 deg below the real axis
+    assert servo.carrier_lag(p, 10e3, 1e3) == pytest.approx(-44.885, abs=0.01)
+
+
+def test_servo_without_crossover_fails():
+    with pytest.raises(ValueError, match="no crossover"):
+        servo.crossover(vary(servo_transconductance=1e-12), 1e3)
+
+
+# noise
+
+def test_thermal_and_filter_noise_by_hand():
+    assert noise.thermal(TYPICAL) == pytest.approx(1.657613e-20, rel=1e-6)
+    assert noise.filter_noise(TYPICAL, 3) == pytest.approx(302.99e-9, rel=1e-4)
+    assert noise.filter_noise(TYPICAL, 2) == pytest.approx(247.39e-9, rel=1e-4)
+    assert noise.thermal(vary(temperature=-40.0)) == pytest.approx(1.657613e-20 * 233.15 / 300.15, rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.filter_noise(TYPICAL, 0)
+
+
+def test_loop_noise_by_hand():
+    print("model test: each loop's noise on the carrier, half of its level noise over k")
+    # well inside the crossover the loop turns a volt at its sum into 1 / k amperes
+    level = 2 * 12 / 13 * 2 / math.pi * 500
+    assert envelope.noise_gain(TYPICAL, 1e3) == pytest.approx(1 / level, rel=2e-3)
+    # far outside it only the integrator is left, g_x f_u / f
+    assert envelope.noise_gain(TYPICAL, 1e6) == pytest.approx(5 * 625e-6 * 0.5 * 12.7e3 / 1e6, rel=1e-2)
+    amplitude = math.hypot(302.99e-9, 280e-9) / level / 2
+    quadrature = math.hypot(247.39e-9, 280e-9) / level / 2
+    assert noise.amplitude_loop_noise(TYPICAL) == pytest.approx(amplitude, rel=2e-3)
+    assert noise.quadrature_loop_noise(TYPICAL) == pytest.approx(quadrature, rel=2e-3)
+    # each loop takes its own DDA
+    assert noise.amplitude_loop_noise(vary(quadrature_dda_noise=0.0)) == noise.amplitude_loop_noise(TYPICAL)
+    assert noise.quadrature_loop_noise(vary(inphase_dda_noise=0.0)) == noise.quadrature_loop_noise(TYPICAL)
+
+
+def test_carrier_noise_by_hand():
+    assert noise.servo_part(TYPICAL) == pytest.approx(10e-12)
+    assert noise.legs_part(TYPICAL, 1e6) == pytest.approx(1.9302e-13, rel=2e-3)
+    active = math.sqrt((5 * math.sqrt(2) * 5e-12) ** 2 + 10e-12 ** 2 + 60e-12 ** 2) * math.sqrt(1.01)
+    assert noise.carrier_noise(TYPICAL, 1e6) == pytest.approx(math.hypot(active, 1.9302e-13), rel=1e-4)
+    quiet = vary(multiplier_noise=0.0, current_noise=0.0, servo_noise=0.0)
+    assert noise.carrier_noise(quiet, 1e6) == pytest.approx(1.9302e-13, rel=2e-3)
 
 
 def test_noise_root_sum_square():
-    p = vary(multiplier_noise=30e-12 / (5 * math.sqrt(2)), current_noise=40e-12, noise_corner=0.0)
-    assert noise.output_noise(p, 1e6) == pytest.approx(50e-12)
-    assert noise.output_noise(vary(current_noise=0.0, noise_corner=0.0), 1e6) == pytest.approx(5 * math.sqrt(2) * 5e-12)
-    assert noise.output_noise(p, 1e3) == pytest.approx(50e-12)
-    assert noise.output_noise(vary(noise_corner=1e6), 1e6) == pytest.approx(
-        math.sqrt(2) * math.hypot(5 * math.sqrt(2) * 5e-12, 60e-12))
+    terms = noise.noise_terms(TYPICAL, 1e6)
+    assert list(terms) == ["carrier", "amplitude_loop", "quadrature_loop"]
+    expected = math.sqrt(sum(value ** 2 for value in terms.values()))
+    assert noise.output_noise(TYPICAL, 1e6) == pytest.approx(expected, rel=1e-12)
+    assert noise.output_noise(TYPICAL, 1e6) == pytest.approx(478.05e-12, rel=1e-3)
+    # a larger offset leaves less of the loops' noise
+    assert noise.output_noise(TYPICAL, 1e6, offset=100e3) < noise.output_noise(TYPICAL, 1e6)
+
+
+# model bench
+
+def test_relative_error_in_both_orders():
+    assert bench.relative_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert bench.relative_error_pct(100.0, 110.0) == pytest.approx(100 / 11)
+    assert bench.relative_error_pct(50.0, 100.0) == pytest.approx(50.0)
+    for bad in (0.0, -100.0, math.nan):
+        with pytest.raises(ValueError):
+            bench.relative_error_pct(100.0, bad)
+
+
+def test_model_figures_in_the_rows_units():
+    figures = bench.model_figures(TYPICAL)
+    assert figures["noise_pa"] == pytest.approx(478.05, rel=1e-3)
+    assert figures["zout_kohm"] == pytest.approx(impedance.output_impedance(TYPICAL, 1e6) / 1e3)
+    assert figures["servo_crossover_khz"] == pytest.approx(servo.crossover(TYPICAL, 1e3) / 1e3)
+    assert figures["noise_carrier_pa"] < figures["noise_pa"]
+
+
+def test_smallsig_lines_read_and_missing_fails():
+    text = (CASES / "smallsig.log").read_text()
+    figures = extract.require(extract.parse_figures(text), bench.SMALLSIG, "smallsig.log")
+    assert figures["noise_pa"] == pytest.approx(100.15)
+    assert figures["zout_kohm"] == pytest.approx(231.03)
+    broken = text.replace("noise_pa = 100.15", "noise_pa = nan")
+    with pytest.raises(extract.RunError, match="noise_pa"):
+        extract.require(extract.parse_figures(broken), bench.SMALLSIG, "smallsig.log")
+    with pytest.raises(extract.RunError, match="zout_kohm"):
+        extract.require(extract.parse_figures(text.replace("zout_kohm", "zout")), bench.SMALLSIG, "smallsig.log")

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mysdra.model import delay, flatness, parameters, sweep
+from mysdra.model import delay, flatness, noise, parameters, sweep
 
-from typical import TYPICAL
+from mysdra.model.parameters import load
+
+TYPICAL = load(Path(__file__).resolve().parent / "cases" / "typical.json")
 SENSE = {"tt": 500.0, "ss_cold": 550.0, "ff_hot": 450.0}
 
 
@@ -186,6 +188,10 @@ def test_frequency_table(tmp_path):
     lines = text.splitlines()
     assert lines[0] == "# Model frequency sweep"
     assert "`make sweep-frequency` (mysdra/model/sweep.py)" in lines[2]
+    commit, changed = sweep.source_commit()
+    assert re.fullmatch(r"[0-9a-f]{12}", commit)
+    assert lines[3].startswith(f"It was made from commit {commit}")
+    assert ("with local changes" in lines[3]) == changed
     assert sweep.NOMINAL_COMMAND.format(corner="ss_cold", folder=folder) in text
     assert "Failed" not in text
 
@@ -196,6 +202,7 @@ def test_frequency_table(tmp_path):
     assert float(row[2]) == pytest.approx(flatness.amplitude(ss_cold, 2e6, 1e3, control) * 1e6, abs=0.01)
     assert float(row[3]) == pytest.approx(delay.closed_loop_delay(ss_cold, 2e6, 1e3), abs=1e-3)
     assert float(row[4]) == pytest.approx(delay.test_mode_delay(ss_cold, 2e6, 1e3), abs=1e-3)
+    assert float(row[6]) == pytest.approx(noise.output_noise(ss_cold, 2e6) * 1e12, abs=0.1)
     amplitudes = [flatness.amplitude(ss_cold, frequency, 1e3, control) for frequency in sweep.sweep_frequencies()]
     summary = text.split("The flatness is")[1]
     assert float(row_of(summary, "ss_cold")[2]) == pytest.approx(flatness.spread_pct(amplitudes), abs=1e-3)
@@ -257,3 +264,25 @@ def test_sigma_table(tmp_path):
     spread = text.split("## Untrimmed amplitude")[1]
     least = row_of(spread, "nominal corners")[4]
     assert least == f"{expected:.1f} ({100 * (expected - 500) / 500:.2f}%)"
+
+
+# commit named by each generated file
+
+def test_commit_text_names_local_changes():
+    assert sweep.commit_text(("0123456789ab", False)) == "commit 0123456789ab"
+    assert sweep.commit_text(("0123456789ab", True)).startswith("commit 0123456789ab with local changes")
+
+
+def test_no_commit_outside_a_repository_fails(tmp_path):
+    with pytest.raises(sweep.CommitError, match="rev-parse"):
+        sweep.source_commit(tmp_path)
+
+
+@pytest.mark.parametrize("command", ["frequency", "load", "sigma"])
+def test_every_document_names_its_commit(tmp_path, command):
+    folder = build_folder(tmp_path, samples=2)
+    doc = tmp_path / "doc"
+    assert sweep.main([command, "--folder", str(folder), "--doc", str(doc), "--samples", "2"]) == 0
+    name = {"frequency": "sweep_frequency", "load": "sweep_load", "sigma": "sigma"}[command]
+    commit, _ = sweep.source_commit()
+    assert f"It was made from commit {commit}" in (doc / f"{name}.md").read_text()

@@ -1,11 +1,14 @@
 Carrier path for the model
-* Both multipliers, the current amplifiers with their CMFB, the sense resistors, the
-* four demodulators and their filters as the driver wires them, into a floating
-* 1 kohm load. The envelope loops are open: x_i and x_q come from the bench, the
-* demodulators stand still in phase 1. Small-signal runs at the carrier give the
-* multiplier gain and pole, the current gain and pole, the capacitance on the load
-* side of the sense resistors, the reference pins' lag, the output impedance of each
-* side and the output noise. Figures are in SI units, named as the model's parameters.
+* Both multipliers, the current amplifiers with their CMFB, the servo's correction
+* pair, the sense resistors, the four demodulators and their filters as the driver
+* wires them, into a floating 1 kohm load. The envelope loops are open: x_i and x_q
+* come from the bench, the demodulators stand still in phase 1. The filter outputs
+* float and the servo senses vcm, since the model adds the legs of both and the servo
+* loop itself. Small-signal runs at the carrier give the multiplier gain and pole, the
+* current gain and pole, the capacitance on the load side of the sense resistors and
+* the reference pins' lag. With the drive held at its peak they give the output
+* impedance of each side and the output noise. Figures are in SI units, named as the
+* model's parameters.
 
 .param xinphase=0.317 reference_resistance=200 load=1k
 
@@ -59,12 +62,21 @@ xlpf_in din_p din_n fin_p fin_n 0 lpf
 xlpf_qp dqp_p dqp_n fqp_p fqp_n 0 lpf
 xlpf_qn dqn_p dqn_n fqn_p fqn_n 0 lpf
 
+* servo at its balanced running correction, its integrator shorted and its sense legs
+* off the outputs, since the model adds the legs and the loop itself
+xservo vcm vcm correct_p correct_n vdd 0 servo
+vservo_hold xservo.hold xservo.diode 0
+vcorrect_p correct_p ia_p 0
+vcorrect_n correct_n ia_n 0
+
 * floating load, and current meters for .noise
 rload ioutp load {load}
 vload load ioutn 0
 hload_meter load_meter 0 vload 1
 hmult_p mult_p 0 vmult_p 1
 hmult_meter mult_meter mult_p vmult_n -1
+hcorrect_p correct_meter_p 0 vcorrect_p 1
+hcorrect_meter correct_meter correct_meter_p vcorrect_n -1
 
 * replica sense pair at 500 uA
 xreplica replica_p 0 replica_n 0 0 rsense
@@ -81,6 +93,8 @@ let load_ohms = 1000
 echo "carrier: operating point"
 op
 let sense_resistance = (v(replica_p) + v(replica_n)) / 2 / 500e-6
+let supply = v(vdd)
+set supply_text = "$&supply"
 set sense_text = "$&sense_resistance"
 
 echo "carrier: sine response"
@@ -122,6 +136,29 @@ let cosine_gain = (i(vmult_p) - i(vmult_n)) / (v(cosp) - v(cosn))
 let multiplier_offset = xinphase * real(cosine_gain) / $sine_gain_text
 set offset_text = "$&multiplier_offset"
 
+echo "carrier: drive held at its peak"
+* The reference is held at its peak and x set for 500 uA there, the point where
+* smallsig reads the worse output impedance. A transient operating point finds a
+* second state with both current amplifiers off, so the current is checked.
+let supply = $supply_text
+let current_gain = $current_gain_text
+let multiplier_gain = $multiplier_gain_text
+let x_peak = 500e-6 / (current_gain / 2 * multiplier_gain * 0.5)
+let xp_high = supply / 2 + x_peak / 2
+let xp_low = supply / 2 - x_peak / 2
+let sine_high = supply / 2 + 0.25
+let sine_low = supply / 2 - 0.25
+alter vxip dc = $&xp_high
+alter vxin dc = $&xp_low
+alter vsinp dc = $&sine_high
+alter vsinn dc = $&sine_low
+op
+let held_current = abs(i(vload)) * 1e6
+if held_current < 490 or held_current > 510
+  echo "carrier: ERROR the held peak carries $&held_current uA, not 500 uA"
+  quit 1
+end
+
 echo "carrier: output impedance"
 alter @vcosp[acmag] = 0
 alter @vcosn[acmag] = 0
@@ -147,11 +184,18 @@ set total_high_text = "$&total_high"
 noise v(mult_meter) vsinp lin 2 100k 1meg
 setplot previous
 let mult_high = onoise_spectrum[1]
+set mult_high_text = "$&mult_high"
+noise v(correct_meter) vsinp lin 2 100k 1meg
+setplot previous
+let servo_high = onoise_spectrum[1]
+set servo_high_text = "$&servo_high"
+let mult_high = $mult_high_text
 
 let total_low = $total_low_text
 let total_high = $total_high_text
 let current_gain = $current_gain_text
-let iamp_share = total_high^2 - (current_gain / 2)^2 * mult_high^2
+let servo_high = $servo_high_text
+let iamp_share = total_high^2 - (current_gain / 2)^2 * (mult_high^2 + servo_high^2)
 if iamp_share <= 0 or total_low <= total_high
   echo "carrier: ERROR noise shares do not add up"
   quit 1
@@ -162,6 +206,7 @@ let noise_corner = (ratio - 1) / (1 / 100e3 - ratio / 1e6)
 let flicker = sqrt(1 + noise_corner / 1e6)
 let multiplier_noise = mult_high / sqrt(2) / flicker
 let current_noise = sqrt(iamp_share) / flicker
+let servo_noise = servo_high / flicker
 
 echo "sense_resistance = $sense_text"
 echo "multiplier_gain = $multiplier_gain_text"
@@ -177,6 +222,7 @@ echo "side_capacitance = $side_capacitance_text"
 echo "multiplier_noise = $&multiplier_noise"
 echo "current_noise = $&current_noise"
 echo "noise_corner = $&noise_corner"
+echo "servo_noise = $&servo_noise"
 echo "carrier: done"
 .endc
 .end

@@ -2,9 +2,12 @@
 
 signoff runs this once for each corner, as the command of the bench `model`. It runs
 the block decks through the corner's header and netlist, fills the model's parameters
-from their figures, runs the whole-driver phase deck at 2 MHz on the same netlist, and
-prints the model's delay, the transistors' delay and error_deg, the magnitude of their
-difference. Any failed run or missing figure stops it with exit 1.
+from their figures, and prints the model's servo loop, noise and output impedance. It
+then runs the whole-driver phase deck at 2 MHz and the small-signal bench on the same
+netlist, and prints the model's delay, the transistors' delay and error_deg, the
+magnitude of their difference, and the relative errors of the model's noise and output
+impedance against the small-signal bench. Any failed run or missing figure stops it
+with exit 1.
 """
 
 import argparse
@@ -13,7 +16,7 @@ from pathlib import Path
 
 from .. import measure
 from .. import post
-from . import delay, envelope, extract
+from . import delay, envelope, extract, impedance, noise, servo
 from .parameters import Parameters, save
 
 FREQUENCY = 2e6
@@ -22,12 +25,19 @@ CURRENT = 500e-6
 PHASE_STOP = 60e-6
 PHASE_PERIODS = 10
 ROTATION_FREQUENCY = 5e6
+SMALLSIG_FREQUENCY = 1e6
 
 ENVELOPE = ["tap_attenuation", "filter_pole", "integrator_gain", "integrator_unity",
             "inphase_offset", "quadrature_offset"]
 CARRIER = ["sense_resistance", "multiplier_gain", "multiplier_pole", "multiplier_offset", "current_gain",
            "current_pole", "pin_capacitance", "reference_resistance", "reference_capacitance",
-           "side_resistance", "side_capacitance", "multiplier_noise", "current_noise", "noise_corner"]
+           "side_resistance", "side_capacitance", "multiplier_noise", "current_noise", "noise_corner",
+           "servo_noise"]
+SERVO = ["servo_first_resistance", "servo_first_capacitance", "servo_second_resistance",
+         "servo_second_capacitance", "servo_transconductance", "servo_pole"]
+SERVO_CHECKS = ["servo_crossover", "servo_margin"]
+LOOP_NOISE = ["filter_leg_resistance", "inphase_dda_noise", "quadrature_dda_noise"]
+SMALLSIG = ["noise_pa", "zout_kohm"]
 
 
 def report(name, value):
@@ -35,16 +45,46 @@ def report(name, value):
 
 
 def block_parameters(env):
-    """The model's parameters at this corner, from the block decks."""
+    """The model's parameters at this corner, from the block decks, and the servo deck's own loop."""
     envelope_figures, _ = extract.run_deck("benches/model/envelope.sp", "envelope", env, ENVELOPE)
     carrier_figures, _ = extract.run_deck("benches/model/carrier.sp", "carrier", env, CARRIER)
     edge_figures, _ = extract.run_deck("benches/model/demodulator.sp", "demodulator", env, ["edge_delay"])
+    servo_figures, _ = extract.run_deck("benches/model/servo.sp", "servo", env, SERVO + SERVO_CHECKS)
+    noise_figures, _ = extract.run_deck("benches/model/loopnoise.sp", "loopnoise", env, LOOP_NOISE)
     values = {name: envelope_figures[name] for name in ENVELOPE}
     values.update({name: carrier_figures[name] for name in CARRIER})
+    values.update({name: servo_figures[name] for name in SERVO})
+    values.update({name: noise_figures[name] for name in LOOP_NOISE})
     values.update(corner=env["SIGNOFF_CORNER"], temperature=float(env["SIGNOFF_TEMP"]),
                   supply=float(env["SIGNOFF_VDD"]), reference_peak=0.5,
                   edge_delay=edge_figures["edge_delay"])
-    return Parameters(**values)
+    checks = {"servo_deck_crossover_khz": servo_figures["servo_crossover"] / 1e3,
+              "servo_deck_margin_deg": servo_figures["servo_margin"]}
+    return Parameters(**values), checks
+
+
+def model_figures(parameters):
+    """The model's servo loop, noise and output impedance, by name, in the rows' units."""
+    figures = {"servo_crossover_khz": servo.crossover(parameters, LOAD) / 1e3,
+               "servo_margin_deg": servo.phase_margin(parameters, LOAD)}
+    for name, value in noise.noise_terms(parameters, SMALLSIG_FREQUENCY).items():
+        figures[f"noise_{name}_pa"] = float(value) * 1e12
+    figures["noise_pa"] = float(noise.output_noise(parameters, SMALLSIG_FREQUENCY)) * 1e12
+    figures["zout_kohm"] = float(impedance.output_impedance(parameters, SMALLSIG_FREQUENCY)) / 1e3
+    return figures
+
+
+def relative_error_pct(model, transistors):
+    """Magnitude of the model's relative error, 100 |model / transistors - 1| (%)."""
+    if not transistors > 0:
+        raise ValueError(f"the transistor figure must be positive, not {transistors!r}")
+    return 100 * abs(model / transistors - 1)
+
+
+def transistor_small_signal(env):
+    """noise_pa and zout_kohm of the small-signal bench on the same netlist; its other lines are not read."""
+    figures, _ = extract.run_deck("benches/smallsig.sp", "smallsig", env, SMALLSIG)
+    return {name: figures[name] for name in SMALLSIG}
 
 
 def transistor_delay(env):
@@ -63,9 +103,14 @@ def main(argv=None):
     blocks_only = arguments.parse_args(argv).blocks
     try:
         env = extract.environment()
-        parameters = block_parameters(env)
+        parameters, checks = block_parameters(env)
         save(parameters, Path(env["SIGNOFF_DIR"]) / "parameters.json")
         print(f"model: parameters written to {Path(env['SIGNOFF_DIR']) / 'parameters.json'}", flush=True)
+        figures = model_figures(parameters)
+        for name, value in checks.items():
+            report(name, value)
+        for name, value in figures.items():
+            report(name, value)
         if blocks_only:
             report("edge_ns", parameters.edge_delay * 1e9)
             report("quadrature_offset_mv", parameters.quadrature_offset * 1e3)
@@ -83,12 +128,17 @@ def main(argv=None):
         for name, value in envelope.margins(parameters, ROTATION_FREQUENCY).items():
             report(f"loop_{name}", value)
         transistors = transistor_delay(env)
+        report("model_delay_deg", model)
+        report("driver_delay_deg", transistors)
+        report("error_deg", abs(model - transistors))
+        small_signal = transistor_small_signal(env)
+        for name, value in small_signal.items():
+            report(f"smallsig_{name}", value)
+        report("noise_error_pct", relative_error_pct(figures["noise_pa"], small_signal["noise_pa"]))
+        report("zout_error_pct", relative_error_pct(figures["zout_kohm"], small_signal["zout_kohm"]))
     except (extract.RunError, measure.MeasureError, ValueError) as error:
         print(f"model: ERROR {error}", file=sys.stderr, flush=True)
         return 1
-    report("model_delay_deg", model)
-    report("driver_delay_deg", transistors)
-    report("error_deg", abs(model - transistors))
     return 0
 
 

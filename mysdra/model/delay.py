@@ -8,7 +8,9 @@ import math
 
 import numpy as np
 
-from . import envelope, ripple
+from . import envelope, ripple, servo
+
+LOAD = 1e3
 
 
 def _omega(frequency):
@@ -59,38 +61,41 @@ def offset_advance(parameters, current=envelope.NOMINAL_CURRENT):
     return math.degrees(math.atan(parameters.multiplier_offset / envelope.inphase_x(parameters, current)))
 
 
-def uncompensated_phase(parameters, frequency, current=envelope.NOMINAL_CURRENT):
+def forward_lag(parameters, frequency, load=LOAD):
+    """Lag of the sine path, atan(f / f_iamp) + atan(f / f_mult) + arg(1 + T_servo)."""
+    frequency = np.asarray(frequency, dtype=float)
+    poles = np.degrees(np.arctan(frequency / parameters.current_pole)
+                       + np.arctan(frequency / parameters.multiplier_pole))
+    return poles + servo.carrier_lag(parameters, frequency, load)
+
+
+def uncompensated_phase(parameters, frequency, current=envelope.NOMINAL_CURRENT, load=LOAD):
     """Lag of the load current behind the sine pins with x_q at zero.
 
-    theta_u = atan(f / f_iamp) + atan(f / f_mult) - atan(x_os / x_i). The
-    lag of the pins themselves is common to every path and not part of it.
+    theta_u = forward lag - atan(x_os / x_i). The lag of the pins themselves
+    is common to every path and not part of it.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    poles = np.degrees(np.arctan(frequency / parameters.current_pole)
-                       + np.arctan(frequency / parameters.multiplier_pole))
-    return poles - offset_advance(parameters, current)
+    return forward_lag(parameters, frequency, load) - offset_advance(parameters, current)
 
 
-def loop_rotation(parameters, frequency):
+def loop_rotation(parameters, frequency, load=LOAD):
     """Rotation of the sine path's sensed current against the demodulator axes.
 
-    alpha = atan(f / f_iamp) + atan(f / f_mult) + reference lag - edge term.
+    alpha = forward lag + reference lag - edge term.
     It couples the two envelope loops (envelope.coupled_loop).
     """
-    frequency = np.asarray(frequency, dtype=float)
-    poles = np.degrees(np.arctan(frequency / parameters.current_pole)
-                       + np.arctan(frequency / parameters.multiplier_pole))
-    return poles + reference_lag(parameters, frequency) - edge_term(parameters, frequency)
+    return (forward_lag(parameters, frequency, load) + reference_lag(parameters, frequency)
+            - edge_term(parameters, frequency))
 
 
-def loop_residual(parameters, frequency, current=envelope.NOMINAL_CURRENT):
+def loop_residual(parameters, frequency, current=envelope.NOMINAL_CURRENT, load=LOAD):
     """What the finite DC gain leaves of the angle the quadrature loop corrects.
 
     (theta_u + reference lag - edge term - offset term) / (1 + A0 L). The
     multiplier offset is part of theta_u, so its residual
     x_os / (x_i (1 + A0 L)) is included.
     """
-    error = (uncompensated_phase(parameters, frequency, current) + reference_lag(parameters, frequency)
+    error = (uncompensated_phase(parameters, frequency, current, load) + reference_lag(parameters, frequency)
              - edge_term(parameters, frequency) - quadrature_offset_term(parameters, current))
     return error / (1 + parameters.integrator_gain * envelope.loop_factor(parameters))
 
@@ -100,7 +105,7 @@ def delay_terms(parameters, frequency, load, current=envelope.NOMINAL_CURRENT):
     return {
         "edge": edge_term(parameters, frequency),
         "quadrature_offset": quadrature_offset_term(parameters, current),
-        "residual": loop_residual(parameters, frequency, current),
+        "residual": loop_residual(parameters, frequency, current, load),
         "ripple": ripple.ripple_lag(parameters, frequency),
         "pin": pin_lag(parameters, frequency, load),
         "reference": -reference_lag(parameters, frequency),
@@ -117,14 +122,14 @@ def closed_loop_delay(parameters, frequency, load, current=envelope.NOMINAL_CURR
 
 def test_mode_delay(parameters, frequency, load, current=envelope.NOMINAL_CURRENT):
     """Load current against the sine pins in test mode, theta_u + pin lag."""
-    return uncompensated_phase(parameters, frequency, current) + pin_lag(parameters, frequency, load)
+    return uncompensated_phase(parameters, frequency, current, load) + pin_lag(parameters, frequency, load)
 
 
-def test_mode_estimate(parameters, frequency, current=envelope.NOMINAL_CURRENT):
+def test_mode_estimate(parameters, frequency, current=envelope.NOMINAL_CURRENT, load=LOAD):
     """Delay that the three test readings give, theta_u + reference lag - edge term.
 
     Both demodulators read the sensed current against their late edges, and
     the pin capacitance lies outside the sense point.
     """
-    return (uncompensated_phase(parameters, frequency, current) + reference_lag(parameters, frequency)
+    return (uncompensated_phase(parameters, frequency, current, load) + reference_lag(parameters, frequency)
             - edge_term(parameters, frequency))

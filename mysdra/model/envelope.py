@@ -62,6 +62,17 @@ def open_loop(parameters, frequency):
     return loop_factor(parameters) * integrator(parameters, s) * sense_filter(parameters, s)
 
 
+def noise_gain(parameters, frequency):
+    """Load current per volt at the DDA's sum, |g_x I(s) / (1 + L I(s) F(s))| (A/V).
+
+    Noise at the sum, or on a filter output, enters the loop past the filter.
+    Well inside the crossover this is 1 / k.
+    """
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    forward = transconductance(parameters) * integrator(parameters, s)
+    return np.abs(forward / (1 + loop_factor(parameters) * integrator(parameters, s) * sense_filter(parameters, s)))
+
+
 def crossover(parameters):
     """Envelope frequency where |L I F| = 1 (Hz)."""
     if loop_factor(parameters) * parameters.integrator_gain <= 1:

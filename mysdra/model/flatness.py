@@ -17,7 +17,7 @@ def control_for(parameters, current):
     return envelope.level_per_current(parameters) * current / parameters.tap_attenuation
 
 
-def demodulator_gain(parameters, frequency, current=envelope.NOMINAL_CURRENT):
+def demodulator_gain(parameters, frequency, current=envelope.NOMINAL_CURRENT, load=delay.LOAD):
     """In-phase demodulator gain, cos(psi).
 
     psi is the angle between the sensed current and the in-phase edge. The
@@ -25,7 +25,8 @@ def demodulator_gain(parameters, frequency, current=envelope.NOMINAL_CURRENT):
     and the in-phase edge is as late, so w t_edge drops out of psi. What is
     left is the offset term and the loop residual.
     """
-    angle = delay.quadrature_offset_term(parameters, current) + delay.loop_residual(parameters, frequency, current)
+    angle = (delay.quadrature_offset_term(parameters, current)
+             + delay.loop_residual(parameters, frequency, current, load))
     return np.cos(np.radians(angle))
 
 
@@ -52,7 +53,7 @@ def amplitude(parameters, frequency, load, control):
     level = parameters.tap_attenuation * control - parameters.inphase_offset
     sensed = level / envelope.level_per_current(parameters)
     return (sensed * loop_gain(parameters, frequency, load) * (1 + ripple.ripple_move(parameters, frequency))
-            * pin_gain(parameters, frequency, load) / demodulator_gain(parameters, frequency, sensed))
+            * pin_gain(parameters, frequency, load) / demodulator_gain(parameters, frequency, sensed, load))
 
 
 def spread_pct(values):

@@ -39,6 +39,16 @@ class Parameters:
     multiplier_noise: float
     current_noise: float
     noise_corner: float
+    servo_noise: float
+    servo_first_resistance: float
+    servo_first_capacitance: float
+    servo_second_resistance: float
+    servo_second_capacitance: float
+    servo_transconductance: float
+    servo_pole: float
+    filter_leg_resistance: float
+    inphase_dda_noise: float
+    quadrature_dda_noise: float
 
     def __post_init__(self):
         check(self)
@@ -47,8 +57,11 @@ class Parameters:
 POSITIVE = ("supply", "sense_resistance", "tap_attenuation", "filter_pole", "integrator_unity",
             "integrator_gain", "multiplier_gain", "multiplier_pole", "current_gain", "current_pole",
             "reference_peak", "pin_capacitance", "reference_resistance", "reference_capacitance",
-            "side_resistance", "side_capacitance")
-NOT_NEGATIVE = ("multiplier_noise", "current_noise", "noise_corner")
+            "side_resistance", "side_capacitance", "servo_first_resistance", "servo_first_capacitance",
+            "servo_second_resistance", "servo_second_capacitance", "servo_transconductance", "servo_pole",
+            "filter_leg_resistance")
+NOT_NEGATIVE = ("multiplier_noise", "current_noise", "noise_corner", "servo_noise", "inphase_dda_noise",
+                "quadrature_dda_noise")
 NAMES = tuple(field.name for field in dataclasses.fields(Parameters))
 
 
@@ -68,8 +81,8 @@ def check(parameters):
     for name in NOT_NEGATIVE:
         if getattr(parameters, name) < 0:
             raise ParameterError(f"{name} must not be negative, not {getattr(parameters, name)!r}")
-    if parameters.tap_attenuation > 1:
-        raise ParameterError(f"tap_attenuation must be at most 1, not {parameters.tap_attenuation!r}")
+    if parameters.tap_attenuation >= 1:
+        raise ParameterError(f"tap_attenuation must be below 1, not {parameters.tap_attenuation!r}")
 
 
 def load(path):
