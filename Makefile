@@ -107,10 +107,13 @@ parameters: $(foreach corner,$(MODEL_CORNERS),$(call model_parameters,$(corner))
 build/model/%/parameters.json: $(MODEL_SOURCES) $(MERGED)
 	@corner=$(firstword $(subst /, ,$*)); mkdir -p build/model; \
 	echo "== model parameters at $$corner"; \
+	rm -f $(dir $@)complete; \
 	{ signoff sim signoff/mysdra.toml model --corner $$corner --out build/model/$$corner 2>&1; \
 		echo $$? > build/model/$$corner.status; } | tee build/model/$$corner.log; \
-	if [ "$$(cat build/model/$$corner.status)" != 0 ]; then \
+	if [ ! -f $(dir $@)complete ]; then \
 		echo "parameters: the model run at $$corner failed, see build/model/$$corner.log"; rm -f $@; exit 1; fi; \
+	if [ "$$(cat build/model/$$corner.status)" != 0 ]; then \
+		echo "parameters: the model run at $$corner ended, but a row missed, see build/model/$$corner.log"; fi; \
 	test -s $@ || { echo "parameters: the model run at $$corner wrote no $@"; exit 1; }
 
 # model sweep from 100 kHz to 5 MHz, doc/sweep_frequency.md

@@ -477,3 +477,10 @@ def test_smallsig_lines_read_and_missing_fails():
         extract.require(extract.parse_figures(broken), bench.SMALLSIG, "smallsig.log")
     with pytest.raises(extract.RunError, match="zout_kohm"):
         extract.require(extract.parse_figures(text.replace("zout_kohm", "zout")), bench.SMALLSIG, "smallsig.log")
+
+
+def test_complete_marker_in_the_run_folder(tmp_path):
+    bench.mark_complete({"SIGNOFF_DIR": str(tmp_path)})
+    assert (tmp_path / "complete").read_text().startswith("every run ended")
+    with pytest.raises(KeyError):
+        bench.mark_complete({})
