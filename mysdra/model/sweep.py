@@ -297,14 +297,15 @@ def frequency_document(folder, failed, results, now, commit):
     return text + "\n" + failures(failed)
 
 
-def frequency_plot(results, path):
+def frequency_plot(results, path, commit):
     figure, axes = new_figure(2, 1)
     amplitude_axis, delay_axis = axes[:, 0]
     for corner, (frequencies, values, _) in results.items():
         amplitude_axis.semilogx(frequencies / 1e6, values["amplitude"], color=COLOURS[corner], label=corner)
         delay_axis.semilogx(frequencies / 1e6, values["delay"], color=COLOURS[corner], label=corner)
     amplitude_axis.set_ylabel("amplitude (uA)")
-    amplitude_axis.set_title("Model into 1 kohm, control set for 500 uA at each corner")
+    amplitude_axis.set_title(f"Model into 1 kohm, control set for 500 uA at each corner, {commit_text(commit)}",
+                             fontsize="small")
     delay_axis.set_ylabel("closed-loop delay (deg)")
     delay_axis.set_xlabel("frequency (MHz)")
     for axis in (amplitude_axis, delay_axis):
@@ -329,7 +330,7 @@ def run_frequency(folder, doc, now, commit):
             continue
         results[corner] = (frequencies, values, control)
     write(doc / "sweep_frequency.md", frequency_document(folder, failed, results, now, commit))
-    frequency_plot(results, doc / "figures" / "sweep_frequency.png")
+    frequency_plot(results, doc / "figures" / "sweep_frequency.png", commit)
     return 1 if failed else 0
 
 
@@ -369,7 +370,7 @@ def load_document(folder, failed, results, now, commit):
     return text + "\n" + failures(failed)
 
 
-def load_plot(results, path):
+def load_plot(results, path, commit):
     figure, axes = new_figure(2, 1)
     amplitude_axis, delay_axis = axes[:, 0]
     styles = dict(zip(LOAD_FREQUENCIES, ("-", "--")))
@@ -379,7 +380,8 @@ def load_plot(results, path):
             amplitude_axis.plot(LOADS, amplitudes, styles[frequency], color=COLOURS[corner], label=label)
             delay_axis.plot(LOADS, delays, styles[frequency], color=COLOURS[corner], label=label)
     amplitude_axis.set_ylabel("amplitude (uA)")
-    amplitude_axis.set_title("Model against load, control set for 500 uA into 1 kohm")
+    amplitude_axis.set_title(f"Model against load, control set for 500 uA into 1 kohm, {commit_text(commit)}",
+                             fontsize="small")
     delay_axis.set_ylabel("closed-loop delay (deg)")
     delay_axis.set_xlabel("load (ohm)")
     for axis in (amplitude_axis, delay_axis):
@@ -403,7 +405,7 @@ def run_load(folder, doc, now, commit):
             print(f"sweep: ERROR {corner}: {error}", flush=True)
             failed[corner] = f"the model failed at {corner}: {error}"
     write(doc / "sweep_load.md", load_document(folder, failed, results, now, commit))
-    load_plot(results, doc / "figures" / "sweep_load.png")
+    load_plot(results, doc / "figures" / "sweep_load.png", commit)
     return 1 if failed else 0
 
 
@@ -517,7 +519,7 @@ def sigma_document(folder, samples, failed, sampled, offsets, nominal, control, 
     return text + "\n" + failures(failed)
 
 
-def sigma_plot(sampled, nominal, path):
+def sigma_plot(sampled, nominal, path, commit):
     figure, axes = new_figure(1, 3)
     titles = ("closed-loop delay at 2 MHz (deg)", "test-mode delay at 1 MHz (deg)", "untrimmed amplitude (uA)")
     for column, (axis, title) in enumerate(zip(axes[0], titles)):
@@ -539,7 +541,8 @@ def sigma_plot(sampled, nominal, path):
         axis.set_xlim(-0.5, len(CORNERS) - 0.5)
         axis.set_title(title, fontsize="small")
         axis.grid(True, axis="y", alpha=0.3)
-    figure.suptitle("Model on mismatch samples, bars at mean -+ 3 sigma, stars at nominal corners",
+    figure.suptitle("Model on mismatch samples, bars at mean -+ 3 sigma, stars at nominal corners, "
+                    f"{commit_text(commit)}",
                     fontsize="small")
     save_figure(figure, path)
 
@@ -584,7 +587,7 @@ def run_sigma(folder, doc, now, commit, samples=SAMPLES, jobs=2):
     bench_control = flatness.control_for(nominal_parameters["tt"], CURRENT) if control is not None else None
     write(doc / "sigma.md", sigma_document(folder, samples, failed, sampled, offsets, nominal, control,
                                            bench_control, now, commit, jobs))
-    sigma_plot(sampled, nominal, doc / "figures" / "sigma.png")
+    sigma_plot(sampled, nominal, doc / "figures" / "sigma.png", commit)
     return 1 if failed else 0
 
 
