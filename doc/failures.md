@@ -30,7 +30,7 @@ Each note gives the failure, its cause and the fix.
 | model | The first model put the delay at 2 MHz 0.095 deg above the driver's at tt (0.411 against 0.316 deg). | Its demodulator edge came from the chop block bench, which reads the area around one edge of a DC level. In the driver the switches' charge and the gap act on a sine whose slope matters over the 100 ns that the charge takes to bleed away through the filter legs. | `benches/model/demodulator.sp` drives the sense resistors with a sine timed on the clocks' source and finds the sensed lag at which the quadrature level is zero. The model is then within 0.027 deg of the driver at every corner. |
 | model | The carrier deck read the pin capacitance as -28 nF. | In ngspice's .ac plot a vector named `load` is the node voltage v(load), which shadowed the deck's own `let load = 1000`. | The deck names its value `load_ohms`. |
 | model | The model put the load current at 499.6 uA at tt where the driver gives 495.5 uA. | The envelope deck read the DDA offsets with every input at vcm. At the running level pair c carries the whole control, 0.29 V, while pairs a and b carry half each, and the degenerated pairs compress unequally. In the driver's phase run the sensed sum settles 2.4 mV short of the filtered control. | The envelope deck drives the in-phase filters at the demodulated level of 500 uA, from a replica sense pair, and reads the offset there, 2.63 mV at tt. |
-| model | The model gives 406 to 426 kohm of output impedance and 76 pA/rtHz of noise at 1 MHz, where the smallsig rows read 226 to 271 kohm and 92 to 109 pA/rtHz. | The carrier deck reads both with the sine at mid-rail, where each current amplifier carries its quiescent current, while smallsig takes the worse of the held peak and 20% points. An operating point with the sine held at its peak found a second state with both current amplifiers off. | Open. The datasheet gives the transistor rows for both figures and the model's for their shape against frequency. |
+| model | The model gives 406 to 426 kohm of output impedance and 76 pA/rtHz of noise at 1 MHz, where the smallsig rows read 226 to 271 kohm and 92 to 109 pA/rtHz. | The carrier deck reads both with the sine at mid-rail, where each current amplifier carries its quiescent current, while smallsig takes the worse of the held peak and 20% points. Its filter outputs also float, so the eight 1 Mohm filter legs carried no current, and it had no servo, whose correction pair moves each amplifier's bias by about 80 uA. | The carrier deck holds the drive at its peak with x set for 500 uA, checks that current, and holds the servo's correction pair at its running level. The model adds the filter legs, from the filter pole and tap, and the servo's legs and loop. The model bench reads 208, 213 and 181 kohm against smallsig's 231, 212 and 251 kohm at tt, ss_cold and ff_hot. The ff_hot gap, 28%, is open. With the servo's correction off as in smallsig the carrier deck's side reads 200 kohm there, so the bias explains a third of it. |
 | clkbuf | The quadrature null at 2 MHz fell 0.339 deg (tt) to 0.346 deg (ss_cold) late, against the 0.3 deg budget of the clock path. | The first inverters, 1 and 2.5 um wide, drove output stages twice their size, so most of the 0.32 ns from pin to switch gate sat in the first stage. Output drivers twice as wide alone moved the null by only 0.002 deg. | The first stage is four times as wide and the drivers twice. The demodulator deck puts the null 0.246 deg (tt) and 0.244 deg (ss_cold) late, and the chop block bench reads 0.23 ns from pin to gate and an edge of 0.40 ns at tt. |
 | mysdra | The model put both envelope loops at 7.8 kHz at ff_hot, against the plan's 11 kHz for the amplitude loop and 8 kHz for the quadrature loop. | The squarers' gain follows the carrier mobility, so the loop factor spreads 2.3 to 1 from ss_cold to ff_hot, and the degenerated DDA's res_high_po takes back only 1.4 to 1 of that. The 0.5 pF filter capacitor held the ss_cold filter pole at 37.5 kHz, so a faster integrator would have crossed above 0.46 of it there. | The lpf has no capacitor of its own, so the DDA input gates set its pole near 56 kHz at tt, and the DDA integrating capacitors are 0.8 pF a piece instead of 1.3 pF. The model puts the crossover at 11.6 kHz at ff_hot and at 21.7 kHz at ss_cold, 0.42 of its 51.5 kHz pole, with damping 0.74 and a coupled margin of 61.8 deg (`make parameters`). The drive bench reads 3.8% overshoot at ss_cold. |
 | tmux | The tmux block bench read its two reference states 0.15 mV apart at ss_cold, against its 0.1 mV check. | The bench read each state from a DC operating point, and ngspice's default solver returned a wrong solution for state 11, with 0.13 uA flowing into tsel and no way out. KLU or a transient put the tap within 1 uV. | The bench steps through the four states in one transient, 30 us a state, reads each level over the state's last 3 us and checks that it has settled. The circuit is unchanged, and the bench passes at the three corners and the three crossings. |
@@ -55,3 +55,4 @@ Each note gives the failure, its cause and the fix.
 | drive bench | The supply current read 4.54 mA at tt where its time average is 4.13 mA. | It averaged the samples without weighting them by the time step, and the steps crowd at the clock edges. | The drive bench weights the supply current by time, as the refcm bench does. |
 | guard | In the first whole sign-off run with the guard, the phase bench at ss_cold sample 3 and the test-mode bench at tt sample 6 gave no value, because their two windows disagreed (0.18% and 0.06 deg). The amplitude of the tt sample rose and fell between 481 and 496 uA every 15 us. | The current limit sat 5 to 11% above 500 uA without mismatch, and the guard block bench over 8 samples put one side's limit as low as 0.99 of 500 uA at tt. Mismatch of the short L=0.5 copies against the current amplifiers' input diodes, together with the DC that the servo corrects, moves the limit by 3 to 4% (sigma). In those samples the limit tripped on the carrier's peaks in normal operation and cut x each time. Larger NMOS mirrors and references did not narrow the spread, and copies at L=1 needed 90 um widths, which would add about 1 pF to each current amplifier's input. | The copies are 19.3 um wide, so the limit sits 18 to 23% above 500 uA without mismatch and at least 9% above it over 8 samples at each corner. The fault peak rises with it (see signoff/pending). |
 | testmode | In the whole sign-off run of commit 16d77e6, stopped before its end, test-mode sample 5 at ff_hot gave no value, because its estimate moved by 0.036 deg between the windows at 110 and 120 us against the 0.03 deg agreement. | Its load current carried no limit cycle. Its DC still fell from 0.96 to 0.67 uA between 54 and 90 us, and the degenerated servo integrator settles its last microamp more slowly than the clipping one did. Starting the servo's filters balanced by `.ic` made another sample worse (0.11 deg) and was not kept. | The test-mode bench holds state 01 for 80 us instead of 60 us, and reads the states at 80, 110 and 140 us. |
+| model | The model's noise near a 1 MHz carrier reads 479, 404 and 572 pA/rtHz at tt, ss_cold and ff_hot, 3.7 to 6.2 times smallsig's 100, 111 and 92 pA/rtHz. | The model now holds both envelope loops' noise at 1 kHz from the carrier, 349 and 313 pA/rtHz at tt, from their filter legs and DDAs, while smallsig still reads the carrier path alone with the loops held. | Open until smallsig reports the root-sum-square of the three terms. The model's carrier term alone, 99, 107 and 94 pA/rtHz, is 1.2%, 3.4% and 2.1% from today's smallsig figures. |
