@@ -152,9 +152,23 @@ alter vxip dc = $&xp_high
 alter vxin dc = $&xp_low
 alter vsinp dc = $&sine_high
 alter vsinn dc = $&sine_low
+set x_peak_text = "$&x_peak"
+op
+* Mismatch moves the current by a few percent, so x is scaled once to 500 uA.
+let held_current = abs(i(vload)) * 1e6
+if held_current < 250 or held_current > 1000
+  echo "carrier: ERROR the held peak carries $&held_current uA, far from 500 uA"
+  quit 1
+end
+let supply = $supply_text
+let x_peak = $x_peak_text * 500 / held_current
+let xp_high = supply / 2 + x_peak / 2
+let xp_low = supply / 2 - x_peak / 2
+alter vxip dc = $&xp_high
+alter vxin dc = $&xp_low
 op
 let held_current = abs(i(vload)) * 1e6
-if held_current < 490 or held_current > 510
+if held_current < 495 or held_current > 505
   echo "carrier: ERROR the held peak carries $&held_current uA, not 500 uA"
   quit 1
 end
