@@ -100,8 +100,9 @@ zout-closed: $(MERGED)
 MODEL_CORNERS := tt ss_cold ff_hot
 SIGMA_SAMPLES := 16
 SIGMA_JOBS := 2
-MODEL_SOURCES := $(wildcard circuits/*.spice benches/model/*.sp) benches/phase.sp benches/operating.spice \
-	benches/stimulus.spice mysdra/model/bench.py mysdra/model/extract.py mysdra/model/parameters.py
+MODEL_SOURCES := $(wildcard circuits/*.spice benches/model/*.sp) benches/phase.sp benches/smallsig.sp \
+	benches/operating.spice benches/stimulus.spice mysdra/model/bench.py mysdra/model/extract.py \
+	mysdra/model/parameters.py
 model_parameters = build/model/$(1)/spec/model/$(1)/parameters.json
 
 # the model's nominal parameters and its delay against the driver, one run a corner
@@ -110,10 +111,13 @@ parameters: $(foreach corner,$(MODEL_CORNERS),$(call model_parameters,$(corner))
 build/model/%/parameters.json: $(MODEL_SOURCES) $(MERGED)
 	@corner=$(firstword $(subst /, ,$*)); mkdir -p build/model; \
 	echo "== model parameters at $$corner"; \
+	rm -f $(dir $@)complete; \
 	{ signoff sim signoff/mysdra.toml model --corner $$corner --out build/model/$$corner 2>&1; \
 		echo $$? > build/model/$$corner.status; } | tee build/model/$$corner.log; \
-	if [ "$$(cat build/model/$$corner.status)" != 0 ]; then \
+	if [ ! -f $(dir $@)complete ]; then \
 		echo "parameters: the model run at $$corner failed, see build/model/$$corner.log"; rm -f $@; exit 1; fi; \
+	if [ "$$(cat build/model/$$corner.status)" != 0 ]; then \
+		echo "parameters: the model run at $$corner ended, but a row missed, see build/model/$$corner.log"; fi; \
 	test -s $@ || { echo "parameters: the model run at $$corner wrote no $@"; exit 1; }
 
 # model sweep from 100 kHz to 5 MHz, doc/sweep_frequency.md
