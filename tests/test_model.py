@@ -406,11 +406,14 @@ def test_servo_without_crossover_fails():
 
 def test_thermal_and_filter_noise_by_hand():
     assert noise.thermal(TYPICAL) == pytest.approx(1.657613e-20, rel=1e-6)
-    assert noise.filter_noise(TYPICAL, 3) == pytest.approx(302.99e-9, rel=1e-4)
-    assert noise.filter_noise(TYPICAL, 2) == pytest.approx(247.39e-9, rel=1e-4)
+    leg = TYPICAL.filter_leg_resistance
+    assert noise.filter_noise(TYPICAL, [leg] * 3) == pytest.approx(302.99e-9, rel=1e-4)
+    assert noise.filter_noise(TYPICAL, [leg] * 2) == pytest.approx(247.39e-9, rel=1e-4)
+    # a 62.5 kohm control leg adds a sixteenth of a 1 Mohm filter's power
+    assert noise.filter_noise(TYPICAL, [leg, leg, 62.5e3]) == pytest.approx(247.39e-9 * (1 + 1 / 32) ** 0.5, rel=1e-4)
     assert noise.thermal(vary(temperature=-40.0)) == pytest.approx(1.657613e-20 * 233.15 / 300.15, rel=1e-6)
     with pytest.raises(ValueError):
-        noise.filter_noise(TYPICAL, 0)
+        noise.filter_noise(TYPICAL, [])
 
 
 def test_loop_noise_by_hand():

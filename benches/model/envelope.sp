@@ -49,9 +49,9 @@ xlpf_ip dip_p dip_n fip_p fip_n 0 lpf
 xlpf_in din_p din_n fin_p fin_n 0 lpf
 xlpf_qp dqp_p dqp_n fqp_p fqp_n 0 lpf
 xlpf_qn dqn_p dqn_n fqn_p fqn_n 0 lpf
-xlpf_c vctlp vctln fc_p fc_n 0 lpf
-xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p vcm 0 vdd cms_i cms_i ib_i vdd 0 dda
-xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_q vdd 0 dda
+xlpf_c vctlp vctln fc_p fc_n 0 lpf leg=62.75
+xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p vcm 0 vdd cms_i cms_i ib_i ib_i cms_i vdd 0 dda
+xdda_q fqp_p fqp_n fqn_p fqn_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_q 0 vdd vdd 0 dda
 xtmux tm0 tm1 hold holdb fip_p fip_n fin_p fin_n fqp_p fqp_n fqn_p fqn_n fc_p fc_n tsel vdd 0 tmux
 
 * multiplier x gates

@@ -31,9 +31,9 @@ vcontrol_p control_p 0 {vdd/2}
 vcontrol_n control_n 0 {vdd/2}
 bci_p ci_p 0 v=v(control_p)-0.5*v(fbi)
 bci_n ci_n 0 v=v(control_n)+0.5*v(fbi)
-xdda_i ai_p ai_n bi_p bi_n ci_p ci_n xi_n xi_p vcm 0 vdd cms_i cms_i ib_i vdd 0 dda
+xdda_i ai_p ai_n bi_p bi_n ci_p ci_n xi_n xi_p vcm 0 vdd cms_i cms_i ib_i ib_i cms_i vdd 0 dda
 
-* dda_q, pair a quiet, pair b holding x, pair c at vcm as in the driver
+* dda_q, pair a quiet, pair b holding x, pair c off at vcm as in the driver
 vaq_p aq_p 0 dc {vdd/2} ac 1
 vaq_n aq_n 0 {vdd/2}
 bxq xq_d 0 v=v(xq_p)-v(xq_n)
@@ -41,7 +41,7 @@ rfq xq_d fbq 1e12
 cfq fbq 0 1
 bbq_p bq_p 0 v=v(vcm)+0.5*v(fbq)
 bbq_n bq_n 0 v=v(vcm)-0.5*v(fbq)
-xdda_q aq_p aq_n bq_p bq_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_q vdd 0 dda
+xdda_q aq_p aq_n bq_p bq_n vcm vcm xq_n xq_p vcm hold holdb cms_q cms_q ib_q 0 vdd vdd 0 dda
 
 * multiplier x gates
 cxi_p xi_p 0 0.1p
@@ -55,12 +55,20 @@ vleg_out leg_out 0 {vdd/2}
 vleg_rest leg_rest 0 {vdd/2}
 xlpf_leg leg_in leg_rest leg_out leg_rest 0 lpf
 
+* one control filter leg, the driver's shorter one
+vcontrol_leg_in control_leg_in 0 {vdd/2+0.1}
+vcontrol_leg_out control_leg_out 0 {vdd/2}
+vcontrol_leg_rest control_leg_rest 0 {vdd/2}
+xlpf_control_leg control_leg_in control_leg_rest control_leg_out control_leg_rest 0 lpf leg=62.75
+
 .control
 set num_threads=1
 echo "loopnoise: operating point at the running level"
 op
 let filter_leg_resistance = 0.1 / abs(i(vleg_out))
 set leg_text = "$&filter_leg_resistance"
+let control_leg_resistance = 0.1 / abs(i(vcontrol_leg_out))
+set control_leg_text = "$&control_leg_resistance"
 * each pair sees a (2/pi) Rs I at 500 uA, with the nominal tap a = 12/13
 let tap = 12 / 13
 let half = tap * 0.5 * 2 / pi * (v(replica_p) + v(replica_n)) / 2
@@ -97,6 +105,7 @@ if dda_i <= 0 or dda_q <= 0
   quit 1
 end
 echo "filter_leg_resistance = $leg_text"
+echo "control_leg_resistance = $control_leg_text"
 echo "inphase_dda_noise = $&dda_i"
 echo "quadrature_dda_noise = $&dda_q"
 echo "loopnoise: done"

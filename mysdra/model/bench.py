@@ -36,7 +36,7 @@ CARRIER = ["sense_resistance", "multiplier_gain", "multiplier_pole", "multiplier
 SERVO = ["servo_first_resistance", "servo_first_capacitance", "servo_second_resistance",
          "servo_second_capacitance", "servo_transconductance", "servo_pole"]
 SERVO_CHECKS = ["servo_crossover", "servo_margin"]
-LOOP_NOISE = ["filter_leg_resistance", "inphase_dda_noise", "quadrature_dda_noise"]
+LOOP_NOISE = ["filter_leg_resistance", "control_leg_resistance", "inphase_dda_noise", "quadrature_dda_noise"]
 SMALLSIG = ["noise_pa", "zout_kohm"]
 
 

@@ -16,8 +16,7 @@ from . import envelope, impedance
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e3
-INPHASE_FILTERS = 3
-QUADRATURE_FILTERS = 2
+SENSE_FILTERS = 2
 
 
 def thermal(parameters):
@@ -54,31 +53,33 @@ def carrier_noise(parameters, frequency):
     return np.sqrt(active * flicker_factor(parameters, frequency) ** 2 + legs_part(parameters, frequency) ** 2)
 
 
-def filter_noise(parameters, filters):
-    """Noise of n differential filters at their outputs, sqrt(2 n 4 k T a R_f) (V/rtHz).
+def filter_noise(parameters, legs):
+    """Noise of differential filters at their outputs, sqrt(2 4 k T a sum(R_f)) (V/rtHz).
 
-    Each leg and its test tap leave R_f || R_t = a R_f at the output.
+    legs holds each filter's leg resistance R_f. Each leg and its test tap leave
+    R_f || R_t = a R_f at the output, and a filter has two legs.
     """
-    if filters < 1:
-        raise ValueError(f"a loop has at least one filter, not {filters}")
-    return math.sqrt(2 * filters * thermal(parameters) * parameters.tap_attenuation
-                     * parameters.filter_leg_resistance)
+    if len(legs) < 1 or min(legs) <= 0:
+        raise ValueError(f"a loop has at least one filter with a positive leg, not {legs}")
+    return math.sqrt(2 * thermal(parameters) * parameters.tap_attenuation * sum(legs))
 
 
-def loop_noise(parameters, filters, dda_noise, offset):
+def loop_noise(parameters, legs, dda_noise, offset):
     """One loop's noise on the carrier, (1/2) sqrt(v_filters^2 + v_dda^2) |g_x I / (1 + L I F)| (A/rtHz)."""
-    voltage = math.hypot(filter_noise(parameters, filters), dda_noise)
+    voltage = math.hypot(filter_noise(parameters, legs), dda_noise)
     return voltage * envelope.noise_gain(parameters, offset) / 2
 
 
 def amplitude_loop_noise(parameters, offset=OFFSET):
-    """Amplitude loop, three filters (ip, in and the control's) and dda_i (A/rtHz)."""
-    return loop_noise(parameters, INPHASE_FILTERS, parameters.inphase_dda_noise, offset)
+    """Amplitude loop, the ip and in filters, the control's shorter-legged one and dda_i (A/rtHz)."""
+    legs = [parameters.filter_leg_resistance] * SENSE_FILTERS + [parameters.control_leg_resistance]
+    return loop_noise(parameters, legs, parameters.inphase_dda_noise, offset)
 
 
 def quadrature_loop_noise(parameters, offset=OFFSET):
     """Quadrature loop, two filters (qp and qn) and dda_q (A/rtHz)."""
-    return loop_noise(parameters, QUADRATURE_FILTERS, parameters.quadrature_dda_noise, offset)
+    legs = [parameters.filter_leg_resistance] * SENSE_FILTERS
+    return loop_noise(parameters, legs, parameters.quadrature_dda_noise, offset)
 
 
 def noise_terms(parameters, frequency, offset=OFFSET):

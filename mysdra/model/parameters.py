@@ -47,6 +47,7 @@ class Parameters:
     servo_transconductance: float
     servo_pole: float
     filter_leg_resistance: float
+    control_leg_resistance: float
     inphase_dda_noise: float
     quadrature_dda_noise: float
 
@@ -59,7 +60,7 @@ POSITIVE = ("supply", "sense_resistance", "tap_attenuation", "filter_pole", "int
             "reference_peak", "pin_capacitance", "reference_resistance", "reference_capacitance",
             "side_resistance", "side_capacitance", "servo_first_resistance", "servo_first_capacitance",
             "servo_second_resistance", "servo_second_capacitance", "servo_transconductance", "servo_pole",
-            "filter_leg_resistance")
+            "filter_leg_resistance", "control_leg_resistance")
 NOT_NEGATIVE = ("multiplier_noise", "current_noise", "noise_corner", "servo_noise", "inphase_dda_noise",
                 "quadrature_dda_noise")
 NAMES = tuple(field.name for field in dataclasses.fields(Parameters))
