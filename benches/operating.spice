@@ -5,7 +5,7 @@
 * mult_gain is the multiplier's design transconductance at 300 K, i(iop) - i(ion) = mult_gain x y.
 * It follows the carrier mobility, (T/300 K)^-1.5, which each bench sets from its temperature.
 .param mult_gain=625u reference_peak=0.5 current_peak=500u mobility=1
-* every filter output has twelve times its leg of tap load
+* every filter output has twelve times its leg of tap load, 12 Mohm against 1 Mohm
 .param tap_attenuation={12/13}
 .param inphase_level={tap_attenuation*vctl_full/2}
 .param control_level={tap_attenuation*vctl_full}

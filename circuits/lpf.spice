@@ -1,17 +1,13 @@
 * Envelope filter
-.subckt lpf inp inn outp outn vss leg=334.7
+.subckt lpf inp inn outp outn vss leg=1004
 
-* 333 kohm legs by default. Each leg loads the output with its own conductance and adds
-* its thermal noise to the loop it feeds, so the length trades zout_1m against noise_1m.
+* 1 Mohm legs keep the filter out of the output impedance. The control filter, which
+* loads no output, passes a shorter leg for less noise.
 xrp inp outp vss sky130_fd_pr__res_high_po w=0.35 l={leg}
 xrn inn outn vss sky130_fd_pr__res_high_po w=0.35 l={leg}
 
-* differential capacitor
-* The DDA input gates put about 3.1 pF on each output. With 333 kohm legs they alone
-* would set the pole near 150 kHz and pass 2.5 times the 2f ripple at 100 kHz, so this
-* plate brings the sense filters' pole back near 55 kHz. It loads no common mode, and
-* so no output.
-xcd outp outn sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+* No capacitor of its own. The DDA input gates, about 3.6 pF on each output, set the
+* differential pole near 50 kHz at tt, so the loops can cross at 11 kHz at ff_hot.
 
 * wire loads
 cw_inp inp vss 5f

@@ -42,25 +42,25 @@ xsn3 selrb selr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 xsp3 selrb selr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * Every filter output sees twelve times its leg as tap load against its group's midpoint,
-* 4 Mohm for the sense filters, so all five filters are attenuated alike and the control
-* and sensed levels keep their ratio. The 1.34 Mohm taps of a group make 4 Mohm because
-* each tap's far end moves two thirds as far.
+* 12 Mohm for the sense filters, so all five filters are attenuated alike and the control
+* and sensed levels keep their ratio.
+* The 4 Mohm taps of a group make 12 Mohm because each tap's far end moves two thirds as far.
 * quadrature level, like-signed outputs of both quadrature filters
-xtq1 qp_p vq vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
-xtq2 qn_p vq vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
-xtq3 qp_n vqn vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
-xtq4 qn_n vqn vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
+xtq1 qp_p vq vss sky130_fd_pr__res_high_po w=0.35 l=4016
+xtq2 qn_p vq vss sky130_fd_pr__res_high_po w=0.35 l=4016
+xtq3 qp_n vqn vss sky130_fd_pr__res_high_po w=0.35 l=4016
+xtq4 qn_n vqn vss sky130_fd_pr__res_high_po w=0.35 l=4016
 * in-phase level and reference, all four in-phase outputs
-xti1 ip_p vi vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
-xti2 in_p vi vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
-xti3 ip_n vin vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
-xti4 in_n vin vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
+xti1 ip_p vi vss sky130_fd_pr__res_high_po w=0.35 l=4016
+xti2 in_p vi vss sky130_fd_pr__res_high_po w=0.35 l=4016
+xti3 ip_n vin vss sky130_fd_pr__res_high_po w=0.35 l=4016
+xti4 in_n vin vss sky130_fd_pr__res_high_po w=0.35 l=4016
 * reference, midpoint of the two in-phase midpoints
-xtr1 vi vr vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
-xtr2 vin vr vss sky130_fd_pr__res_high_po w=0.35 l=1338.7
+xtr1 vi vr vss sky130_fd_pr__res_high_po w=0.35 l=4016
+xtr2 vin vr vss sky130_fd_pr__res_high_po w=0.35 l=4016
 * quadrature group midpoint, matching load only
-xtr3 vq vrq vss sky130_fd_pr__res_high_po w=0.35 l=669.3
-xtr4 vqn vrq vss sky130_fd_pr__res_high_po w=0.35 l=669.3
+xtr3 vq vrq vss sky130_fd_pr__res_high_po w=0.35 l=4016
+xtr4 vqn vrq vss sky130_fd_pr__res_high_po w=0.35 l=4016
 * control filter, matching load only, twelve times its 62.5 kohm legs
 xtc1 c_p vc vss sky130_fd_pr__res_high_po w=0.35 l=753
 xtc2 c_n vc vss sky130_fd_pr__res_high_po w=0.35 l=753
