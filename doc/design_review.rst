@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The differential DC servo came later, because mismatch left up to 20.6 uA of DC in the load, and it was reviewed in the same way from its circuit and the driver's benches. R19 to R24 are its faults. R25 to R34 came from a review of the whole driver as built, run just outside the lock's corners and conditions: the references' common mode off mid-rail, the stability bench at the crossings, a start from enable at the full control, an open load, stopped clocks, a 100 kHz carrier, noise at low offsets and a fresh clone. R26, R31, R32 and R33 stay open for the next revision. The last column names the run that covers it and its status, from the whole sign-off run that the README's results table quotes, with mult, iamp and cmfb extracted from their layout.
+The plan was reviewed before any circuit was designed. The reviewers had only the requirements and the plan, and worked concrete cases through it at the worst corner. Each fault below was shown with a failing case, and the fix is now part of the design. The differential DC servo came later, because mismatch left up to 20.6 uA of DC in the load, and it was reviewed in the same way from its circuit and the driver's benches. R19 to R24 are its faults. R25 to R34 came from a review of the whole driver as built, run just outside the lock's corners and conditions: the references' common mode off mid-rail, the stability bench at the crossings, a start from enable at the full control, an open load, stopped clocks, a 100 kHz carrier, noise at low offsets and a fresh clone. The last column names the run that covers it and its status, from the whole sign-off run that the README's results table quotes, with mult, iamp and cmfb extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R26
      - High
      - noise_1m leaves out the envelope loops' noise that the multipliers mix onto the carrier, about 470 pA/rtHz in all at tt against the 300 limit.
-     - Open for the next revision.
-     - noise_1m on the corrected estimate and the model's noise. Open.
+     - smallsig gives noise_1m as the root-sum-square of three printed terms: the carrier path at 1 MHz, the amplitude loop's 1 kHz noise at the held peak times pi/4, and the quadrature loop's input-referred 1 kHz noise over its sensed level per ampere, halved. The loops were then made quieter where they load no output. The DDA's input pairs carry eight times the current with an eighth of the degeneration, the control filter's legs are 62.5 kohm, the bias diodes are 256 um2, and dda_q's pair c is off. Sense filter legs of a third met the 300 limit at every corner but moved the test-mode estimate 0.5 deg from the measured delay and cut the closed-loop output impedance to a third, so they were not kept.
+     - noise_1m, and the model's noise row model_noise. Open: NOISEFIG in the FINALRUN, in signoff/pending with its attempts (Design failures). About 300 pA/rtHz of it comes from the four sense filters' 1 Mohm legs, which also set most of the output admittance.   * - R27
    * - R27
      - High
      - The stability bench never ran at the crossings. There the positive FVF read 40.7 deg (ss_cold_passive_low) and 39.2 deg (ff, -40 C, 5.5 V), and the servo 41.2 and 43.5 deg at -40 C and 5.5 V. The smallest margin at the lock's corners was 45.95 deg.
@@ -165,18 +165,18 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
    * - R31
      - Medium
      - smallsig opens the servo's reference at its held points, so zout_1m and noise_1m are read away from the running bias and leave out the servo's noise.
-     - Open for the next revision.
-     - zout_1m and noise_1m. Open.
+     - smallsig ties the servo's hold node to its diode at its held points, so the correction pair splits its tail as it does running, and it checks the held pair's current against the running transient within 0.8 uA.
+     - zout_1m and noise_1m. Met in the FINALRUN, where the servo's devices give under 1.2% of the noise power.
    * - R32
      - Medium
      - The model holds neither the servo nor the loops' noise, and the sweeps and sigma run were made on circuits before the servo.
-     - Open for the next revision.
-     - model_phase and the model's noise. Open.
+     - The model gains the servo (its two sections, integrator and correction, as a loop and as a shunt across the outputs), its sense legs, the envelope loops' noise on the carrier and the control filter's own legs. Its bench runs smallsig on the same netlist. doc/sweep_frequency.md, doc/sweep_load.md and doc/sigma.md are remade and name the commit they were made from.
+     - model_phase and two rows of the project's own, model_noise and model_zout, at most 20% from smallsig. Met in the FINALRUN: MODELFIG.
    * - R33
      - Low
      - The driver's closed-loop output impedance, 1.0 to 1.5 Mohm at 1 MHz and 1.1 Mohm at 4 MHz at tt, is not printed beside the static 212 kohm.
-     - Open for the next revision.
-     - A load-regulation figure of the project's own. Open.
+     - benches/zout_closed.sp, run by ``make zout-closed`` outside CI, drives 1 kohm and 100 ohm at 1 MHz and at 4 MHz with the loops closed and gives the Norton impedance.
+     - The datasheet's closed-loop output impedance. Met: ZCLOSEDFIG.
    * - R34
      - High
      - On a fresh clone ``make`` stopped at once, because the drive bench reads build/merged/mult.spice, which only ``make merged`` wrote. ``make bench-NAME`` and ``make parameters`` stopped the same way.

@@ -58,9 +58,9 @@ Each note gives the failure, its cause and the fix.
 | testmode | In the whole sign-off run of commit 16d77e6, stopped before its end, test-mode sample 5 at ff_hot gave no value, because its estimate moved by 0.036 deg between the windows at 110 and 120 us against the 0.03 deg agreement. | Its load current carried no limit cycle. Its DC still fell from 0.96 to 0.67 uA between 54 and 90 us, and the degenerated servo integrator settles its last microamp more slowly than the clipping one did. Starting the servo's filters balanced by `.ic` made another sample worse (0.11 deg) and was not kept. | The test-mode bench holds state 01 for 80 us instead of 60 us, and reads the states at 80, 110 and 140 us. |
 | smallsig bench | The first run with the quadrature loop's crossing point stopped with "no such device or model name r.xdut." where it read the filter legs' resistance. | The control language read `$device.rbody[resistance]` as the name of one variable, so the device path never reached the `@` reference. | The bench no longer reads the legs' resistance by `@` reference (next row). |
 | smallsig bench | The quadrature filter legs' noise read 1.4% below sqrt(4kTR) at ss_cold and 2.3% above it at ff_hot, against 0.08% at tt, when R was the legs' `resistance` parameter. | The kit's res_high_po reports its resistance at the model's tnom of 30 C, while its noise follows the resistance at the run temperature. A one-resistor deck read 883 kohm by the parameter and 923 kohm at its terminals at 105 C. | A replica of lpf on the bench carries 100 nA a leg, and its drop gives the legs' resistance at the run temperature. The legs now read within 0.11% of sqrt(4kTR) at all three corners. |
-| mysdra | noise_1m read 486, 414 and 577 pA/rtHz at tt, ss_cold and ff_hot against at most 300, once it held the noise of both envelope loops mixed onto the carrier. | The amplitude loop added 357, 301 and 425 pA/rtHz and the quadrature loop 314, 261 and 378, against the carrier path's 101, 111 and 94. dda_i gave 47% of the amplitude loop's 1 kHz power, mostly its degeneration resistors, its sense filters 32% and the control filter 13%. dda_q gave 55% of the quadrature loop's, 18% from its pair c alone, and its sense filters 41%. | Four attempts, each read at the held peak at 1 kHz in a copy of smallsig and then in smallsig itself. Attempt 1 halved the sense filter legs and the test taps: 454 to 399 pA/rtHz at tt, with zout at the held peak falling from 231 to 166 kohm. Attempt 2 added a DDA degeneration of a quarter with four times the tail current and capacitance: 268 pA/rtHz at tt but 318 at ff_hot, an amplitude term near 250 pA/rtHz there alone. Attempt 3 took the DDA to an eighth, the sense legs to a third, the control filter's legs to 62.5 kohm with taps to match, and the bias diodes to 256 um2: noise_1m 283.9 pA/rtHz at ff_hot, but the DDA's CM loop fell to 51.9 deg there, because eight times the PMOS tail gate area sat on the cms diode. Eight times the CM sense current and sizes restored 82.8 deg. Attempt 4, kept, also turns off dda_q's pair c. smallsig reads noise_1m of 237.3 and 276.9 pA/rtHz at tt and ff_hot and zout_1m of 128.9 and 125.7 kohm, on the schematic of the non-drawn blocks. |
-| lpf | With the sense legs at a third, the phase bench at ff_hot left 2 of 8 mismatch samples without a value, their amplitude still rising by 0.12% between windows, and the flatness bench at ss_cold read THD at 100 kHz of -29.2 dBc against -41.2 dBc before, once the DDA's integrating capacitors had been cut to speed the loop up. | The DDA input gates alone, about 3.1 pF a side, put the filter pole near 150 kHz with 333 kohm legs. The amplitude loop then behaved as a single integrator with a slow last approach from the operating point's x, and the 2f ripple at 200 kHz passed 2.5 times as strongly. | A 2.7 pF differential plate across each filter's outputs brings the pole back to 55.3 kHz at tt. It loads no common mode, so zout_1m holds. The DDA's integrating capacitors keep the first design's unity-gain frequency, so the loop is the first design's. flat at ss_cold reads THD at 100 kHz of -41.6 dBc and a flatness of 0.10%, and all 8 phase samples at ff_hot give a value. |
+| mysdra | noise_1m read 486, 414 and 577 pA/rtHz at tt, ss_cold and ff_hot against at most 300, once it held the noise of both envelope loops mixed onto the carrier. | The amplitude loop added 357, 301 and 425 pA/rtHz and the quadrature loop 314, 261 and 378, against the carrier path's 101, 111 and 94. dda_i gave 47% of the amplitude loop's 1 kHz power, mostly its degeneration resistors, its sense filters 32% and the control filter 13%. dda_q gave 55% of the quadrature loop's, 18% from its pair c alone, and its sense filters 41%. | Four attempts, each read at the held peak at 1 kHz in a copy of smallsig and then in smallsig itself. Attempt 1 halved the sense filter legs and the test taps: 454 to 399 pA/rtHz at tt, with zout at the held peak falling from 231 to 166 kohm. Attempt 2 added a DDA degeneration of a quarter with four times the tail current and capacitance: 268 pA/rtHz at tt but 318 at ff_hot, an amplitude term near 250 pA/rtHz there alone. Attempt 3 took the DDA to an eighth, the sense legs to a third, the control filter's legs to 62.5 kohm with taps to match, and the bias diodes to 256 um2: noise_1m 283.9 pA/rtHz at ff_hot, but the DDA's CM loop fell to 51.9 deg there, because eight times the PMOS tail gate area sat on the cms diode. Eight times the CM sense current and sizes restored 82.8 deg. Attempt 4 also turned off dda_q's pair c, and smallsig read noise_1m of 237.3, 209.2 and 276.9 pA/rtHz at tt, ss_cold and ff_hot with zout_1m of 128.9 to 130.3 kohm. But the test-mode estimate then read 0.4 to 0.9 deg below the measured uncompensated delay over 8 samples at each corner, against 0.1 to 0.2 deg before, with one ff_hot sample left without a value, and the closed-loop output impedance fell to a third (R33). On nominal ff_hot test-mode runs each change alone on the earlier circuit read 0.14 to 0.18 deg, the whole set less the sense filters' legs, taps and plate read 0.15 deg, and the whole set with any one other change undone still read 0.58 to 0.64 deg, so the shorter sense legs cause it together with the rest, by a mechanism not found. Kept: everything but the sense filters, which are back at 1 Mohm legs and 12 Mohm taps without a plate. noise_1m stays in signoff/pending. |
+| lpf | In attempt 4 of noise_1m, with the sense legs at a third, the phase bench at ff_hot left 2 of 8 mismatch samples without a value, their amplitude still rising by 0.12% between windows, and the flatness bench at ss_cold read THD at 100 kHz of -29.2 dBc against -41.2 dBc before, once the DDA's integrating capacitors had been cut to speed the loop up. | The DDA input gates alone, about 3.1 pF a side, put the filter pole near 150 kHz with 333 kohm legs. The amplitude loop then behaved as a single integrator with a slow last approach from the operating point's x, and the 2f ripple at 200 kHz passed 2.5 times as strongly. | A 2.7 pF differential plate across each filter's outputs brings the pole back to 55.3 kHz at tt. It loads no common mode, so zout_1m holds. The DDA's integrating capacitors keep the first design's unity-gain frequency, so the loop is the first design's. flat at ss_cold read THD at 100 kHz of -41.6 dBc and a flatness of 0.10%, and all 8 phase samples at ff_hot gave a value. The plate went with the short legs. |
 | dda | With eight times the tail current, the DDA's outputs sat 5 to 12 mV above vcm, against -10 to +5 mV before, and the DDA bench's check of 10 mV failed at ff_hot_passive_high (11.5 mV). A PMOS tail 0.4% wider moved it further up, so the mirror ratio from the cms diode to the tails was not its cause. | Not found. A systematic share of the outputs' current moved with the larger tails. | The PMOS tails are 2% narrower than the cms diode. The DDA bench reads -6.5 to +5.1 mV at the three corners and the five crossings. |
 | dda | With the CM capacitors at eight times their first value, the DDA bench's common mode settled in 7.9 us at ss_cold, and the drive bench's dda_cm_us of 9.76 us at ss_cold left 0.24 us before the 10 us that its start-up check allows. | The CM loop kept the crossover of the first design while the margin had risen to 82 to 93 deg, so it was slower than it needed to be. | Half that capacitance, 11.5 pF a side, with the differential capacitors 9% larger to keep the unity-gain frequency at 19.0 kHz. The CM loop keeps at least 75 deg in the stability bench, the DDA bench settles in 1.4 to 4.8 us, and dda_cm_us is 8.1 us at ss_cold. |
-| drive at ff_hot_passive_high | In `make crossings` on commit 622fe42 the drive bench at ff_hot_passive_high gave no figures, because the envelope had not settled when the control dips at 60 us. It was 2.4% below its final value at 56 to 60 us. | The slow resistors and capacitors put the filter pole at 42.1 kHz and the DDA's unity-gain frequency at 14.3 kHz, so the amplitude loop is slowest there. The design before the noise changes was 1.6% below its final value at the same time and read a settling time of 52 us only because the bench measures against the mean of the last five periods before the dip. A plate 20% smaller left it 2.5% below. | Open. The settle row is met at the lock's corners, and the bench's start-up window ends at 60 us, so it cannot read a settling time between 60 and 100 us there. |
+| drive at ff_hot_passive_high | In attempt 4 of noise_1m, in `make crossings` on commit 622fe42, the drive bench at ff_hot_passive_high gave no figures, because the envelope had not settled when the control dips at 60 us. It was 2.4% below its final value at 56 to 60 us. | The slow resistors and capacitors put the filter pole at 42.1 kHz and the DDA's unity-gain frequency at 14.3 kHz, so the amplitude loop is slowest there. The design before the noise changes was 1.6% below its final value at the same time and read a settling time of 52 us only because the bench measures against the mean of the last five periods before the dip. A plate 20% smaller left it 2.5% below. | The short legs and the plate were removed. The bench's start-up window ends at 60 us, so it cannot read a settling time between 60 and 100 us at any corner. |
 | model | The model's noise near a 1 MHz carrier reads 479, 404 and 572 pA/rtHz at tt, ss_cold and ff_hot, 3.7 to 6.2 times smallsig's 100, 111 and 92 pA/rtHz. | The model now holds both envelope loops' noise at 1 kHz from the carrier, 349 and 313 pA/rtHz at tt, from their filter legs and DDAs, while smallsig still reads the carrier path alone with the loops held. | Open until smallsig reports the root-sum-square of the three terms. The model's carrier term alone, 99, 107 and 94 pA/rtHz, is 1.2%, 3.4% and 2.1% from today's smallsig figures. |
