@@ -53,6 +53,8 @@ The driver's benches simulate the three drawn blocks from their extraction, with
 | `benches/model/envelope.sp` | the five filters, both DDAs, tmux | filter pole and tap attenuation, integrator unity-gain frequency and DC gain, both DDAs' input offsets |
 | `benches/model/carrier.sp` | both multipliers, both iamps, cmfb, rsense, the four demodulators and their filters, bias | sense resistance, multiplier gain, pole and offset, current gain and pole, capacitance on the load pins, the reference pins' lag, each side's output impedance, the noise of the multipliers and the current amplifiers |
 | `benches/model/demodulator.sp` | both clock buffers, the four demodulators and their filters, rsense | the sensed lag at which the quadrature level is zero at 2 MHz |
+| `benches/model/servo.sp` | servo | its two RC sections, its integrator's transconductance and pole, and its own loop crossover and margin as a check |
+| `benches/model/loopnoise.sp` | both DDAs, one sense filter leg and one control filter leg | each DDA's input-referred noise at 1 kHz and both leg resistances |
 
 The command bench `model` in signoff/mysdra.toml runs `python3 -m mysdra.model.bench`, which runs these decks, writes the parameters to parameters.json in its run folder, runs the phase deck on the whole driver at 2 MHz, and prints each delay term, the envelope loops' figures, the model's delay, the driver's delay and `error_deg`, the magnitude of their difference. It exits 1 when a run fails or a figure is missing. `make sweep-frequency`, `make sweep-load` and `make sigma` run the model over the long sweeps outside CI and write doc/sweep_frequency.md, doc/sweep_load.md and doc/sigma.md with their plots in doc/figures/.
 
@@ -68,7 +70,7 @@ The model bench in the CI run of commit 4353326 on 23 December 2026 printed the 
 | coupled damping | 0.88 | 0.71 | 0.98 |
 | overshoot on a control step | 0.11% | 3.2% | 0% |
 
-The model holds neither the DC servo nor the DC current. The servo's loop crosses near 9 kHz and has little gain at the carrier, and the phase deck that the model is held to runs with the servo in. The model's output impedance and noise are read with each current amplifier at its quiescent current, and come out 1.7 to 1.9 times and 0.7 to 0.8 times the smallsig rows, so the rows below are the figures to use for both. doc/datasheet.md gathers every figure for a user.
+The model holds the DC servo as a loop, as a shunt across the outputs through its sense legs, and as a noise source, but not the DC current. Its noise is the same three terms as noise_1m, from the filter legs, both DDAs' input-referred noise and the carrier path, and its output impedance adds every filter and servo leg to the current amplifiers' outputs. The model bench runs smallsig on the same netlist and prints both errors, with rows of the project's own at 20%. doc/datasheet.md gathers every figure for a user.
 
 ## Results
 
@@ -175,6 +177,7 @@ You need ngspice, Magic, the sky130A kit under PDK_ROOT, Python 3 with numpy, sc
 | `make sweep-frequency` | the model from 100 kHz to 5 MHz at each corner, doc/sweep_frequency.md and its plot |
 | `make sweep-load` | the model from 100 ohm to 1 kohm at each corner, doc/sweep_load.md and its plot |
 | `make sigma` | the block decks with 16 mismatch samples at each corner, then the 3-sigma delay and the untrimmed amplitude spread in doc/sigma.md |
+| `make zout-closed` | the driver into 1 kohm and into 100 ohm at 1 MHz and at 4 MHz with the loops closed, and its Norton output impedance |
 
 CI runs `.ci/run`, which installs make and the Python packages, checks for ngspice, Magic and signoff, and calls `make check`. The block benches of `make blocks`, the crossings and the model's sweeps are not part of CI.
 

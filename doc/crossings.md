@@ -19,14 +19,14 @@ The table gives each bench's main figures from one run of `make crossings` on co
 <!-- crossings table, written by make crossings -->
 | bench | figure | tt | ss_cold | ff_hot | ss_cold_passive_low | ff_hot_4v5 | ff_hot_passive_high | ff_cold_5v5 | ss_cold_5v5 |
 |---|---|---|---|---|---|---|---|---|---|
-| chop | edge_ns | 0.3825 | 0.4007 | 0.3852 | 0.4045 | 0.4426 | 0.3849 | 0.3067 | 0.3363 |
+| chop | edge_ns | 0.4372 | 0.4686 | 0.4293 | 0.4548 | 0.499 | 0.4431 | 0.3416 | 0.3798 |
 | chop | clock_delay_ns | 0.226 | 0.237 | 0.216 | 0.237 | 0.245 | 0.216 | 0.192 | 0.209 |
-| lpf | pole_khz | 55.26 | 48.01 | 64.01 | 73.09 | 62.8 | 42.14 | 55.98 | 59.67 |
+| lpf | pole_khz | 51.11 | 47.91 | 54.19 | 60.97 | 51.67 | 43.08 | 53.52 | 56.68 |
 | bias | ib_min_ua | 10.39 | 10.29 | 10.54 | 10.29 | 10.32 | 10.54 | 10.57 | 10.51 |
 | bias | vcm_error_mv | -6.661e-12 | -2.22e-11 | -5.151e-11 | 1.776e-12 | -4.263e-11 | 2.975e-11 | 8.882e-13 | -6.572e-11 |
 | bias | idd_ua | 123.4 | 119.3 | 128.6 | 125 | 122.3 | 122.7 | 126.9 | 128 |
 | tmux | decode_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| tmux | tap_ratio | 0.07502 | 0.07502 | 0.07511 | 0.07502 | 0.07511 | 0.07513 | 0.07502 | 0.07502 |
+| tmux | tap_ratio | 0.09999 | 0.09999 | 0.1002 | 0.09999 | 0.1002 | 0.1003 | 0.09999 | 0.09999 |
 | tbuf | tbuf_margin_deg | 90.22 | 90.48 | 90.26 | 90.48 | 90.29 | 90.26 | 90.17 | 90.52 |
 | tbuf | follower_error_mv | 1.412 | 3.292 | 2.756 | 3.292 | 1.554 | 2.756 | 1.861 | 7.073 |
 | dda | dc_gain_db | 65.46 | 66.39 | 64.38 | 66.34 | 64.12 | 64.41 | 66.14 | 66.23 |
@@ -56,20 +56,20 @@ The table gives each bench's main figures from one run of `make crossings` on co
 | guard | limit_low_ratio | 1.208 | 1.232 | 1.182 | 1.232 | 1.187 | 1.182 | 1.187 | 1.228 |
 | guard | release_us | 13.18 | 14.4 | 12.07 | 11.97 | 10.6 | 14.53 | 13.24 | 15.02 |
 | stability | cmfb_margin_deg | 69.19 | 64.01 | 67.24 | 65.08 | 66.67 | 74.05 | 68.97 | 63.58 |
-| stability | dda_cm_margin_deg | 85.36 | 91.39 | 75.02 | 81.71 | 75.58 | 87.36 | 89.36 | 88.44 |
+| stability | dda_cm_margin_deg | 85.36 | 91.38 | 75.05 | 81.72 | 75.6 | 87.34 | 89.33 | 88.44 |
 | stability | fvf_margin_deg | 71.3 | 77.82 | 65.55 | 64.63 | 65.71 | 77.84 | 72.22 | 72.03 |
 | stability | tbuf_margin_deg | 87.77 | 87.54 | 88.19 | 87.54 | 88.31 | 88.19 | 87.02 | 87.36 |
 | stability | servo_crossover_khz | 9.308 | 8.997 | 9.749 | 14.86 | 7.874 | 5.945 | 12.78 | 13.81 |
 | stability | servo_margin_deg | 64.35 | 60.56 | 67.84 | 60.6 | 71.58 | 67.7 | 56.2 | 55.55 |
 | stability | margin_deg | 64.35 | 60.56 | 65.55 | 60.6 | 65.71 | 67.7 | 56.2 | 55.55 |
-| drive | iout_ua |  |  |  | 493.9 | 493.4 | failed | 494.6 | 494.2 |
-| drive | thd_dbc |  |  |  | -61.78 | -62.32 | failed | -63.98 | -68.13 |
-| drive | settle_us |  |  |  | 32 | 50 | failed | 37 | 38 |
-| drive | startup_peak_pct |  |  |  | 1.58 | 0.5825 | failed | 4.956 | 3.288 |
-| drive | overshoot_pct |  |  |  | 1.587 | 0.02582 | failed | 4.906 | 3.227 |
-| drive | idd_ma |  |  |  | 4.645 | 3.518 | failed | 4.931 | 5.813 |
-| drive | dc_peak_ua |  |  |  | -11.17 | -4.473 | failed | -14.66 | -13.08 |
-| drive | dc_within_us |  |  |  | 18 | 6 | failed | 21 | 23 |
+| drive | iout_ua |  |  |  | 494.6 | 494.2 | failed | 495.4 | 495.1 |
+| drive | thd_dbc |  |  |  | -62.29 | -62.8 | failed | -64.59 | -69.61 |
+| drive | settle_us |  |  |  | 35 | 49 | failed | 37 | 39 |
+| drive | startup_peak_pct |  |  |  | 4.524 | 0.426 | failed | 6.38 | 4.602 |
+| drive | overshoot_pct |  |  |  | 4.561 | 0.01135 | failed | 6.304 | 4.569 |
+| drive | idd_ma |  |  |  | 4.644 | 3.519 | failed | 4.93 | 5.812 |
+| drive | dc_peak_ua |  |  |  | -11.36 | -4.537 | failed | -14.79 | -13.19 |
+| drive | dc_within_us |  |  |  | 19 | 6 | failed | 22 | 23 |
 | drive | started |  |  |  | 1 | 1 | failed | 1 | 1 |
 <!-- end of crossings table -->
 

@@ -171,7 +171,7 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | untrimmed current, model | 1 MHz, control fixed at 0.32167 V, mean of 16 samples | | 500.0 uA | 452.4 uA | 560.2 uA | model, schematic block decks | Model sigma run, 23 December 2026 |
 | untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 0.83% | 0.77% | 0.91% | model, schematic block decks | Model sigma run, 23 December 2026 |
 
-The DC servo holds the DC load current within 0.71 uA of zero over the 8 samples at every corner, against the 5 uA that the electrodes allow. Without it, mismatch between the two sides of the current amplifiers and multipliers left up to 20.6 uA at ss_cold. After power-up the DC peaks while the supply ramp ends and the driver starts, and it is within 5 uA by 12 us at the latest. smallsig opens the servo's reference at its held points, so noise_1m leaves out the servo's noise, and the servo block bench puts that share at 12.6 to 14.4 pA/rtHz across 1 kohm, about 1 pA/rtHz more in RSS. Its 2 Mohm sense legs stay in smallsig, so zout_1m holds their load.
+The DC servo holds the DC load current within 0.71 uA of zero over the 8 samples at every corner, against the 5 uA that the electrodes allow. Without it, mismatch between the two sides of the current amplifiers and multipliers left up to 20.6 uA at ss_cold. After power-up the DC peaks while the supply ramp ends and the driver starts, and it is within 5 uA by 12 us at the latest. smallsig holds the servo's correction at its running level at its held points, with its hold node tied to its diode, so the servo's devices and its 2 Mohm sense legs are in noise_1m and zout_1m. The servo gives 0.44 to 0.77% of the carrier term's noise power.
 
 At 100 kHz the distortion is mostly third harmonic, which the 2f ripple of the envelope loops makes on x, and it is -41.0 dBc at worst (ss_cold). Only 1 MHz has a THD limit.
 
@@ -233,12 +233,13 @@ The other eleven blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias, servo
 
 ## What is not checked
 
-- ngspice has no periodic noise analysis, so the noise figure is a .noise estimate with the loops held at their operating point and the servo's reference open, not a measurement of the running, clocked driver. The servo's own share comes from its block bench.
+- ngspice has no periodic noise analysis, so noise_1m is an estimate from .noise, not a measurement of the running, clocked driver. smallsig takes the carrier path's noise at a 1 MHz offset from the drive held at its peak and at 20% of it. It adds the amplitude loop's noise as the load current's .noise at 1 kHz at the held peak, times pi/2 for the held demodulator and halved for the mixing onto the carrier, and the quadrature loop's as its input-referred .noise at 1 kHz over its sensed level per ampere, halved, and sums the three as powers. The loops' noise at other offsets and its correlation between the two loops are not modelled.
+- noise_1m misses its 300 pA/rtHz at tt (339) and ff_hot (403), and meets it at ss_cold (289). About 300 pA/rtHz of it comes from the four sense filters' 1 Mohm legs, which also carry the load's swing and set most of the output admittance. Legs of a third met the limit at every corner but moved the test-mode estimate 0.5 deg from the delay it should read and cut the closed-loop output impedance to a third, so they were not kept (Design failures, noise_1m).
 - Only mult, iamp and cmfb are drawn. The other nine blocks are simulated from their schematics with estimated wire loads, and the extraction holds capacitance only, with no wire resistance. Antenna and density rules are not run.
 - The stretch output impedance of 300 kohm is missed, 212 kohm at ss_cold, where it was 226 kohm before the servo's 2 Mohm sense legs joined the outputs. Before the servo, `make zout-split` put 1.78 of the 2.95 uS at 1 MHz in the envelope filter legs, whose outputs the DDA input gates hold at AC ground, and 1.09 uS in the current amplifiers at their peak. Three attempts reached at best 276 kohm in an undrawn copy (Design failures).
-- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (14.6%) in the CI run of commit 4353326. It is one fault, not a search over slips.
+- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (FAULTFIG). It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
-- The model holds neither the DC servo nor the DC load current, and the sweeps and the sigma run were made on the circuits before the servo.
+- The model holds the DC servo's loop, legs and noise but not the DC load current. Its output impedance reads 23.5% below smallsig's at ff_hot, past the 20% of its own row (signoff/pending). The sweeps were made on commit SWEEPCOMMIT. The sigma run was made on commit 4582c41, before the DDA's degeneration and capacitors changed, and was not run again.
 - The crossings ran once outside CI, with the drawn core extracted, on commit 2b153e0, whose guard had a lower current limit than the released one. The guard block bench was run again at every corner on the released guard. The recovery bench runs at tt and ss_cold only, and the refcm bench only at 1 MHz into 1 kohm.
 - The model's mismatch samples run the block decks on the schematics of every block, the drawn core included.
 - The model is compared with the transistors only on the delay at 2 MHz. Its figures at other frequencies and loads are compared with the transistors only where a CI row gives a figure (flatness and delay at 5 MHz into 1 kohm, output impedance and noise at 1 MHz).

@@ -62,5 +62,5 @@ Each note gives the failure, its cause and the fix.
 | lpf | In attempt 4 of noise_1m, with the sense legs at a third, the phase bench at ff_hot left 2 of 8 mismatch samples without a value, their amplitude still rising by 0.12% between windows, and the flatness bench at ss_cold read THD at 100 kHz of -29.2 dBc against -41.2 dBc before, once the DDA's integrating capacitors had been cut to speed the loop up. | The DDA input gates alone, about 3.1 pF a side, put the filter pole near 150 kHz with 333 kohm legs. The amplitude loop then behaved as a single integrator with a slow last approach from the operating point's x, and the 2f ripple at 200 kHz passed 2.5 times as strongly. | A 2.7 pF differential plate across each filter's outputs brings the pole back to 55.3 kHz at tt. It loads no common mode, so zout_1m holds. The DDA's integrating capacitors keep the first design's unity-gain frequency, so the loop is the first design's. flat at ss_cold read THD at 100 kHz of -41.6 dBc and a flatness of 0.10%, and all 8 phase samples at ff_hot gave a value. The plate went with the short legs. |
 | dda | With eight times the tail current, the DDA's outputs sat 5 to 12 mV above vcm, against -10 to +5 mV before, and the DDA bench's check of 10 mV failed at ff_hot_passive_high (11.5 mV). A PMOS tail 0.4% wider moved it further up, so the mirror ratio from the cms diode to the tails was not its cause. | Not found. A systematic share of the outputs' current moved with the larger tails. | The PMOS tails are 2% narrower than the cms diode. The DDA bench reads -6.5 to +5.1 mV at the three corners and the five crossings. |
 | dda | With the CM capacitors at eight times their first value, the DDA bench's common mode settled in 7.9 us at ss_cold, and the drive bench's dda_cm_us of 9.76 us at ss_cold left 0.24 us before the 10 us that its start-up check allows. | The CM loop kept the crossover of the first design while the margin had risen to 82 to 93 deg, so it was slower than it needed to be. | Half that capacitance, 11.5 pF a side, with the differential capacitors 9% larger to keep the unity-gain frequency at 19.0 kHz. The CM loop keeps at least 75 deg in the stability bench, the DDA bench settles in 1.4 to 4.8 us, and dda_cm_us is 8.1 us at ss_cold. |
-| drive at ff_hot_passive_high | In attempt 4 of noise_1m, in `make crossings` on commit 622fe42, the drive bench at ff_hot_passive_high gave no figures, because the envelope had not settled when the control dips at 60 us. It was 2.4% below its final value at 56 to 60 us. | The slow resistors and capacitors put the filter pole at 42.1 kHz and the DDA's unity-gain frequency at 14.3 kHz, so the amplitude loop is slowest there. The design before the noise changes was 1.6% below its final value at the same time and read a settling time of 52 us only because the bench measures against the mean of the last five periods before the dip. A plate 20% smaller left it 2.5% below. | The short legs and the plate were removed. The bench's start-up window ends at 60 us, so it cannot read a settling time between 60 and 100 us at any corner. |
+| drive at ff_hot_passive_high | In attempt 4 of noise_1m, in `make crossings` on commit 622fe42, the drive bench at ff_hot_passive_high gave no figures, because the envelope had not settled when the control dips at 60 us. It was 2.4% below its final value at 56 to 60 us. | The slow resistors and capacitors put the filter pole at 42.1 kHz and the DDA's unity-gain frequency at 14.3 kHz, so the amplitude loop is slowest there. The design before the noise changes was 1.6% below its final value at the same time and read a settling time of 52 us only because the bench measures against the mean of the last five periods before the dip. A plate 20% smaller left it 2.5% below. | Open. The short legs and the plate were removed, and `make crossings` on commit 561ed7e still gives no figures there, with the envelope 1.5% below its final value at 56 to 60 us, where the first design was 1.6% below it. The bench's start-up window ends at 60 us, so it cannot read a settling time between 60 and 100 us at any corner. |
 | model | The model's noise near a 1 MHz carrier reads 479, 404 and 572 pA/rtHz at tt, ss_cold and ff_hot, 3.7 to 6.2 times smallsig's 100, 111 and 92 pA/rtHz. | The model now holds both envelope loops' noise at 1 kHz from the carrier, 349 and 313 pA/rtHz at tt, from their filter legs and DDAs, while smallsig still reads the carrier path alone with the loops held. | Open until smallsig reports the root-sum-square of the three terms. The model's carrier term alone, 99, 107 and 94 pA/rtHz, is 1.2%, 3.4% and 2.1% from today's smallsig figures. |
