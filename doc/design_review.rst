@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - noise_1m leaves out the envelope loops' noise that the multipliers mix onto the carrier, about 470 pA/rtHz in all at tt against the 300 limit.
      - smallsig gives noise_1m as the root-sum-square of three printed terms: the carrier path at 1 MHz, the amplitude loop's 1 kHz noise at the held peak times pi/4, and the quadrature loop's input-referred 1 kHz noise over its sensed level per ampere, halved. The loops were then made quieter where they load no output. The DDA's input pairs carry eight times the current with an eighth of the degeneration, the control filter's legs are 62.5 kohm, the bias diodes are 256 um2, and dda_q's pair c is off. Sense filter legs of a third met the 300 limit at every corner but moved the test-mode estimate 0.5 deg from the measured delay and cut the closed-loop output impedance to a third, so they were not kept.
-     - noise_1m, and the model's noise row model_noise. Open: NOISEFIG in the FINALRUN, in signoff/pending with its attempts (Design failures). About 300 pA/rtHz of it comes from the four sense filters' 1 Mohm legs, which also set most of the output admittance.   * - R27
+     - noise_1m, and the model's noise row model_noise. Open: 339, 289 and 403 pA/rtHz at tt, ss_cold and ff_hot against 486, 414 and 577 before the quieter loops in the CI run of commit 561ed7e, in signoff/pending with its attempts (Design failures). About 300 pA/rtHz of it comes from the four sense filters' 1 Mohm legs, which also set most of the output admittance.   * - R27
    * - R27
      - High
      - The stability bench never ran at the crossings. There the positive FVF read 40.7 deg (ss_cold_passive_low) and 39.2 deg (ff, -40 C, 5.5 V), and the servo 41.2 and 43.5 deg at -40 C and 5.5 V. The smallest margin at the lock's corners was 45.95 deg.
@@ -166,17 +166,17 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - Medium
      - smallsig opens the servo's reference at its held points, so zout_1m and noise_1m are read away from the running bias and leave out the servo's noise.
      - smallsig ties the servo's hold node to its diode at its held points, so the correction pair splits its tail as it does running, and it checks the held pair's current against the running transient within 0.8 uA.
-     - zout_1m and noise_1m. Met in the FINALRUN, where the servo's devices give under 1.2% of the noise power.
+     - zout_1m and noise_1m. Met in the CI run of commit 561ed7e, where the servo's devices give under 1.2% of the noise power.
    * - R32
      - Medium
      - The model holds neither the servo nor the loops' noise, and the sweeps and sigma run were made on circuits before the servo.
      - The model gains the servo (its two sections, integrator and correction, as a loop and as a shunt across the outputs), its sense legs, the envelope loops' noise on the carrier and the control filter's own legs. Its bench runs smallsig on the same netlist. doc/sweep_frequency.md, doc/sweep_load.md and doc/sigma.md are remade and name the commit they were made from.
-     - model_phase and two rows of the project's own, model_noise and model_zout, at most 20% from smallsig. Met in the FINALRUN: MODELFIG.
+     - model_phase and two rows of the project's own, model_noise and model_zout, at most 20% from smallsig. Met in the CI run of commit 561ed7e: model_phase 0.019 to 0.026 deg, the model's noise within 1.2 to 1.5% of noise_1m, and its output impedance within 7.7% at tt and 0.5% at ss_cold but 23.5% at ff_hot, which stands in signoff/pending.
    * - R33
      - Low
      - The driver's closed-loop output impedance, 1.0 to 1.5 Mohm at 1 MHz and 1.1 Mohm at 4 MHz at tt, is not printed beside the static 212 kohm.
      - benches/zout_closed.sp, run by ``make zout-closed`` outside CI, drives 1 kohm and 100 ohm at 1 MHz and at 4 MHz with the loops closed and gives the Norton impedance.
-     - The datasheet's closed-loop output impedance. Met: ZCLOSEDFIG.
+     - The datasheet's closed-loop output impedance. Met: at tt on commit 40a1520, 1129 kohm at 1 MHz and 1097 kohm at 4 MHz with the loops closed, against 2 Mohm at 4 MHz in the reference paper (An Improved Wideband CMOS Current Driver for Bioimpedance Applications, Table I). Its phase shows about 50 to 60 fF across the output, so the magnitude of the impedance at 4 MHz is 647 kohm.
    * - R34
      - High
      - On a fresh clone ``make`` stopped at once, because the drive bench reads build/merged/mult.spice, which only ``make merged`` wrote. ``make bench-NAME`` and ``make parameters`` stopped the same way.

@@ -14,7 +14,7 @@ The first case is slow and cold at low supply with fast passives. The second is 
 
 ## Results
 
-The table gives each bench's main figures from one run of `make crossings` on commit 2b153e0 on 23 December 2026. The guard's current limit was then raised, and its block bench alone was run again at every corner on commit 16d77e6, whose guard rows the table gives. The drive runs at the crossings used the earlier limit, 5 to 11% above 500 uA, which the 7.2% start-up peak at ff_cold_5v5 may have touched. That target runs every block bench and the stability bench at the lock's three corners and at the five crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`. Every bench simulated mult, iamp and cmfb from their merged extraction, where the run before this one used their schematics, so the iamp, cmfb and mult figures moved a little. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
+The table gives each bench's main figures from one run of `make crossings` on commit 561ed7e on 24 December 2026, with the quieter DDA, control filter, bias and dda_q of that commit. That target runs every block bench and the stability bench at the lock's three corners and at the five crossings, runs the drive bench at the crossings, and writes the table with `python3 -m mysdra.crossings`, which marks a run that gave no figures as failed and then exits 1. Every bench simulated mult, iamp and cmfb from their merged extraction. Drive figures at the lock's corners are those of the whole sign-off run and are left out here. The run used no mismatch samples. The multiplier bench also prints an FVF loop margin from a single voltage break, which reads about 24 degrees high, so that figure is left out here and the stability bench holds the FVF margins. The lpf bench loads the filter with one DDA, held so that its input devices stay in saturation.
 
 <!-- crossings table, written by make crossings -->
 | bench | figure | tt | ss_cold | ff_hot | ss_cold_passive_low | ff_hot_4v5 | ff_hot_passive_high | ff_cold_5v5 | ss_cold_5v5 |
@@ -75,13 +75,13 @@ The table gives each bench's main figures from one run of `make crossings` on co
 
 ## Findings
 
-Every block works at every crossing, and the drive bench meets function, thd_1m, settle, overshoot, supply_current and startup at all five, with a start-up peak of at most 7.2% (ff_cold_5v5) against the 10% of its own row.
+Every block works at every crossing. The drive bench meets function, thd_1m, settle, overshoot, supply_current and startup at four of the five crossings, with a start-up peak of at most 6.4% (ff_cold_5v5) against the 10% of its own row. At ff_hot_passive_high it gives no figures, because its envelope is still 1.5% below its final value when the control dips at 60 us, so the bench cannot read its settling time there (Design failures, drive at ff_hot_passive_high). The design before the DDA changed was 1.6% below its final value at the same time and read 52 us only against its own mean of the last five periods before the dip.
 
-Every local loop keeps at least 55.5 deg at every crossing and 60.4 deg at the lock's corners. The weakest loop at the crossings is the DC servo at 1 kohm, 55.5 deg at ss_cold_5v5 and 56.2 deg at ff_cold_5v5, and at the lock's corners the DDA common-mode loop at ff_hot, 60.4 deg. Before the FVF nulling resistors, the servo's degenerated integrator and the DDA's zero capacitors, the positive FVF read 40.7 deg at ss_cold_passive_low and the servo 41.3 deg at ff_cold_5v5.
+Every local loop keeps at least 55.5 deg at every crossing and 60.6 deg at the lock's corners. The weakest loop at the crossings is the DC servo at 1 kohm, 55.5 deg at ss_cold_5v5 and 56.2 deg at ff_cold_5v5, and at the lock's corners the servo at ss_cold, 60.6 deg. The DDA common-mode loop now keeps at least 75.1 deg. Before the FVF nulling resistors, the servo's degenerated integrator and the DDA's zero capacitors, the positive FVF read 40.7 deg at ss_cold_passive_low and the servo 41.3 deg at ff_cold_5v5.
 
 The guard's current limit sits 18.2 to 23.2% above 500 uA on DC over all eight corners without mismatch, and its start-up hold releases 10.6 to 15.0 us after the start of the supply ramp.
 
-The envelope loops move most at the crossings that pair the passives against the transistors. At ss_cold_passive_low the fast resistors raise the DDA unity gain to 26.0 kHz and the filter pole to 64.9 kHz, so the amplitude loop crosses near 0.54 of its pole, above the 0.46 that the plan holds at the lock's corners, and the control step overshoots by 3.4%. At ff_hot_passive_high the slow resistors lower the unity gain to 14.2 kHz, so the crossover falls to about 7 kHz, and the drive bench settles in 52 us.
+The envelope loops move most at the crossings that pair the passives against the transistors. At ss_cold_passive_low the fast resistors raise the DDA unity gain to 25.7 kHz and the filter pole to 61.0 kHz, so the amplitude loop crosses near 0.54 of its pole, above the 0.46 that the plan holds at the lock's corners, and the control step overshoots by 4.6%. At ff_hot_passive_high the slow resistors lower the unity gain to 14.2 kHz, so the crossover falls to about 7 kHz, and the drive bench's envelope has not settled when the control dips at 60 us.
 
 The servo crosses between 5.9 kHz (ff_hot_passive_high) and 14.9 kHz (ss_cold_passive_low), and holds the imposed 10 uA of its block bench to within 0.08 uA everywhere. At ss_cold_passive_low its second harmonic at 100 kHz rises to -75.3 dBc and its third to -66.7 dBc, because the fast resistors pass more of the carrier through its RC sections. After power-up the driver's DC load current peaks at -15.8 uA (ff_cold_5v5) and stays within 5 uA of zero from 24 us on at the latest.
 

@@ -95,11 +95,11 @@ The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors
 
 ### Clocks
 
-You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.35 ns after the gap centre at the clock source at tt in the model bench of the CI run of commit 4353326, which is 0.25 deg at 2 MHz. The chop block bench reads 0.40 ns (tt) and 0.43 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
+You must provide both clock pairs non-overlapping, with a 2 ns gap centred on each zero crossing of the matching reference. The benches time the gaps on the reference sources, ahead of their 200 ohm source resistors, and measure the delay against the sine at the pins. The quadrature edges set the phase. The model's edge term is 360 f t, so every nanosecond by which your quadrature gaps fall late against the cosine's zero crossings (a quarter period from the sine's) adds 0.72 deg of delay at 2 MHz and 1.8 deg at 5 MHz. Inside Mysdra the effective quadrature edge falls 0.35 ns after the gap centre at the clock source at tt in the model bench of the CI run of commit 561ed7e, which is 0.25 deg at 2 MHz. The chop block bench reads 0.40 ns (tt) and 0.43 ns (ss_cold) for the same edge with a DC level (Mysdra design review, R4).
 
 ### Control voltage
 
-The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model bench of the CI run of commit 4353326 gives Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
+The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model bench of the CI run of commit 561ed7e gives Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
 
 If you fix the control at 0.32167 V, the value that gives 500 uA with the model's nominal tt parameters, the model gives 452.4 uA at ss_cold and 560.2 uA at ff_hot, 9.5% low and 12.0% high, while mismatch adds at most 0.91% (3 sigma) within a corner (Model sigma run, section Untrimmed amplitude at 1 MHz).
 
@@ -109,67 +109,74 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 
 | parameter | condition | limit | typ (tt) | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|---|
-| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 495.5 uA |  |  | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| peak load current | 1 MHz (function) | 475 to 525 uA | 495.5 uA | 496.2 uA | 494.9 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.25 % | 0.31 % | 0.20 % | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.00 to 0.42 deg | 0.15 to 0.42 deg | 0.04 to 0.42 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.52 deg | 0.50 deg | 0.50 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 231 kohm | 212 kohm | 251 kohm | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 231 kohm, missed | 212 kohm, missed | 251 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -62.8 dBc | -61.8 dBc | -63.7 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| THD of the load current | 100 kHz |  | -43.5 dBc | -41.2 dBc | -46.1 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| THD of the load current | 5 MHz |  | -52.7 dBc | -52.5 dBc | -49.4 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| output current noise | 1 MHz, .noise estimate with the loops held and the servo off (noise_1m) | at most 300 pA/rtHz | 100 pA/rtHz | 111 pA/rtHz | 92 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DC servo's share of the output noise | 1 MHz, across 1 kohm, servo block bench |  | 13.5 pA/rtHz | 12.6 pA/rtHz | 14.4 pA/rtHz | schematic, servo block bench | crossings run (Crossings, section Results) |
-| settling from enable | to 1% of final (settle) | at most 100 us | 33 us | 42 us | 49 us | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.36 % | 3.77 % | 0.01 % | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp |  | 7.5 us | 8.7 us | 7.0 us | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| amplitude peak at start-up | from enable at the full control, above the final current (startup_peak, own row) | at most 10% | 0.4 % | 6.6 % | 0.4 % | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| references' common mode | -100, -50, +50 and +100 mV from vdd/2, worst THD at 1 MHz (refcm_thd, own row) | at most -40 dBc | -62.7 dBc | -61.3 dBc | -63.6 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| references' common mode | same levels, peak load current from least to greatest (refcm_current_min and _max, own rows) | 475 to 525 uA | 494.1 to 498.0 uA | 494.0 to 500.4 uA | 493.7 to 496.8 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| references' common mode | same levels, supply current (refcm_supply_current, own row) | at most 8 mA at tt | 4.24 mA | 4.83 mA | 3.92 mA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| references' common mode | same levels, output common-mode error | within 100 mV (plan) | 13.4 mV | 13.0 mV | 15.1 mV | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| current after a fault | 20 us of open load, then 20 us of stopped clocks, largest amplitude over the set current (recovery_peak, own row) | at most 1.2 | 1.29 | 1.27 |  | schematic with mult, iamp and cmfb extracted | recovery bench on commit 16d77e6 |
-| recovery after a fault | to within 1% of the set current (recovery_time, own row) | at most 100 us | 27 us | 24 us |  | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DC load current at 100 kHz | time from flat's settled start after which it stays within 5 uA |  | 50 us | 50 us | 40 us | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DC load current at 100 kHz | largest mean over one period from flat's settled start |  | -35.2 uA | -34.3 uA | -34.3 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| local loop phase margin | worst of eleven local loops at the lock's corners (stability_lock, own row) | at least 55 deg | 64.4 deg | 60.6 deg | 60.4 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DC load current | test-mode bench, last 5 periods of the last state, 8 samples | under 5 uA (plan) | -1.29 to 1.07 uA | -1.28 to 0.59 uA | -1.33 to 1.08 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DC load current after power-up | largest mean over one period, from the start of the supply ramp |  | -9.1 uA | -12.6 uA | -6.1 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DC load current after power-up | time from the start of the supply ramp after which it stays within 5 uA |  | 21 us | 22 us | 17 us | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DC servo loop | crossover and phase margin at 1 kohm |  | 9.3 kHz, 64.4 deg | 9.0 kHz, 60.6 deg | 9.7 kHz, 67.8 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| DC servo loop | phase margin at 100 ohm |  | 75.2 deg | 72.0 deg | 78.1 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.07 to 0.16 deg | 0.08 to 0.15 deg | 0.09 to 0.18 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| uncompensated delay | 1 MHz, quadrature loop held, 8 samples |  | -0.92 to 2.38 deg | -1.93 to 2.68 deg | 0.11 to 2.50 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.24 mA | 4.83 mA | 3.92 mA | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| local loop phase margin | worst of eleven local loops (stability) | at least 45 deg | 64.4 deg | 60.6 deg | 60.4 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
-| output common mode, driver | largest excursion from vdd/2 over the last 10 periods at 1 MHz | within 100 mV (plan) | 13.4 mV | 13.1 mV | 14.8 mV | schematic with mult, iamp and cmfb extracted | CI run of commit 4353326 |
+| peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 494.9 uA |  |  | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| peak load current | 1 MHz (function) | 475 to 525 uA | 494.9 uA | 495.4 uA | 494.3 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.24 % | 0.32 % | 0.19 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.04 to 0.48 deg | 0.04 to 0.48 deg | 0.04 to 0.49 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.51 deg | 0.51 deg | 0.49 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 225 kohm | 212 kohm | 235 kohm | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 225 kohm, missed | 212 kohm, missed | 235 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| closed-loop output impedance | Norton impedance from the load current into 100 ohm and 1 kohm, loops closed, 1 MHz |  | 1129 kohm |  |  | schematic with mult, iamp and cmfb extracted | `make zout-closed` on commit 40a1520 |
+| closed-loop output impedance | same, 4 MHz |  | 1097 kohm |  |  | schematic with mult, iamp and cmfb extracted | `make zout-closed` on commit 40a1520 |
+| THD of the load current | 1 MHz (thd_1m) | at most -40 dBc | -63.7 dBc | -61.9 dBc | -64.0 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| THD of the load current | 100 kHz |  | -44.3 dBc | -41.9 dBc | -47.3 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| THD of the load current | 5 MHz |  | -52.6 dBc | -52.0 dBc | -49.1 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| output current noise | 1 MHz carrier, .noise estimate of the carrier path with both envelope loops' noise mixed onto the carrier (noise_1m) | at most 300 pA/rtHz | 339 pA/rtHz, missed | 289 pA/rtHz | 403 pA/rtHz, missed | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| settling from enable | to 1% of final (settle) | at most 100 us | 35 us | 43 us | 50 us | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.44 % | 5.80 % | 0.01 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp |  | 7.1 us | 8.0 us | 6.2 us | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| amplitude peak at start-up | from enable at the full control, above the final current (startup_peak, own row) | at most 10% | 0.3 % | 5.9 % | 0.4 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| references' common mode | -100, -50, +50 and +100 mV from vdd/2, worst THD at 1 MHz (refcm_thd, own row) | at most -40 dBc | -63.5 dBc | -61.7 dBc | -63.8 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| references' common mode | same levels, peak load current from least to greatest (refcm_current_min and _max, own rows) | 475 to 525 uA | 493.6 to 496.7 uA | 493.8 to 498.1 uA | 492.7 to 495.7 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| references' common mode | same levels, supply current (refcm_supply_current, own row) | at most 8 mA at tt | 4.20 mA | 4.71 mA | 3.95 mA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| references' common mode | same levels, output common-mode error | within 100 mV (plan) | 13.2 mV | 12.3 mV | 15.1 mV | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| current after a fault | 20 us of open load, then 20 us of stopped clocks, largest amplitude over the set current (recovery_peak, own row) | at most 1.2 | 1.30 | 1.28 |  | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| recovery after a fault | to within 1% of the set current (recovery_time, own row) | at most 100 us | 28 us | 21 us |  | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| DC load current at 100 kHz | time from flat's settled start after which it stays within 5 uA |  | 50 us | 50 us | 40 us | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| DC load current at 100 kHz | largest mean over one period from flat's settled start |  | -34.2 uA | -33.3 uA | -33.5 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| local loop phase margin | worst of eleven local loops at the lock's corners (stability_lock, own row) | at least 55 deg | 64.4 deg | 60.6 deg | 65.5 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| output current noise, carrier path | 1 MHz offset, drive held at its peak |  | 98.5 pA/rtHz | 107.6 pA/rtHz | 91.8 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| output current noise, amplitude loop | 1 kHz at the held peak, times pi/4, mixed onto the carrier |  | 236.1 pA/rtHz | 196.1 pA/rtHz | 285.8 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| output current noise, quadrature loop | input-referred 1 kHz noise over the sensed level, halved |  | 222.0 pA/rtHz | 183.1 pA/rtHz | 268.5 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| DC servo's share of the carrier-path noise | power at the held peak |  | 0.60 % | 0.44 % | 0.77 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| model against transistors, noise | noise_1m's three terms (model_noise, own row) | at most 20% | 1.2 % | 1.5 % | 1.4 % | model against schematic with mult, iamp and cmfb extracted | model bench of CI run of commit 561ed7e |
+| model against transistors, output impedance | 1 MHz (model_zout, own row) | at most 20% | 7.7 % | 0.5 % | 23.5 %, missed | model against schematic with mult, iamp and cmfb extracted | model bench of CI run of commit 561ed7e |
+| DC load current | test-mode bench, last 5 periods of the last state, 8 samples | under 5 uA (plan) | -1.28 to 1.07 uA | -1.26 to 1.07 uA | -1.33 to 1.07 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| DC load current after power-up | largest mean over one period, from the start of the supply ramp |  | -8.5 uA | -11.4 uA | -5.6 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| DC load current after power-up | time from the start of the supply ramp after which it stays within 5 uA |  | 21 us | 23 us | 16 us | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| DC servo loop | crossover and phase margin at 1 kohm |  | 9.3 kHz, 64.4 deg | 9.0 kHz, 60.6 deg | 9.7 kHz, 67.8 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| DC servo loop | phase margin at 100 ohm |  | 75.2 deg | 72.0 deg | 78.1 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| test-mode error | 1 MHz, against the measured uncompensated delay, 8 samples (testmode_1m) | at most 1 deg | 0.08 to 0.16 deg | 0.08 to 0.16 deg | 0.09 to 0.17 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| uncompensated delay | 1 MHz, quadrature loop held, 8 samples |  | -0.94 to 2.36 deg | -1.95 to 2.66 deg | 0.06 to 2.46 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| supply current | 500 uA peak at 1 MHz (supply_current) | at most 8 mA at tt | 4.20 mA | 4.71 mA | 3.95 mA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| local loop phase margin | worst of eleven local loops (stability) | at least 45 deg | 64.4 deg | 60.6 deg | 65.5 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| output common mode, driver | largest excursion from vdd/2 over the last 10 periods at 1 MHz | within 100 mV (plan) | 13.2 mV | 12.5 mV | 14.8 mV | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | output common mode | iamp pair with cmfb at 100 kHz, 1 MHz and 5 MHz, largest excursion from vdd/2 | within 100 mV (plan) | 11.5 mV | 8.8 mV | 25.3 mV | schematic, iamp block bench | crossings run (Crossings, section Results) |
-| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.022 deg | 0.020 deg | 0.027 deg | model against schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 4353326 |
-| delay at 2 MHz, model | no mismatch |  | 0.236 deg | 0.238 deg | 0.240 deg | model | model bench of the CI run of commit 4353326 |
-| delay at 2 MHz, driver | phase bench, no mismatch |  | 0.215 deg | 0.218 deg | 0.213 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 4353326 |
-| envelope loop crossover | both loops |  | 16.2 kHz | 21.7 kHz | 11.6 kHz | model | model bench of the CI run of commit 4353326 |
-| amplitude loop phase margin | alone |  | 73.8 deg | 67.2 deg | 79.2 deg | model | model bench of the CI run of commit 4353326 |
-| coupled phase margin | both loops closed, 5 MHz carrier rotation |  | 67.5 deg | 61.8 deg | 71.1 deg | model | model bench of the CI run of commit 4353326 |
-| amplitude loop damping | alone |  | 0.91 | 0.74 | 1.00 | model | model bench of the CI run of commit 4353326 |
-| coupled damping | both loops closed, 5 MHz carrier rotation |  | 0.88 | 0.71 | 0.98 | model | model bench of the CI run of commit 4353326 |
-| overshoot, model | control step, share of the step |  | 0.11% | 3.2% | 0% | model | model bench of the CI run of commit 4353326 |
-| settling, model | control step, to 1% |  | 27.2 us | 30.2 us | 50.0 us | model | model bench of the CI run of commit 4353326 |
-| amplitude flatness, model | 47 frequencies from 100 kHz to 5 MHz | at most 1% | 0.091% | 0.116% | 0.071% | model | Model frequency sweep, 23 December 2026 |
-| peak load current, model | 1 MHz, control set for 500 uA as the benches set it | 475 to 525 uA | 495.13 uA | 495.90 uA | 494.35 uA | model | Model frequency sweep, 23 December 2026 |
-| phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.597 deg | 0.604 deg | 0.602 deg | model | Model frequency sweep, 23 December 2026 |
-| uncompensated delay, model | 1 MHz, quadrature loop held, no mismatch | | 1.387 deg | 1.210 deg | 1.744 deg | model | Model frequency sweep, 23 December 2026 |
-| differential output impedance, model | 1 MHz | at least 100 kohm | 406 kohm | 409 kohm | 426 kohm | model | Model frequency sweep, 23 December 2026 |
-| output current noise, model | 1 MHz | at most 300 pA/rtHz | 75.9 pA/rtHz | 75.8 pA/rtHz | 76.8 pA/rtHz | model | Model frequency sweep, 23 December 2026 |
-| output current noise, model | 100 kHz | | 145.9 pA/rtHz | 153.0 pA/rtHz | 140.6 pA/rtHz | model | Model frequency sweep, 23 December 2026 |
-| amplitude spread over load, model | 100 ohm to 1 kohm, at 1 MHz and at 5 MHz | | 0.000% | at most 0.001% | 0.000% | model | Model load sweep, 23 December 2026 |
-| delay over load, model | 100 ohm to 1 kohm, 1 MHz | | 0.089 to 0.119 deg | 0.087 to 0.121 deg | 0.093 to 0.120 deg | model | Model load sweep, 23 December 2026 |
-| delay over load, model | 100 ohm to 1 kohm, 5 MHz | | 0.444 to 0.597 deg | 0.435 to 0.604 deg | 0.465 to 0.602 deg | model | Model load sweep, 23 December 2026 |
-| delay at 2 MHz, model, mean -+ 3 sigma | 16 samples a corner | at most 3 deg | -0.117 to 0.596 deg | -0.080 to 0.567 deg | -0.157 to 0.636 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
-| uncompensated delay, model, mean -+ 3 sigma | 1 MHz, quadrature loop held, 16 samples a corner | | -0.450 to 3.048 deg | -1.207 to 3.644 deg | 0.335 to 2.830 deg | model, schematic block decks | Model sigma run, 23 December 2026 |
-| untrimmed current, model | 1 MHz, control fixed at 0.32167 V, mean of 16 samples | | 500.0 uA | 452.4 uA | 560.2 uA | model, schematic block decks | Model sigma run, 23 December 2026 |
-| untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 0.83% | 0.77% | 0.91% | model, schematic block decks | Model sigma run, 23 December 2026 |
+| model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.021 deg | 0.019 deg | 0.026 deg | model against schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 561ed7e |
+| delay at 2 MHz, model | no mismatch |  | 0.236 deg | 0.238 deg | 0.239 deg | model | model bench of the CI run of commit 561ed7e |
+| delay at 2 MHz, driver | phase bench, no mismatch |  | 0.215 deg | 0.219 deg | 0.213 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 561ed7e |
+| envelope loop crossover | both loops |  | 16.2 kHz | 21.7 kHz | 11.5 kHz | model | model bench of the CI run of commit 561ed7e |
+| amplitude loop phase margin | alone |  | 72.9 deg | 66.1 deg | 78.5 deg | model | model bench of the CI run of commit 561ed7e |
+| coupled phase margin | both loops closed, 5 MHz carrier rotation |  | 66.8 deg | 60.8 deg | 70.6 deg | model | model bench of the CI run of commit 561ed7e |
+| amplitude loop damping | alone |  | 0.88 | 0.72 | 1.00 | model | model bench of the CI run of commit 561ed7e |
+| coupled damping | both loops closed, 5 MHz carrier rotation |  | 0.85 | 0.68 | 0.97 | model | model bench of the CI run of commit 561ed7e |
+| overshoot, model | control step, share of the step |  | 0.28% | 3.9% | 0% | model | model bench of the CI run of commit 561ed7e |
+| settling, model | control step, to 1% |  | 26.0 us | 30.9 us | 49.0 us | model | model bench of the CI run of commit 561ed7e |
+| amplitude flatness, model | 47 frequencies from 100 kHz to 5 MHz | at most 1% | 0.091% | 0.116% | 0.071% | model | Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
+| peak load current, model | 1 MHz, control set for 500 uA as the benches set it | 475 to 525 uA | 495.13 uA | 495.90 uA | 494.35 uA | model | Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
+| phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.597 deg | 0.604 deg | 0.602 deg | model | Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
+| uncompensated delay, model | 1 MHz, quadrature loop held, no mismatch | | 1.387 deg | 1.210 deg | 1.744 deg | model | Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
+| differential output impedance, model | 1 MHz | at least 100 kohm | 208 kohm | 213 kohm | 180 kohm | model | Model frequency sweep, 24 December 2026 |
+| output current noise, model | near a 1 MHz carrier, three terms | at most 300 pA/rtHz | 334.7 pA/rtHz | 284.7 pA/rtHz | 397.2 pA/rtHz | model | Model frequency sweep, 24 December 2026 |
+| output current noise, model | near a 100 kHz carrier, three terms |  | 371.2 pA/rtHz | 339.3 pA/rtHz | 422.4 pA/rtHz | model | Model frequency sweep, 24 December 2026 |
+| amplitude spread over load, model | 100 ohm to 1 kohm, at 1 MHz and at 5 MHz | | 0.000% | at most 0.001% | 0.000% | model | Model load sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
+| delay over load, model | 100 ohm to 1 kohm, 1 MHz | | 0.089 to 0.119 deg | 0.087 to 0.121 deg | 0.093 to 0.120 deg | model | Model load sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
+| delay over load, model | 100 ohm to 1 kohm, 5 MHz | | 0.444 to 0.597 deg | 0.435 to 0.604 deg | 0.465 to 0.602 deg | model | Model load sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
+| delay at 2 MHz, model, mean -+ 3 sigma | 16 samples a corner | at most 3 deg | -0.117 to 0.596 deg | -0.080 to 0.567 deg | -0.157 to 0.636 deg | model, schematic block decks | Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed |
+| uncompensated delay, model, mean -+ 3 sigma | 1 MHz, quadrature loop held, 16 samples a corner | | -0.450 to 3.048 deg | -1.207 to 3.644 deg | 0.335 to 2.830 deg | model, schematic block decks | Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed |
+| untrimmed current, model | 1 MHz, control fixed at 0.32167 V, mean of 16 samples | | 500.0 uA | 452.4 uA | 560.2 uA | model, schematic block decks | Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed |
+| untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 0.83% | 0.77% | 0.91% | model, schematic block decks | Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed |
 
 The DC servo holds the DC load current within 0.71 uA of zero over the 8 samples at every corner, against the 5 uA that the electrodes allow. Without it, mismatch between the two sides of the current amplifiers and multipliers left up to 20.6 uA at ss_cold. After power-up the DC peaks while the supply ramp ends and the driver starts, and it is within 5 uA by 12 us at the latest. smallsig holds the servo's correction at its running level at its held points, with its hold node tied to its diode, so the servo's devices and its 2 Mohm sense legs are in noise_1m and zout_1m. The servo gives 0.44 to 0.77% of the carrier term's noise power.
 
@@ -177,7 +184,7 @@ At 100 kHz the distortion is mostly third harmonic, which the 2f ripple of the e
 
 The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and of at most 0.46 of the filter pole at ss_cold with a damping of at least 0.65 there, and for a quadrature crossover of at least 8 kHz at every corner with a coupled margin of at least 60 deg (Mysdra architecture, section Budgets). The model puts both loops at 11.6 kHz at ff_hot and at 21.7 kHz at ss_cold, which is 0.42 of the 51.5 kHz filter pole there, with a coupled damping of 0.71 and a coupled margin of 61.8 deg, so every target is met. The margin at ss_cold is thin because the loop factor follows the squarers' mobility and spreads 2.8 to 1 from ss_cold to ff_hot, while the DDA's res_high_po degeneration takes back only 1.4 to 1 of it. The filter has no capacitor of its own, so the DDA input gates set its pole.
 
-At 2 MHz the model's delay is the sum of the terms below, at tt in the model bench of the CI run of commit 4353326. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
+At 2 MHz the model's delay is the sum of the terms below, at tt in the model bench of the CI run of commit 561ed7e. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
 
 | term at 2 MHz, tt | delay |
 |---|---|
@@ -197,15 +204,15 @@ The curves are the model's, from the model sweeps of 23 December 2026, with the 
 
 ![Model amplitude and delay against frequency](figures/sweep_frequency.png)
 
-Against frequency the amplitude spreads by at most 0.12% and falls only below about 500 kHz, where the 2f ripple of the loops moves the fundamental. The absolute level in this plot predates the offset fix described above and reads about 0.9% high. The delay grows almost in proportion to frequency, because the quadrature edge term 360 f t sets most of it, and is nearly the same at the three corners (Model frequency sweep, 23 December 2026).
+Against frequency the amplitude spreads by at most 0.12% and falls only below about 500 kHz, where the 2f ripple of the loops moves the fundamental. The absolute level in this plot predates the offset fix described above and reads about 0.9% high. The delay grows almost in proportion to frequency, because the quadrature edge term 360 f t sets most of it, and is nearly the same at the three corners (Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed).
 
 ![Model amplitude and delay against load](figures/sweep_load.png)
 
-Against load the amplitude does not move (its level again reads about 0.9% high), because the loops sense the current itself, and the delay grows linearly with the load, because the pin capacitance beyond the sense point adds a lag of atan(w C_pin R_L / 2) (Model load sweep, 23 December 2026).
+Against load the amplitude does not move (its level again reads about 0.9% high), because the loops sense the current itself, and the delay grows linearly with the load, because the pin capacitance beyond the sense point adds a lag of atan(w C_pin R_L / 2) (Model load sweep of 23 December 2026 on commit 4582c41, before the DDA changed).
 
 ![Model delays and untrimmed current over mismatch samples](figures/sigma.png)
 
-Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between -0.005 and 0.46 deg, the uncompensated delay spreads over at most 2.8 deg in a corner, and a control fixed at the tt value gives three separate clusters, one a corner, each about 1% wide (Model sigma run, 23 December 2026).
+Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between -0.005 and 0.46 deg, the uncompensated delay spreads over at most 2.8 deg in a corner, and a control fixed at the tt value gives three separate clusters, one a corner, each about 1% wide (Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed).
 
 ## Layout
 
@@ -237,9 +244,9 @@ The other eleven blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias, servo
 - noise_1m misses its 300 pA/rtHz at tt (339) and ff_hot (403), and meets it at ss_cold (289). About 300 pA/rtHz of it comes from the four sense filters' 1 Mohm legs, which also carry the load's swing and set most of the output admittance. Legs of a third met the limit at every corner but moved the test-mode estimate 0.5 deg from the delay it should read and cut the closed-loop output impedance to a third, so they were not kept (Design failures, noise_1m).
 - Only mult, iamp and cmfb are drawn. The other nine blocks are simulated from their schematics with estimated wire loads, and the extraction holds capacitance only, with no wire resistance. Antenna and density rules are not run.
 - The stretch output impedance of 300 kohm is missed, 212 kohm at ss_cold, where it was 226 kohm before the servo's 2 Mohm sense legs joined the outputs. Before the servo, `make zout-split` put 1.78 of the 2.95 uS at 1 MHz in the envelope filter legs, whose outputs the DDA input gates hold at AC ground, and 1.09 uS in the current amplifiers at their peak. Three attempts reached at best 276 kohm in an undrawn copy (Design failures).
-- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (FAULTFIG). It is one fault, not a search over slips.
+- The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (27.0% in the CI run of commit 561ed7e). It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
-- The model holds the DC servo's loop, legs and noise but not the DC load current. Its output impedance reads 23.5% below smallsig's at ff_hot, past the 20% of its own row (signoff/pending). The sweeps were made on commit SWEEPCOMMIT. The sigma run was made on commit 4582c41, before the DDA's degeneration and capacitors changed, and was not run again.
+- The model holds the DC servo's loop, legs and noise but not the DC load current. Its output impedance reads 23.5% below smallsig's at ff_hot, past the 20% of its own row (signoff/pending). The sweeps were made on b058593. The sigma run was made on commit 4582c41, before the DDA's degeneration and capacitors changed, and was not run again.
 - The crossings ran once outside CI, with the drawn core extracted, on commit 2b153e0, whose guard had a lower current limit than the released one. The guard block bench was run again at every corner on the released guard. The recovery bench runs at tt and ss_cold only, and the refcm bench only at 1 MHz into 1 kohm.
 - The model's mismatch samples run the block decks on the schematics of every block, the drawn core included.
 - The model is compared with the transistors only on the delay at 2 MHz. Its figures at other frequencies and loads are compared with the transistors only where a CI row gives a figure (flatness and delay at 5 MHz into 1 kohm, output impedance and noise at 1 MHz).
