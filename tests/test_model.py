@@ -471,7 +471,7 @@ def test_model_figures_in_the_rows_units():
 
 
 def test_smallsig_lines_read_and_missing_fails():
-    text = (CASES / "smallsig.log").read_text()
+    text = (CASES / "smallsig_figures.txt").read_text()
     figures = extract.require(extract.parse_figures(text), bench.SMALLSIG, "smallsig.log")
     assert figures["noise_pa"] == pytest.approx(100.15)
     assert figures["zout_kohm"] == pytest.approx(231.03)
