@@ -39,7 +39,7 @@ xrpa1a spa1 rpa1 vss sky130_fd_pr__res_high_po w=0.69 l=106.03 $ 100 kohm, less 
 xrpa1b rpa1 tpa vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpa2a spa2 rpa2 vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpa2b rpa2 tpa vss sky130_fd_pr__res_high_po w=0.69 l=106.03
-xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=313.3 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ 4 uA tail, set by the CMFB, L 4 so the ratio to cms holds at every corner. 2% narrower than the cms diode, which centres the outputs' common mode on vcm over the corners, where equal widths left it 5 to 12 mV above
+xtpa tpa cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=313.3 l=4 ad=90.86 as=90.86 pd=627.18 ps=627.18 $ 4 uA tail, set by the CMFB, L 4 so the ratio to cms holds at every corner. 2% narrower than the cms diode, which centres the outputs' common mode on vcm over the corners, where equal widths left it 5 to 12 mV above
 
 * b: NMOS half
 xnb1 outn bp snb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.6 ps=200.6 $ as pair a
@@ -56,7 +56,7 @@ xrpb1a spb1 rpb1 vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpb1b rpb1 tpb vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpb2a spb2 rpb2 vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpb2b rpb2 tpb vss sky130_fd_pr__res_high_po w=0.69 l=106.03
-xtpb tpb cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=313.3 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ as pair a
+xtpb tpb cmc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=313.3 l=4 ad=90.86 as=90.86 pd=627.18 ps=627.18 $ as pair a
 
 * c: subtracted, so its positive input drives outp
 * Its tails take their gates from bias_c and control_c, tied to ib and cmc where pair c
@@ -77,7 +77,7 @@ xrpc1a spc1 rpc1 vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpc1b rpc1 tpc vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpc2a spc2 rpc2 vss sky130_fd_pr__res_high_po w=0.69 l=106.03
 xrpc2b rpc2 tpc vss sky130_fd_pr__res_high_po w=0.69 l=106.03
-xtpc tpc control_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=313.3 l=4 ad=92.8 as=92.8 pd=640.6 ps=640.6 $ as pair a
+xtpc tpc control_c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=313.3 l=4 ad=90.86 as=90.86 pd=627.18 ps=627.18 $ as pair a
 
 * PMOS cascodes raise the output resistance of the PMOS halves
 xcsp outp vgc qp vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 6 uA, L 4 keeps impact ionization out of the output resistance at ss_cold
