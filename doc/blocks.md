@@ -19,7 +19,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, built from `sky1
 | rsense | outp ioutp ioutn outn vss | 500 ohm each side, 0.25 V peak at 500 uA |
 | chop | inp inn outp outn ph1 ph1b ph2 ph2b gap gapb vdd vss | straight in ph1, crossed in ph2, outputs shorted in the gap |
 | clkbuf | c1 c2 ph1 ph1b ph2 ph2b gap gapb vdd vss | pin to switch gate within 0.4 ns at ss_cold |
-| lpf | inp inn outp outn vss, parameter leg | 333 kohm legs for the four sense filters and 62.5 kohm for the control filter, a 2.7 pF differential plate that loads no common mode, pole at 55.3 kHz at tt with the DDA input gates as its load in the lpf block bench |
+| lpf | inp inn outp outn vss, parameter leg | 1 Mohm legs for the four sense filters and 62.5 kohm for the control filter, no capacitor of its own, pole at 51.1 kHz at tt with the DDA input gates as its load in the lpf block bench (`make crossings` on commit 561ed7e) |
 | dda | ap an bp bn cp cn outp outn vcm hold holdb cms cmc ib bias_c control_c vdd vss | integrator, unity-gain frequency near 18.9 kHz at tt, DC gain at least 54 dB, output common mode at vcm, input pairs on 4 uA tails with 125 and 100 kohm of degeneration a side for low noise, CM loop with a 4 pF zero capacitor across each sense pair and at least 74 deg of margin in the stability bench. bias_c and control_c feed pair c's tails, tied to ib and cmc in dda_i and to vss and vdd in dda_q, where pair c is off |
 | mult | xp xn yp yn iop ion ib vdd vss and the FVF loop-break pairs | differential sink current 100 uA peak (50 uA a port) at x = 0.32 V and y = 0.5 V peak |
 | iamp | iin out ctl ib vdd vss | output current 10 times the input current, at most 1 pF on the output |
