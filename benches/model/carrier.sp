@@ -7,7 +7,8 @@ Carrier path for the model
 * loop itself. Small-signal runs at the carrier give the multiplier gain and pole, the
 * current gain and pole, the capacitance on the load side of the sense resistors and
 * the reference pins' lag. With the drive held at its peak they give the output
-* impedance of each side and the output noise. Figures are in SI units, named as the
+* impedance of each side and the output noise, with x_i's common mode from the
+* amplitude integrator as in the driver. Figures are in SI units, named as the
 * model's parameters.
 
 .param xinphase=0.317 reference_resistance=200 load=1k
@@ -16,7 +17,6 @@ Carrier path for the model
 vsupply vdd 0 {vdd}
 ibias 0 ibias 10u
 xbias ibias vcm ib_dda_i ib_dda_q ib_mult_s ib_mult_c ib_iamp_p ib_iamp_n ib_cmfb ib_tbuf ib_guard vdd 0 bias
-rdda_i ib_dda_i 0 100k
 rdda_q ib_dda_q 0 100k
 rtbuf ib_tbuf 0 100k
 
@@ -35,6 +35,23 @@ vxip xi_p 0 {vdd/2+xinphase/2}
 vxin xi_n 0 {vdd/2-xinphase/2}
 vxqp xq_p 0 {vdd/2}
 vxqn xq_n 0 {vdd/2}
+
+* amplitude integrator, for x's common mode at the held peak
+* Its CM sense pairs, unbalanced 3:1, run out of range near 0.3 V of differential
+* output, and the common mode then rises above vcm, 39 mV at ff_hot. That lowers the
+* multipliers' quiescent and the current amplifiers' bias, and so their output
+* conductance. Its inputs sit at vcm, and a DC loop through a 1e12 s low-pass sets
+* its differential output to the level of vxt.
+vsine_cm sine_cm 0 {vdd/2}
+vxt xt 0 0
+bdx dx_d 0 v=v(dx_p)-v(dx_n)
+rdx dx_d dx_low 1e12
+cdx dx_low 0 1
+bdc_p dc_p 0 v=v(sine_cm)-0.5*(v(dx_low)-v(xt))
+bdc_n dc_n 0 v=v(sine_cm)+0.5*(v(dx_low)-v(xt))
+xdda_i sine_cm sine_cm sine_cm sine_cm dc_p dc_n dx_n dx_p sine_cm 0 vdd cms_d cms_d ib_dda_i ib_dda_i cms_d vdd 0 dda
+cdx_p dx_p 0 0.1p
+cdx_n dx_n 0 0.1p
 
 * demodulators in phase 1
 vph1 ph1 0 {vdd}
@@ -144,15 +161,26 @@ let supply = $supply_text
 let current_gain = $current_gain_text
 let multiplier_gain = $multiplier_gain_text
 let x_peak = 500e-6 / (current_gain / 2 * multiplier_gain * 0.5)
-let xp_high = supply / 2 + x_peak / 2
-let xp_low = supply / 2 - x_peak / 2
 let sine_high = supply / 2 + 0.25
 let sine_low = supply / 2 - 0.25
-alter vxip dc = $&xp_high
-alter vxin dc = $&xp_low
 alter vsinp dc = $&sine_high
 alter vsinn dc = $&sine_low
 set x_peak_text = "$&x_peak"
+* x's common mode from the integrator at this x
+alter vxt dc = $&x_peak
+op
+let supply = $supply_text
+let x_peak = $x_peak_text
+let x_common = (v(dx_p) + v(dx_n)) / 2
+let x_error = abs(v(dx_p) - v(dx_n) - x_peak)
+if x_error > 0.01 or abs(x_common - supply / 2) > 0.5
+  echo "carrier: ERROR the integrator holds no x near $&x_peak V"
+  quit 1
+end
+let xp_high = x_common + x_peak / 2
+let xp_low = x_common - x_peak / 2
+alter vxip dc = $&xp_high
+alter vxin dc = $&xp_low
 op
 * Mismatch moves the current by a few percent, so x is scaled once to 500 uA.
 let held_current = abs(i(vload)) * 1e6
@@ -162,8 +190,16 @@ if held_current < 250 or held_current > 1000
 end
 let supply = $supply_text
 let x_peak = $x_peak_text * 500 / held_current
-let xp_high = supply / 2 + x_peak / 2
-let xp_low = supply / 2 - x_peak / 2
+set x_peak_text = "$&x_peak"
+alter vxt dc = $&x_peak
+op
+let supply = $supply_text
+let x_peak = $x_peak_text
+let x_common = (v(dx_p) + v(dx_n)) / 2
+let xp_high = x_common + x_peak / 2
+let xp_low = x_common - x_peak / 2
+let x_rise = (x_common - supply / 2) * 1e3
+echo "x_common_mode_rise_mv = $&x_rise"
 alter vxip dc = $&xp_high
 alter vxin dc = $&xp_low
 op

@@ -64,3 +64,4 @@ Each note gives the failure, its cause and the fix.
 | dda | With the CM capacitors at eight times their first value, the DDA bench's common mode settled in 7.9 us at ss_cold, and the drive bench's dda_cm_us of 9.76 us at ss_cold left 0.24 us before the 10 us that its start-up check allows. | The CM loop kept the crossover of the first design while the margin had risen to 82 to 93 deg, so it was slower than it needed to be. | Half that capacitance, 11.5 pF a side, with the differential capacitors 9% larger to keep the unity-gain frequency at 19.0 kHz. The CM loop keeps at least 75 deg in the stability bench, the DDA bench settles in 1.4 to 4.8 us, and dda_cm_us is 8.1 us at ss_cold. |
 | drive at ff_hot_passive_high | In attempt 4 of noise_1m, in `make crossings` on commit 622fe42, the drive bench at ff_hot_passive_high gave no figures, because the envelope had not settled when the control dips at 60 us. It was 2.4% below its final value at 56 to 60 us. | The slow resistors and capacitors put the filter pole at 42.1 kHz and the DDA's unity-gain frequency at 14.3 kHz, so the amplitude loop is slowest there. The design before the noise changes was 1.6% below its final value at the same time and read a settling time of 52 us only because the bench measures against the mean of the last five periods before the dip. A plate 20% smaller left it 2.5% below. | Open. The short legs and the plate were removed, and `make crossings` on commit 561ed7e still gives no figures there, with the envelope 1.5% below its final value at 56 to 60 us, where the first design was 1.6% below it. The bench's start-up window ends at 60 us, so it cannot read a settling time between 60 and 100 us at any corner. |
 | model | The model's noise near a 1 MHz carrier reads 479, 404 and 572 pA/rtHz at tt, ss_cold and ff_hot, 3.7 to 6.2 times smallsig's 100, 111 and 92 pA/rtHz. | The model now holds both envelope loops' noise at 1 kHz from the carrier, 349 and 313 pA/rtHz at tt, from their filter legs and DDAs, while smallsig still reads the carrier path alone with the loops held. | Open until smallsig reports the root-sum-square of the three terms. The model's carrier term alone, 99, 107 and 94 pA/rtHz, is 1.2%, 3.4% and 2.1% from today's smallsig figures. |
+| model | The model's output impedance read 179.6 kohm against smallsig's 234.6 kohm at ff_hot, 23.5% low, in the CI run of commit 561ed7e. | The carrier deck held x's common mode at mid-rail, while dda_i holds it higher at the peak's x, because its CM sense pairs, unbalanced 3:1, run out of range near 0.3 V of differential output. The squarers' quiescent follows x's common mode against the references', so at ff_hot each current amplifier carried 1.38 mA in its sink in the deck against 1.08 mA in smallsig, with nearly twice the output conductance. | The carrier deck takes x's common mode from a copy of dda_i held at the peak's x. That copy reads 8.6, -4.1 and 38.7 mV above mid-rail at tt, ss_cold and ff_hot, and the model bench reads the output impedance within 4.2, 1.5 and 5.3% of smallsig. |
