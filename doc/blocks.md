@@ -36,10 +36,10 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, built from `sky1
 | node | level |
 |---|---|
 | y of each mult | sine or cosine reference, 0.5 V peak differential around vdd/2, through 200 ohm |
-| x of the sine mult | DC from dda_i, about 0.32 V differential at tt, around the sine references' common mode |
+| x of the sine mult | DC from dda_i, about 0.32 V differential at tt, around the sine references' common mode. The DDA's CM sense pairs run out of range near 0.3 V of differential output, so at the peak's x the common mode sits 8.6, -4.1 and 38.7 mV above vcm at tt, ss_cold and ff_hot (carrier deck of the model, commit c7c7672), which lowers the squarers' quiescent and the current amplifiers' bias there |
 | x of the cosine mult | DC from dda_q, near zero, around the cosine references' common mode |
 | iamp input | the summed sink currents of both mults, about 105 uA quiescent with 50 uA peak signal |
 | outp, outn | vdd/2 plus or minus 0.5 V at 1 kohm |
 | filter levels | 0.16 V differential from each in-phase filter, 0.32 V control |
 
-The loop factor from the sine mult's x to the sum of the two in-phase levels is (4/pi) Rs times the tap attenuation times the transconductance from x to the peak load current. The model bench measures it near 0.90 at tt, 1.49 at ss_cold and 0.52 at ff_hot, because the squarers' gain follows the carrier mobility. The amplitude loop's crossover is about the DDA's unity-gain frequency times that factor. The unity-gain frequency of 18.9 kHz at tt, 15.8 kHz at ss_cold and 22.5 kHz at ff_hot follows the res_high_po degeneration and takes back part of the mobility's spread, so the crossover is 16.2, 21.7 and 11.6 kHz in the model runs of 23 December 2026 on commit e7abbaf (`make parameters`). The filter pole of 51.5 kHz at ss_cold keeps that corner at 0.42 of its pole.
+The loop factor from the sine mult's x to the sum of the two in-phase levels is (4/pi) Rs times the tap attenuation times the transconductance from x to the peak load current. The model bench measures it near 0.90 at tt, 1.49 at ss_cold and 0.52 at ff_hot, because the squarers' gain follows the carrier mobility. The amplitude loop's crossover is about the DDA's unity-gain frequency times that factor. The unity-gain frequency of 18.8 kHz at tt, 15.9 kHz at ss_cold and 22.3 kHz at ff_hot follows the res_high_po degeneration and takes back part of the mobility's spread, so the crossover is 16.2, 21.7 and 11.5 kHz in the model runs of 24 December 2026 on commit c7c7672 (`make parameters`). The filter pole of 48.9 kHz at ss_cold keeps that corner at 0.44 of its pole.
