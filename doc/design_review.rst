@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - Medium
      - The model holds neither the servo nor the loops' noise, and the sweeps and sigma run were made on circuits before the servo.
      - The model gains the servo (its two sections, integrator and correction, as a loop and as a shunt across the outputs), its sense legs, the envelope loops' noise on the carrier and the control filter's own legs. Its bench runs smallsig on the same netlist. doc/sweep_frequency.md, doc/sweep_load.md and doc/sigma.md are remade and name the commit they were made from.
-     - model_phase and two rows of the project's own, model_noise and model_zout, at most 20% from smallsig. Met in the CI run of commit 561ed7e: model_phase 0.019 to 0.026 deg, the model's noise within 1.2 to 1.5% of noise_1m, and its output impedance within 7.7% at tt and 0.5% at ss_cold but 23.5% at ff_hot, which stands in signoff/pending.
+     - model_phase and two rows of the project's own, model_noise and model_zout, at most 20% from smallsig. Met. In the CI run of commit 561ed7e model_phase read 0.019 to 0.026 deg and the model's noise 1.2 to 1.5% from noise_1m, but its output impedance read 23.5% low at ff_hot, because the carrier deck held x's common mode at mid-rail where dda_i holds it 39 mV higher at the peak. With x's common mode from the integrator, `make parameters` on commit c7c7672 reads the output impedance within 4.2, 1.5 and 5.3% and the noise within 1.2, 1.5 and 1.5% at tt, ss_cold and ff_hot. The sweeps were remade on commit c7c7672 and the sigma run on commit e8a652d, both on the present circuits.
    * - R33
      - Low
      - The driver's closed-loop output impedance, 1.0 to 1.5 Mohm at 1 MHz and 1.1 Mohm at 4 MHz at tt, is not printed beside the static 212 kohm.

@@ -101,11 +101,11 @@ You must provide both clock pairs non-overlapping, with a 2 ns gap centred on ea
 
 The peak load current is about pi Vctl / (4 Rs), where Rs is one sense resistor, so you set Vctl = 4 Rs I / pi. The model bench of the CI run of commit 561ed7e gives Rs as 500.4 ohm (tt), 553.5 ohm (ss_cold) and 446.4 ohm (ff_hot), and the control that the model sets for 500 uA is 0.3186 V, 0.3524 V and 0.2842 V at those corners (Model frequency sweep). The sense resistors are untrimmed res_high_po, and the plan puts their spread at up to 18% over process and temperature (Mysdra architecture, section Operating point). A fixed control voltage therefore gives a fixed current only at one corner. Every bench sets its control for 500 uA from a replica rsense that it measures in its own operating point, and you should do the same, or trim the control at test.
 
-If you fix the control at 0.32167 V, the value that gives 500 uA with the model's nominal tt parameters, the model gives 452.4 uA at ss_cold and 560.2 uA at ff_hot, 9.5% low and 12.0% high, while mismatch adds at most 0.91% (3 sigma) within a corner (Model sigma run, section Untrimmed amplitude at 1 MHz).
+If you fix the control at 0.32125 V, the value that gives 500 uA with the model's nominal tt parameters, the model gives 452.2 uA at ss_cold and 560.3 uA at ff_hot, 9.6% low and 12.1% high, while mismatch adds at most 1.23% (3 sigma) within a corner (Model sigma run, section Untrimmed amplitude at 1 MHz).
 
 ## Electrical characteristics
 
-Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of commit 4353326 come from the one whole `signoff run signoff/mysdra.toml` that `.ci/run` made on a clean clone of that commit on 23 December 2026 (Mysdra README, section Results), which ended SIGNOFF FAIL only because two mismatch samples gave no value, in which mult, iamp and cmfb were simulated from their extracted layout and the other nine blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model bench of that CI run come from the bench `model` at each corner, which ran the model's block decks on the same netlists and the phase deck beside them. `make parameters` repeats it outside CI. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma` on the circuits before the DC servo, which the model does not hold. The sigma run's 16 mismatch samples a corner use the schematics of every block.
+Every figure holds at 500 uA peak into 1 kohm with the control set as above. Figures whose run is the CI run of commit 561ed7e come from the one whole `signoff run signoff/mysdra.toml` that `.ci/run` made on a clean clone of that commit on 24 December 2026 (Mysdra README, section Results), in which mult, iamp and cmfb were simulated from their extracted layout and the other nine blocks from their schematics. Rows with mismatch give the range over 8 fixed-seed samples. Figures whose run is the model bench of that CI run come from the bench `model` at each corner, which ran the model's block decks on the same netlists and the phase and small-signal decks beside them. `make parameters` repeats it outside CI, and figures from its run on commit c7c7672 name that run. The model sweeps and the sigma run are generated tables (Model frequency sweep, Model load sweep and Model sigma run), made by `make sweep-frequency`, `make sweep-load` and `make sigma` on the present circuits, and each names its commit. The sigma run's 16 mismatch samples a corner use the schematics of every block.
 
 | parameter | condition | limit | typ (tt) | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|---|
@@ -140,8 +140,8 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | output current noise, amplitude loop | 1 kHz at the held peak, times pi/4, mixed onto the carrier |  | 236.1 pA/rtHz | 196.1 pA/rtHz | 285.8 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | output current noise, quadrature loop | input-referred 1 kHz noise over the sensed level, halved |  | 222.0 pA/rtHz | 183.1 pA/rtHz | 268.5 pA/rtHz | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | DC servo's share of the carrier-path noise | power at the held peak |  | 0.60 % | 0.44 % | 0.77 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
-| model against transistors, noise | noise_1m's three terms (model_noise, own row) | at most 20% | 1.2 % | 1.5 % | 1.4 % | model against schematic with mult, iamp and cmfb extracted | model bench of CI run of commit 561ed7e |
-| model against transistors, output impedance | 1 MHz (model_zout, own row) | at most 20% | 7.7 % | 0.5 % | 23.5 %, missed | model against schematic with mult, iamp and cmfb extracted | model bench of CI run of commit 561ed7e |
+| model against transistors, noise | noise_1m's three terms (model_noise, own row) | at most 20% | 1.2 % | 1.5 % | 1.5 % | model against schematic with mult, iamp and cmfb extracted | model bench, `make parameters` on commit c7c7672 |
+| model against transistors, output impedance | 1 MHz (model_zout, own row) | at most 20% | 4.2 % | 1.5 % | 5.3 % | model against schematic with mult, iamp and cmfb extracted | model bench, `make parameters` on commit c7c7672 |
 | DC load current | test-mode bench, last 5 periods of the last state, 8 samples | under 5 uA (plan) | -1.28 to 1.07 uA | -1.26 to 1.07 uA | -1.33 to 1.07 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | DC load current after power-up | largest mean over one period, from the start of the supply ramp |  | -8.5 uA | -11.4 uA | -5.6 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | DC load current after power-up | time from the start of the supply ramp after which it stays within 5 uA |  | 21 us | 23 us | 16 us | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
@@ -163,26 +163,26 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | coupled damping | both loops closed, 5 MHz carrier rotation |  | 0.85 | 0.68 | 0.97 | model | model bench of the CI run of commit 561ed7e |
 | overshoot, model | control step, share of the step |  | 0.28% | 3.9% | 0% | model | model bench of the CI run of commit 561ed7e |
 | settling, model | control step, to 1% |  | 26.0 us | 30.9 us | 49.0 us | model | model bench of the CI run of commit 561ed7e |
-| amplitude flatness, model | 47 frequencies from 100 kHz to 5 MHz | at most 1% | 0.091% | 0.116% | 0.071% | model | Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
-| peak load current, model | 1 MHz, control set for 500 uA as the benches set it | 475 to 525 uA | 495.13 uA | 495.90 uA | 494.35 uA | model | Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
-| phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.597 deg | 0.604 deg | 0.602 deg | model | Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
-| uncompensated delay, model | 1 MHz, quadrature loop held, no mismatch | | 1.387 deg | 1.210 deg | 1.744 deg | model | Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
-| differential output impedance, model | 1 MHz | at least 100 kohm | 208 kohm | 213 kohm | 180 kohm | model | Model frequency sweep, 24 December 2026 |
-| output current noise, model | near a 1 MHz carrier, three terms | at most 300 pA/rtHz | 334.7 pA/rtHz | 284.7 pA/rtHz | 397.2 pA/rtHz | model | Model frequency sweep, 24 December 2026 |
-| output current noise, model | near a 100 kHz carrier, three terms |  | 371.2 pA/rtHz | 339.3 pA/rtHz | 422.4 pA/rtHz | model | Model frequency sweep, 24 December 2026 |
-| amplitude spread over load, model | 100 ohm to 1 kohm, at 1 MHz and at 5 MHz | | 0.000% | at most 0.001% | 0.000% | model | Model load sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
-| delay over load, model | 100 ohm to 1 kohm, 1 MHz | | 0.089 to 0.119 deg | 0.087 to 0.121 deg | 0.093 to 0.120 deg | model | Model load sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
-| delay over load, model | 100 ohm to 1 kohm, 5 MHz | | 0.444 to 0.597 deg | 0.435 to 0.604 deg | 0.465 to 0.602 deg | model | Model load sweep of 23 December 2026 on commit 4582c41, before the DDA changed |
-| delay at 2 MHz, model, mean -+ 3 sigma | 16 samples a corner | at most 3 deg | -0.117 to 0.596 deg | -0.080 to 0.567 deg | -0.157 to 0.636 deg | model, schematic block decks | Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed |
-| uncompensated delay, model, mean -+ 3 sigma | 1 MHz, quadrature loop held, 16 samples a corner | | -0.450 to 3.048 deg | -1.207 to 3.644 deg | 0.335 to 2.830 deg | model, schematic block decks | Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed |
-| untrimmed current, model | 1 MHz, control fixed at 0.32167 V, mean of 16 samples | | 500.0 uA | 452.4 uA | 560.2 uA | model, schematic block decks | Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed |
-| untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 0.83% | 0.77% | 0.91% | model, schematic block decks | Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed |
+| amplitude flatness, model | 47 frequencies from 100 kHz to 5 MHz | at most 1% | 0.165% | 0.217% | 0.120% | model | Model frequency sweep on commit c7c7672 |
+| peak load current, model | 1 MHz, control set for 500 uA as the benches set it | 475 to 525 uA | 495.79 uA | 496.37 uA | 495.16 uA | model | Model frequency sweep on commit c7c7672 |
+| phase delay at 5 MHz, model | no mismatch | at most 2 deg | 0.590 deg | 0.595 deg | 0.597 deg | model | Model frequency sweep on commit c7c7672 |
+| uncompensated delay, model | 1 MHz, quadrature loop held, no mismatch | | 1.359 deg | 1.192 deg | 1.699 deg | model | Model frequency sweep on commit c7c7672 |
+| differential output impedance, model | 1 MHz | at least 100 kohm | 216 kohm | 209 kohm | 222 kohm | model | Model frequency sweep on commit c7c7672 |
+| output current noise, model | near a 1 MHz carrier, three terms | at most 300 pA/rtHz | 334.6 pA/rtHz | 284.8 pA/rtHz | 396.8 pA/rtHz | model | Model frequency sweep on commit c7c7672 |
+| output current noise, model | near a 100 kHz carrier, three terms |  | 370.5 pA/rtHz | 339.6 pA/rtHz | 420.4 pA/rtHz | model | Model frequency sweep on commit c7c7672 |
+| amplitude spread over load, model | 100 ohm to 1 kohm, at 1 MHz and at 5 MHz | | at most 0.001% | at most 0.001% | at most 0.001% | model | Model load sweep on commit c7c7672 |
+| delay over load, model | 100 ohm to 1 kohm, 1 MHz | | 0.090 to 0.118 deg | 0.089 to 0.119 deg | 0.094 to 0.119 deg | model | Model load sweep on commit c7c7672 |
+| delay over load, model | 100 ohm to 1 kohm, 5 MHz | | 0.451 to 0.590 deg | 0.446 to 0.595 deg | 0.470 to 0.597 deg | model | Model load sweep on commit c7c7672 |
+| delay at 2 MHz, model, mean -+ 3 sigma | 16 samples a corner | at most 3 deg | -0.131 to 0.535 deg | -0.124 to 0.537 deg | -0.136 to 0.538 deg | model, schematic block decks | Model sigma run on commit e8a652d |
+| uncompensated delay, model, mean -+ 3 sigma | 1 MHz, quadrature loop held, 16 samples a corner | | -1.204 to 3.905 deg | -2.356 to 4.745 deg | -0.144 to 3.534 deg | model, schematic block decks | Model sigma run on commit e8a652d |
+| untrimmed current, model | 1 MHz, control fixed at 0.32125 V, mean of 16 samples | | 500.2 uA | 452.4 uA | 560.5 uA | model, schematic block decks | Model sigma run on commit e8a652d |
+| untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 1.16% | 1.11% | 1.23% | model, schematic block decks | Model sigma run on commit e8a652d |
 
 The DC servo holds the DC load current within 0.71 uA of zero over the 8 samples at every corner, against the 5 uA that the electrodes allow. Without it, mismatch between the two sides of the current amplifiers and multipliers left up to 20.6 uA at ss_cold. After power-up the DC peaks while the supply ramp ends and the driver starts, and it is within 5 uA by 12 us at the latest. smallsig holds the servo's correction at its running level at its held points, with its hold node tied to its diode, so the servo's devices and its 2 Mohm sense legs are in noise_1m and zout_1m. The servo gives 0.44 to 0.77% of the carrier term's noise power.
 
 At 100 kHz the distortion is mostly third harmonic, which the 2f ripple of the envelope loops makes on x, and it is -41.0 dBc at worst (ss_cold). Only 1 MHz has a THD limit.
 
-The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and of at most 0.46 of the filter pole at ss_cold with a damping of at least 0.65 there, and for a quadrature crossover of at least 8 kHz at every corner with a coupled margin of at least 60 deg (Mysdra architecture, section Budgets). The model puts both loops at 11.6 kHz at ff_hot and at 21.7 kHz at ss_cold, which is 0.42 of the 51.5 kHz filter pole there, with a coupled damping of 0.71 and a coupled margin of 61.8 deg, so every target is met. The margin at ss_cold is thin because the loop factor follows the squarers' mobility and spreads 2.8 to 1 from ss_cold to ff_hot, while the DDA's res_high_po degeneration takes back only 1.4 to 1 of it. The filter has no capacitor of its own, so the DDA input gates set its pole.
+The plan asks for an amplitude crossover of at least 11 kHz at ff_hot and of at most 0.46 of the filter pole at ss_cold with a damping of at least 0.65 there, and for a quadrature crossover of at least 8 kHz at every corner with a coupled margin of at least 60 deg (Mysdra architecture, section Budgets). The model bench of the CI run of commit 561ed7e puts both loops at 11.5 kHz at ff_hot and at 21.7 kHz at ss_cold, which is 0.44 of the 48.9 kHz filter pole there, with a coupled damping of 0.68 and a coupled margin of 60.8 deg, so every target is met. The margin at ss_cold is thin because the loop factor follows the squarers' mobility and spreads 2.8 to 1 from ss_cold to ff_hot, while the DDA's res_high_po degeneration takes back only 1.4 to 1 of it. The filter has no capacitor of its own, so the DDA input gates set its pole.
 
 At 2 MHz the model's delay is the sum of the terms below, at tt in the model bench of the CI run of commit 561ed7e. The quadrature edge sets almost all of it, and the lag of the sine pins behind their sources is subtracted because the delay is taken against the pins.
 
@@ -195,24 +195,24 @@ At 2 MHz the model's delay is the sum of the terms below, at tt in the model ben
 | sine pins behind their sources | -0.077 deg |
 | total, model | 0.236 deg |
 
-The model holds the transistors' delay within 0.03 deg at 2 MHz and within 0.10 deg at 5 MHz. Its 3-sigma delay at 2 MHz stays inside the 3 deg limit at every corner, as the 8 transistor samples do. Its sampled uncompensated delay at tt spreads from 0.15 to 2.16 deg, close to the 0.19 to 2.29 deg of the transistor samples, but for the spread that a tester will read you should use the transistor range. It gives 1.7 to 1.9 times the transistors' output impedance and 0.69 to 0.83 times their noise at 1 MHz. At 100 kHz it understates the 2f ripple's pull on the fundamental. Its flatness is at most 0.12%, while the transistors' is up to 0.28% (ss_cold), mostly because their 100 kHz amplitude lies 0.19% below their 1 MHz amplitude there, so for flatness you should use the transistor rows too. The model's output impedance holds only the current amplifiers' outputs and the sense resistors, so for output impedance and noise you should use the transistor rows.
+In the model bench of `make parameters` on commit c7c7672 the model holds the transistors' delay at 2 MHz within 0.026 deg, their output impedance at 1 MHz within 5.3% and their noise near a 1 MHz carrier within 1.5%, at every corner. Its 3-sigma delay at 2 MHz stays inside the 3 deg limit at every corner, as the 8 transistor samples do. Its sampled uncompensated delay at tt spreads from -0.39 to 2.95 deg over 16 samples (Model sigma run), close to the -0.94 to 2.36 deg of the 8 transistor samples in the CI run of commit 561ed7e, but for the spread that a tester will read you should use the transistor range. At 100 kHz it understates the 2f ripple's pull on the fundamental. Its flatness is at most 0.22%, while the transistors' is up to 0.32% (ss_cold), so for flatness you should use the transistor rows. The model's output impedance takes the current amplifiers' outputs from the carrier deck with x's common mode from the amplitude integrator, and adds the filter legs, the servo's legs and the servo loop.
 
 
 ## Typical curves
 
-The curves are the model's, from the model sweeps of 23 December 2026, with the control set for 500 uA into 1 kohm at each corner.
+The curves are the model's, from the model sweeps on commit c7c7672 and the sigma run on commit e8a652d, with the control set for 500 uA into 1 kohm at each corner.
 
 ![Model amplitude and delay against frequency](figures/sweep_frequency.png)
 
-Against frequency the amplitude spreads by at most 0.12% and falls only below about 500 kHz, where the 2f ripple of the loops moves the fundamental. The absolute level in this plot predates the offset fix described above and reads about 0.9% high. The delay grows almost in proportion to frequency, because the quadrature edge term 360 f t sets most of it, and is nearly the same at the three corners (Model frequency sweep of 23 December 2026 on commit 4582c41, before the DDA changed).
+Against frequency the amplitude spreads by at most 0.22% and falls only below about 500 kHz, where the 2f ripple of the loops moves the fundamental. The delay grows almost in proportion to frequency, because the quadrature edge term 360 f t sets most of it, and is nearly the same at the three corners (Model frequency sweep on commit c7c7672).
 
 ![Model amplitude and delay against load](figures/sweep_load.png)
 
-Against load the amplitude does not move (its level again reads about 0.9% high), because the loops sense the current itself, and the delay grows linearly with the load, because the pin capacitance beyond the sense point adds a lag of atan(w C_pin R_L / 2) (Model load sweep of 23 December 2026 on commit 4582c41, before the DDA changed).
+Against load the amplitude does not move, because the loops sense the current itself, and the delay grows linearly with the load, because the pin capacitance beyond the sense point adds a lag of atan(w C_pin R_L / 2) (Model load sweep on commit c7c7672).
 
 ![Model delays and untrimmed current over mismatch samples](figures/sigma.png)
 
-Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between -0.005 and 0.46 deg, the uncompensated delay spreads over at most 2.8 deg in a corner, and a control fixed at the tt value gives three separate clusters, one a corner, each about 1% wide (Model sigma run of 23 December 2026 on commit 4582c41, before the DDA changed).
+Over 16 mismatch samples a corner the closed-loop delay at 2 MHz stays between 0.004 and 0.38 deg, the uncompensated delay spreads over at most 4.7 deg in a corner, and a control fixed at the tt value gives three separate clusters, one a corner, each about 1.2% wide (Model sigma run on commit e8a652d).
 
 ## Layout
 
@@ -246,7 +246,7 @@ The other eleven blocks (rsense, chop, clkbuf, lpf, dda, tmux, tbuf, bias, servo
 - The stretch output impedance of 300 kohm is missed, 212 kohm at ss_cold, where it was 226 kohm before the servo's 2 Mohm sense legs joined the outputs. Before the servo, `make zout-split` put 1.78 of the 2.95 uS at 1 MHz in the envelope filter legs, whose outputs the DDA input gates hold at AC ground, and 1.09 uS in the current amplifiers at their peak. Three attempts reached at best 276 kohm in an undrawn copy (Design failures).
 - The planted circuit fault that moves a figure of the model, every DDA degeneration resistor at half length, is caught by the overshoot row at ss_cold (27.0% in the CI run of commit 561ed7e). It is one fault, not a search over slips.
 - The model is held to the transistors on one figure, the delay at 2 MHz without mismatch (model_phase). Its sampled spreads come from block decks on the schematics, not from the driver's own samples.
-- The model holds the DC servo's loop, legs and noise but not the DC load current. Its output impedance reads 23.5% below smallsig's at ff_hot, past the 20% of its own row (signoff/pending). The sweeps were made on b058593. The sigma run was made on commit 4582c41, before the DDA's degeneration and capacitors changed, and was not run again.
+- The model holds the DC servo's loop, legs and noise but not the DC load current. The sweeps were made on commit c7c7672 and the sigma run on commit e8a652d, which hold the same circuits.
 - The crossings ran once outside CI, with the drawn core extracted, on commit 2b153e0, whose guard had a lower current limit than the released one. The guard block bench was run again at every corner on the released guard. The recovery bench runs at tt and ss_cold only, and the refcm bench only at 1 MHz into 1 kohm.
 - The model's mismatch samples run the block decks on the schematics of every block, the drawn core included.
 - The model is compared with the transistors only on the delay at 2 MHz. Its figures at other frequencies and loads are compared with the transistors only where a CI row gives a figure (flatness and delay at 5 MHz into 1 kohm, output impedance and noise at 1 MHz).
