@@ -40,8 +40,8 @@ vxqn xq_n 0 {vdd/2}
 * Its CM sense pairs, unbalanced 3:1, run out of range near 0.3 V of differential
 * output, and the common mode then rises above vcm, 39 mV at ff_hot. That lowers the
 * multipliers' quiescent and the current amplifiers' bias, and so their output
-* conductance. Its inputs sit at vcm, and a DC loop through a 1e12 s low-pass sets
-* its differential output to the level of vxt.
+* conductance. Its inputs and its vcm port sit at mid-rail, the references' common
+* mode, and a DC loop through a 1e12 s low-pass sets its differential output to vxt.
 vsine_cm sine_cm 0 {vdd/2}
 vxt xt 0 0
 bdx dx_d 0 v=v(dx_p)-v(dx_n)
@@ -196,6 +196,11 @@ op
 let supply = $supply_text
 let x_peak = $x_peak_text
 let x_common = (v(dx_p) + v(dx_n)) / 2
+let x_error = abs(v(dx_p) - v(dx_n) - x_peak)
+if x_error > 0.01 or abs(x_common - supply / 2) > 0.5
+  echo "carrier: ERROR the integrator holds no x near $&x_peak V"
+  quit 1
+end
 let xp_high = x_common + x_peak / 2
 let xp_low = x_common - x_peak / 2
 let x_rise = (x_common - supply / 2) * 1e3
