@@ -472,14 +472,14 @@ def test_model_figures_in_the_rows_units():
 
 def test_smallsig_lines_read_and_missing_fails():
     text = (CASES / "smallsig_figures.txt").read_text()
-    figures = extract.require(extract.parse_figures(text), bench.SMALLSIG, "smallsig.log")
+    figures = extract.require(extract.parse_figures(text), bench.SMALLSIG, "smallsig_figures.txt")
     assert figures["noise_pa"] == pytest.approx(100.15)
     assert figures["zout_kohm"] == pytest.approx(231.03)
     broken = text.replace("noise_pa = 100.15", "noise_pa = nan")
     with pytest.raises(extract.RunError, match="noise_pa"):
-        extract.require(extract.parse_figures(broken), bench.SMALLSIG, "smallsig.log")
+        extract.require(extract.parse_figures(broken), bench.SMALLSIG, "smallsig_figures.txt")
     with pytest.raises(extract.RunError, match="zout_kohm"):
-        extract.require(extract.parse_figures(text.replace("zout_kohm", "zout")), bench.SMALLSIG, "smallsig.log")
+        extract.require(extract.parse_figures(text.replace("zout_kohm", "zout")), bench.SMALLSIG, "smallsig_figures.txt")
 
 
 def test_complete_marker_in_the_run_folder(tmp_path):
