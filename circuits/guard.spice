@@ -5,8 +5,10 @@
 xmn_ib ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up hold of dda_i
-* The timer starts only when the bias current arrives, so dda_i stays held until the
-* DDA common modes and the current path are up. One sixteenth of ib, 0.6 uA.
+* The timer starts only when the bias current arrives, so with a 5 us supply ramp dda_i
+* stays held until the DDA common modes and the current path are up. It does not watch
+* the supply, so a supply ramp of 50 us or slower releases dda_i before the current path
+* is up. One sixteenth of ib, 0.6 uA.
 xmn_timer_ref timer_ref ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long PMOS pair, the copy stays accurate up to 1 V below vdd
 xmp_timer_ref timer_ref timer_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

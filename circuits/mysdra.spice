@@ -40,7 +40,7 @@ xlpf_qp dqp_p dqp_n fqp_p fqp_n vss lpf
 xlpf_qn dqn_p dqn_n fqn_p fqn_n vss lpf
 xlpf_c vctlp vctln fc_p fc_n vss lpf leg=62.75
 
-* amplitude loop, x at the sine references' common mode, held from power-up until the current path is up
+* amplitude loop, x at the sine references' common mode, held about 13 us after the bias arrives
 xdda_i fip_p fip_n fin_p fin_n fc_p fc_n xi_n xi_p sine_cm hold_i holdb_i cms_i cms_i ib_dda_i ib_dda_i cms_i vdd vss dda
 
 * quadrature loop, held at zero in test mode, x at the cosine references' common mode

@@ -106,12 +106,12 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - The servo's hold capacitor went to vss, so hold started at 0 V, far from its balanced level one PMOS Vsg below vdd. The servo then pushed about 40 uA of DC into the load for 90 to 130 us after power-up, and no bench read the DC there.
      - The integrating capacitor sits between hold and the mirror diode, so it starts at 0 V with the correction pair balanced. The drive bench prints the DC load current from the start, its largest period mean (``drive.dc_peak_ua``) and the time after which it stays within 5 uA (``drive.dc_within_us``).
-     - ``drive.dc_within_us`` at every corner. Done, within 5 uA from 12 us at the latest (ss_cold) and 10 us at ss_cold_passive_low, after a largest period mean of -33.2 uA while the supply ramp ends (-40.9 uA at ss_cold_passive_low).
+     - ``drive.dc_within_us`` at every corner. Done, within 5 uA from 23 us at the latest (ss_cold) after a largest period mean of -11.4 uA in the CI run of commit 561ed7e, and from 23 us at the latest at the crossings in ``make crossings`` on commit 561ed7e.
    * - R20
      - High
      - An 8 uA correction pair moved the load current by about 34 uA at ss_cold and 4.5 V, against 17 uA of DC at one sigma of mismatch. Two of the 8 test-mode samples at ss_cold ran the pair into its end and kept 5.3 uA.
      - The correction tail is four times the reference, 16 uA, for about 60 uA of range at ss_cold and 4.5 V.
-     - ``testmode.dc_ua`` over 8 samples at every corner. Done, -0.66 to 0.71 uA over all 24 samples.
+     - ``testmode.dc_ua`` over 8 samples at every corner. Done, -1.33 to 1.07 uA over all 24 samples in the CI run of commit 561ed7e.
    * - R21
      - Medium
      - The two RC sections leave 220 to 330 mV of a 100 kHz carrier at the integrator's input, which clips its pair. The mirror diode carried the log of that current into the correction pair, and the block bench read a second harmonic of -39.6 dBc at 100 kHz, where thd_1m does not look.
@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - High
      - noise_1m leaves out the envelope loops' noise that the multipliers mix onto the carrier, about 470 pA/rtHz in all at tt against the 300 limit.
      - smallsig gives noise_1m as the root-sum-square of three printed terms: the carrier path at 1 MHz, the amplitude loop's 1 kHz noise at the held peak times pi/4, and the quadrature loop's input-referred 1 kHz noise over its sensed level per ampere, halved. The loops were then made quieter where they load no output. The DDA's input pairs carry eight times the current with an eighth of the degeneration, the control filter's legs are 62.5 kohm, the bias diodes are 256 um2, and dda_q's pair c is off. Sense filter legs of a third met the 300 limit at every corner but moved the test-mode estimate 0.5 deg from the measured delay and cut the closed-loop output impedance to a third, so they were not kept.
-     - noise_1m, and the model's noise row model_noise. Open: 339, 289 and 403 pA/rtHz at tt, ss_cold and ff_hot against 486, 414 and 577 before the quieter loops in the CI run of commit 561ed7e, in signoff/pending with its attempts (Design failures). About 300 pA/rtHz of it comes from the four sense filters' 1 Mohm legs, which also set most of the output admittance.   * - R27
+     - noise_1m, and the model's noise row model_noise. Open: 339, 289 and 403 pA/rtHz at tt, ss_cold and ff_hot against 486, 414 and 577 before the quieter loops in the CI run of commit 561ed7e, in signoff/pending with its attempts (Design failures). About 300 pA/rtHz of it comes from the four sense filters' 1 Mohm legs, which also set most of the output admittance.
    * - R27
      - High
      - The stability bench never ran at the crossings. There the positive FVF read 40.7 deg (ss_cold_passive_low) and 39.2 deg (ff, -40 C, 5.5 V), and the servo 41.2 and 43.5 deg at -40 C and 5.5 V. The smallest margin at the lock's corners was 45.95 deg.
@@ -182,3 +182,8 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - On a fresh clone ``make`` stopped at once, because the drive bench reads build/merged/mult.spice, which only ``make merged`` wrote. ``make bench-NAME`` and ``make parameters`` stopped the same way.
      - Every target that simulates the driver or the block benches depends on the merged core, which is rebuilt when the layout script, the merge script or a drawn block's netlist or configuration changes.
      - ``make`` on a fresh clone with an empty HOME. Met: ``make`` on a fresh clone of commit 2b153e0 with an empty HOME drew, extracted and merged the core and printed the drive figures.
+   * - R35
+     - Medium
+     - With a 50 us supply ramp the current peaked 15% high (drive bench, tt, commit 08aabc3). The bias-charged guard timer released dda_i before the current path was up.
+     - None yet. The datasheet states the 5 us ramp.
+     - Open.

@@ -1,6 +1,6 @@
 # Mysdra
 
-Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. It drives a sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz. Two slow loops set the current. The amplitude loop demodulates the voltage across two sense resistors with the in-phase clock and scales the sine path until the filtered level equals the control voltage. The quadrature loop demodulates the same voltage with the quadrature clock and scales a cosine path until the quadrature level is zero. Both paths are four-quadrant multipliers of flipped-voltage-follower squarers, summed into a pair of cascoded 1:10 current amplifiers with output common-mode feedback. A slow differential servo senses the DC across the load and the sense resistors and trims the current amplifiers' inputs, so the electrodes carry almost no DC. Each DDA holds its x at the common mode of its own references, so the references may sit up to 100 mV off mid-rail. A guard holds the amplitude loop from power-up until the current path is up, and limits the multipliers' summed output to about 1.2 times 500 uA, so an open load or stopped clocks cannot wind the current far up.
+Mysdra is a 5 V SKY130 excitation current driver for a process-tomography chip. It drives a sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz. Two slow loops set the current. The amplitude loop demodulates the voltage across two sense resistors with the in-phase clock and scales the sine path until the filtered level equals the control voltage. The quadrature loop demodulates the same voltage with the quadrature clock and scales a cosine path until the quadrature level is zero. Both paths are four-quadrant multipliers of flipped-voltage-follower squarers, summed into a pair of cascoded 1:10 current amplifiers with output common-mode feedback. A slow differential servo senses the DC across the load and the sense resistors and trims the current amplifiers' inputs, so the electrodes carry almost no DC. Each DDA holds its x at the common mode of its own references, so the references may sit up to 100 mV off mid-rail. A guard holds the amplitude loop for about 13 us after the bias arrives. When the supply ramps from 0 V in 5 us with the bias, references and clocks present, the current path is up by then and the start-up peak stays within 10%. With a supply ramp of 50 us or slower the guard releases the loop too early, and the current overshoots by more than 10% while the supply ramps. The guard also limits the multipliers' summed output to about 1.2 times 500 uA, so an open load or stopped clocks cannot wind the current far up.
 
 ```
  sinp,sinn --> mult_s --+                              +- rsense -> ioutp -+
@@ -83,24 +83,24 @@ All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/ru
 | function_tt (drive.iout_ua) | 485 to 515 uA | 494.9 uA |  |  |
 | function (drive.iout_ua) | 475 to 525 uA | 494.9 uA | 495.4 uA | 494.3 uA |
 | flatness (flat.flatness_pct) | at most 1% | 0.25 % | 0.32 % | 0.19 % |
-| phase_2m (phase.delay_deg) | at most 3 deg | 0.04 to 0.48 deg | 0.03 to 0.48 deg | 0.04 to 0.49 deg |
+| phase_2m (phase.delay_deg), no capacitance on the output pins | at most 3 deg | 0.04 to 0.48 deg | 0.03 to 0.48 deg | 0.04 to 0.49 deg |
 | zout_1m (smallsig.zout_kohm) | at least 100 kohm | 225 kohm | 212 kohm | 235 kohm |
 | thd_1m (drive.thd_dbc) | at most -40 dBc | -63.7 dBc | -61.9 dBc | -64.0 dBc |
 | noise_1m (smallsig.noise_pa), .noise estimate | at most 300 pA/rtHz | 339 pA/rtHz | 289 pA/rtHz | 403 pA/rtHz |
-| settle (drive.settle_us), from enable at 500 uA | at most 100 us | 35 us | 43 us | 50 us |
+| settle (drive.settle_us), at 500 uA from the start of a 5 us supply ramp | at most 100 us | 35 us | 43 us | 50 us |
 | overshoot (drive.overshoot_pct) | at most 10% | 0.44 % | 5.79 % | 0.01 % |
 | testmode_1m (testmode.error_deg) | at most 1 deg | 0.08 to 0.16 deg | 0.08 to 0.16 deg | 0.09 to 0.18 deg |
 | supply_current (drive.idd_ma) | at most 8 mA | 4.20 mA |  |  |
 | stability (stability.margin_deg) | at least 45 deg | 64.4 deg | 60.6 deg | 65.5 deg |
 | startup (drive.started) | 1 | 1 | 1 | 1 |
 | model_phase (model.error_deg) | at most 0.3 deg | 0.021 deg | 0.020 deg | 0.026 deg |
-| phase_5m, stretch (flat.delay_5m_deg) | at most 2 deg | 0.51 deg | 0.51 deg | 0.49 deg |
+| phase_5m, stretch (flat.delay_5m_deg), no capacitance on the output pins | at most 2 deg | 0.51 deg | 0.51 deg | 0.49 deg |
 | zout_1m_stretch, stretch (smallsig.zout_kohm) | at least 300 kohm | 225 kohm | 212 kohm | 235 kohm |
 | refcm_thd, own (refcm.thd_dbc) | at most -40 dBc | -63.5 dBc | -61.7 dBc | -63.8 dBc |
 | refcm_current_min, own (refcm.iout_min_ua) | at least 475 uA | 493.6 uA | 493.8 uA | 492.7 uA |
 | refcm_current_max, own (refcm.iout_max_ua) | at most 525 uA | 496.7 uA | 498.1 uA | 495.7 uA |
 | refcm_supply_current, own (refcm.idd_ma) | at most 8 mA | 4.20 mA |  |  |
-| startup_peak, own (drive.startup_peak_pct) | at most 10% | 0.3 % | 5.9 % | 0.4 % |
+| startup_peak, own (drive.startup_peak_pct), from the start of a 5 us supply ramp | at most 10% | 0.3 % | 5.9 % | 0.4 % |
 | recovery_peak, own (recovery.peak_ratio) | at most 1.2 | 1.30 | 1.28 |  |
 | recovery_time, own (recovery.recovery_us) | at most 100 us | 28 us | 28 us |  |
 | stability_lock, own (stability.margin_deg) | at least 55 deg | 64.4 deg | 60.6 deg | 65.5 deg |
@@ -119,7 +119,7 @@ The benches also print figures of their own beside the rows.
 | THD at 100 kHz (flat.thd_100k_dbc) | -44.3 dBc | -41.9 dBc | -47.3 dBc |
 | THD at 5 MHz (flat.thd_5m_dbc) | -52.5 dBc | -52.0 dBc | -49.1 dBc |
 | DDA common modes within 0.1 V of vcm (drive.dda_cm_us) | 7.1 us | 8.0 us | 6.2 us |
-| amplitude peak from enable at 500 uA (drive.startup_peak_ua) | 497 uA | 524 uA | 492 uA |
+| amplitude peak at 500 uA from the start of a 5 us supply ramp (drive.startup_peak_ua) | 497 uA | 524 uA | 492 uA |
 | uncompensated delay at 1 MHz, 8 samples (testmode.uncompensated_deg) | -0.94 to 2.36 deg | -1.95 to 2.66 deg | 0.06 to 2.46 deg |
 | DC servo crossover at 1 kohm (stability.servo_crossover_khz) | 9.3 kHz | 9.0 kHz | 9.7 kHz |
 | DC servo margin (stability.servo_margin_deg) | 64.4 deg | 60.6 deg | 67.8 deg |

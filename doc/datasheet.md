@@ -6,7 +6,7 @@ The carrier path is open loop. Two four-quadrant multipliers built from flipped-
 
 Two slow loops act on the envelope of the carrier. The amplitude loop demodulates the voltage across each sense resistor with the in-phase clock, filters it, and integrates its difference from the filtered control voltage in a differential difference amplifier (DDA) whose output is the sine multiplier's x. The quadrature loop demodulates the same voltages with the quadrature clock and integrates the quadrature level toward zero through the cosine multiplier's x. Because the loops correct only the envelope, the carrier path needs no gain at the carrier frequency. The phase of the load current is set by the instant at which the quadrature demodulator switches, not by the poles of the transconductor, so the quadrature clock edges that you supply are the phase reference of the driver.
 
-Each DDA holds its outputs at the common mode of its own references, which a pair of 1 Mohm legs across each reference pair senses (refcm), so the squarers' quiescent current does not depend on where your references sit. A guard block holds the amplitude loop's DDA from power-up until a timer, charged from the bias current, releases it about 13 us later, so the current rises without winding up. The same block copies the current amplifiers' input diodes and pulls both multipliers' x toward zero whenever the summed output exceeds about 1.18 to 1.23 times the 500 uA level, so an open load or stopped clocks cannot wind the current up.
+Each DDA holds its outputs at the common mode of its own references, which a pair of 1 Mohm legs across each reference pair senses (refcm), so the squarers' quiescent current does not depend on where your references sit. A guard block holds the amplitude loop's DDA from power-up until a timer, charged from the bias current, releases it about 13 us after the bias arrives. When the supply ramps from 0 V in 5 us with the bias, the current path is up by then and the current rises without winding up. The timer does not watch the supply, so with a supply ramp of 50 us or slower it releases dda_i before the current amplifiers can deliver current, x_i winds up, and the start-up peak exceeds its 10% row while the supply ramps (Design failures, guard). The same block copies the current amplifiers' input diodes and pulls both multipliers' x toward zero whenever the summed output exceeds about 1.18 to 1.23 times the 500 uA level, so an open load or stopped clocks cannot wind the current up.
 
 Each demodulator shorts its outputs during the non-overlap gap of its clock, which keeps the effective edge at the centre of the gap. The control voltage passes a copy of the sense filter, so a control step sees the same pole as the sensed level and the amplitude settles without a zero in its step response.
 
@@ -31,13 +31,13 @@ Mysdra does the following for you:
 
 - It drives a differential sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz, on one 4.5 to 5.5 V supply.
 - It sets the amplitude from a differential DC control voltage, whose sign sets the polarity.
-- It holds the phase of the load current to your quadrature clock edges, within 0.25 deg at 2 MHz over mismatch and corners.
+- It holds the phase of the load current to your quadrature clock edges, within 0.49 deg at 2 MHz over 8 mismatch samples at each of tt, ss_cold and ff_hot, read with no capacitance on the output pins.
 - It keeps the amplitude flat within 0.28% from 100 kHz to 5 MHz, so you need not retune it when you change the carrier.
 - It lets a production tester read the driver's uncompensated phase with a DC meter on one pin.
-- It offers a differential output impedance of at least 212 kohm and a THD of -62 dBc or better at 1 MHz.
-- It holds the DC load current within 0.71 uA of zero over mismatch and corners, so the electrodes see no polarising current.
+- It offers a differential output impedance of at least 212 kohm at tt, ss_cold and ff_hot, and a THD of -62 dBc or better at 1 MHz.
+- It holds the DC load current within 1.33 uA of zero over 8 mismatch samples at each of tt, ss_cold and ff_hot, so the electrodes see no polarising current.
 - It accepts references whose common mode lies anywhere within 100 mV of vdd/2.
-- It starts from power-up at the full control within 10% of its final current, and after an open load or stopped clocks it returns at most about 1.3 times the set current, where it returned 2.6 times before, and settles again within 30 us.
+- It starts from power-up at the full control within 10% of its final current when the supply ramps from 0 V in 5 us with the bias, references and clocks present. With a supply ramp of 50 us or slower it overshoots by more than 10% while the supply ramps. After an open load or stopped clocks it returns at most about 1.3 times the set current, and settles again within 30 us.
 
 ## Ports
 
@@ -82,6 +82,7 @@ The offset and gain of the test buffer cancel in the ratio. Wait at least 30 us 
 | condition | value | note |
 |---|---|---|
 | supply | 4.5 to 5.5 V | the corners run 4.5 V (ss_cold), 5.0 V (tt) and 5.5 V (ff_hot) |
+| power-up | supply ramped from 0 V in 5 us, with the bias, references and clocks present | enable is the start of this ramp, settle and startup_peak count from it, and the start-up peak holds for this ramp only |
 | temperature | -40 to 105 C | -40 C at ss_cold, 27 C at tt, 105 C at ff_hot |
 | load | 100 ohm to 1 kohm, floating | every figure below is taken at 1 kohm |
 | carrier | 100 kHz to 5 MHz | |
@@ -89,7 +90,7 @@ The offset and gain of the test buffer cancel in the ratio. Wait at least 30 us 
 | references | 0.5 V peak differential, common mode within 100 mV of vdd/2 | verified through 200 ohm source resistors, the common mode by the refcm bench |
 | clocks | 5 V CMOS, 2 ns gaps, 1 ns edges | verified through 50 ohm source resistors |
 | control | about pi Vctl / (4 Rs) of peak current | verified through 1 kohm source resistors |
-| pin capacitance | at most 0.3 pF on each of ioutp and ioutn | lies outside the loops |
+| pin capacitance | at most 0.3 pF on each of ioutp and ioutn | lies outside the loops, so it takes part of the current from the load and adds delay, and the delay rows below are taken without it |
 
 The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 5.5 V, 105 C, resistors and capacitors low). Five crossings of these pairings (slow and cold with fast passives, fast and hot at 4.5 V, fast and hot with slow passives, and fast or slow at -40 C and 5.5 V with typical passives) were run once outside CI with `make crossings` (Crossings, section Results).
 
@@ -112,8 +113,8 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | peak load current | 1 MHz, tt alone (function_tt) | 485 to 515 uA | 494.9 uA |  |  | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | peak load current | 1 MHz (function) | 475 to 525 uA | 494.9 uA | 495.4 uA | 494.3 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | amplitude flatness | 100 kHz, 1 MHz and 5 MHz (flatness) | at most 1% | 0.24 % | 0.32 % | 0.19 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
-| phase delay at 2 MHz | against the sine pins, 8 samples (phase_2m) | at most 3 deg | 0.04 to 0.48 deg | 0.04 to 0.48 deg | 0.04 to 0.49 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
-| phase delay at 5 MHz | stretch, no mismatch (phase_5m) | at most 2 deg | 0.51 deg | 0.51 deg | 0.49 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| phase delay at 2 MHz | against the sine pins, 8 samples, no capacitance on the output pins (phase_2m) | at most 3 deg | 0.04 to 0.48 deg | 0.04 to 0.48 deg | 0.04 to 0.49 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| phase delay at 5 MHz | stretch, no mismatch, no capacitance on the output pins (phase_5m) | at most 2 deg | 0.51 deg | 0.51 deg | 0.49 deg | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | differential output impedance | 1 MHz (zout_1m) | at least 100 kohm | 225 kohm | 212 kohm | 235 kohm | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | differential output impedance | 1 MHz, stretch (zout_1m_stretch) | at least 300 kohm | 225 kohm, missed | 212 kohm, missed | 235 kohm, missed | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | closed-loop output impedance | Norton impedance from the load current into 100 ohm and 1 kohm, loops closed, 1 MHz |  | 1129 kohm |  |  | schematic with mult, iamp and cmfb extracted | `make zout-closed` on commit 40a1520 |
@@ -122,11 +123,11 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | THD of the load current | 100 kHz |  | -44.3 dBc | -41.9 dBc | -47.3 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | THD of the load current | 5 MHz |  | -52.6 dBc | -52.0 dBc | -49.1 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | output current noise | 1 MHz carrier, .noise estimate of the carrier path with both envelope loops' noise mixed onto the carrier (noise_1m) | at most 300 pA/rtHz | 339 pA/rtHz, missed | 289 pA/rtHz | 403 pA/rtHz, missed | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
-| settling from enable | to 1% of final (settle) | at most 100 us | 35 us | 43 us | 50 us | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| settling from enable | to 1% of final, from the start of a 5 us supply ramp (settle) | at most 100 us | 35 us | 43 us | 50 us | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | overshoot | control step from 80% to 100%, share of the step (overshoot) | at most 10% | 0.44 % | 5.80 % | 0.01 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | DDA common modes at vcm | within 0.1 V, from the start of the 5 us supply ramp |  | 7.1 us | 8.0 us | 6.2 us | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | start-up | every block at its operating point (startup) | 1 | 1 | 1 | 1 | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
-| amplitude peak at start-up | from enable at the full control, above the final current (startup_peak, own row) | at most 10% | 0.3 % | 5.9 % | 0.4 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
+| amplitude peak at start-up | from the start of a 5 us supply ramp at the full control, above the final current (startup_peak, own row) | at most 10% | 0.3 % | 5.9 % | 0.4 % | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | references' common mode | -100, -50, +50 and +100 mV from vdd/2, worst THD at 1 MHz (refcm_thd, own row) | at most -40 dBc | -63.5 dBc | -61.7 dBc | -63.8 dBc | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | references' common mode | same levels, peak load current from least to greatest (refcm_current_min and _max, own rows) | 475 to 525 uA | 493.6 to 496.7 uA | 493.8 to 498.1 uA | 492.7 to 495.7 uA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
 | references' common mode | same levels, supply current (refcm_supply_current, own row) | at most 8 mA at tt | 4.20 mA | 4.71 mA | 3.95 mA | schematic with mult, iamp and cmfb extracted | CI run of commit 561ed7e |
@@ -155,7 +156,7 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | output common mode | iamp pair with cmfb at 100 kHz, 1 MHz and 5 MHz, largest excursion from vdd/2 | within 100 mV (plan) | 11.5 mV | 8.8 mV | 25.3 mV | schematic, iamp block bench | crossings run (Crossings, section Results) |
 | model against transistors | delay at 2 MHz, no mismatch (model_phase) | at most 0.3 deg | 0.021 deg | 0.019 deg | 0.026 deg | model against schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 561ed7e |
 | delay at 2 MHz, model | no mismatch |  | 0.236 deg | 0.238 deg | 0.239 deg | model | model bench of the CI run of commit 561ed7e |
-| delay at 2 MHz, driver | phase bench, no mismatch |  | 0.215 deg | 0.219 deg | 0.213 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 561ed7e |
+| delay at 2 MHz, driver | phase bench, no mismatch, no capacitance on the output pins |  | 0.215 deg | 0.219 deg | 0.213 deg | schematic with mult, iamp and cmfb extracted | model bench of the CI run of commit 561ed7e |
 | envelope loop crossover | both loops |  | 16.2 kHz | 21.7 kHz | 11.5 kHz | model | model bench of the CI run of commit 561ed7e |
 | amplitude loop phase margin | alone |  | 72.9 deg | 66.1 deg | 78.5 deg | model | model bench of the CI run of commit 561ed7e |
 | coupled phase margin | both loops closed, 5 MHz carrier rotation |  | 66.8 deg | 60.8 deg | 70.6 deg | model | model bench of the CI run of commit 561ed7e |
@@ -178,7 +179,7 @@ Every figure holds at 500 uA peak into 1 kohm with the control set as above. Fig
 | untrimmed current, model | 1 MHz, control fixed at 0.32125 V, mean of 16 samples | | 500.2 uA | 452.4 uA | 560.5 uA | model, schematic block decks | Model sigma run on commit e8a652d |
 | untrimmed current spread, model | 3 sigma of 16 samples, share of 500 uA | | 1.16% | 1.11% | 1.23% | model, schematic block decks | Model sigma run on commit e8a652d |
 
-The DC servo holds the DC load current within 0.71 uA of zero over the 8 samples at every corner, against the 5 uA that the electrodes allow. Without it, mismatch between the two sides of the current amplifiers and multipliers left up to 20.6 uA at ss_cold. After power-up the DC peaks while the supply ramp ends and the driver starts, and it is within 5 uA by 12 us at the latest. smallsig holds the servo's correction at its running level at its held points, with its hold node tied to its diode, so the servo's devices and its 2 Mohm sense legs are in noise_1m and zout_1m. The servo gives 0.44 to 0.77% of the carrier term's noise power.
+In the CI run of commit 561ed7e the DC servo holds the DC load current within 1.33 uA of zero over the test-mode bench's 8 samples at each of tt, ss_cold and ff_hot, against the 5 uA that the electrodes allow. Without it, mismatch between the two sides of the current amplifiers and multipliers left up to 20.6 uA at ss_cold. After power-up the DC peaks while the supply ramp ends and the driver starts, and it is within 5 uA by 23 us after the start of the supply ramp at the latest. smallsig holds the servo's correction at its running level at its held points, with its hold node tied to its diode, so the servo's devices and its 2 Mohm sense legs are in noise_1m and zout_1m. The servo gives 0.44 to 0.77% of the carrier term's noise power.
 
 At 100 kHz the distortion is mostly third harmonic, which the 2f ripple of the envelope loops makes on x, and it is -41.0 dBc at worst (ss_cold). Only 1 MHz has a THD limit.
 

@@ -65,3 +65,4 @@ Each note gives the failure, its cause and the fix.
 | drive at ff_hot_passive_high | In attempt 4 of noise_1m, in `make crossings` on commit 622fe42, the drive bench at ff_hot_passive_high gave no figures, because the envelope had not settled when the control dips at 60 us. It was 2.4% below its final value at 56 to 60 us. | The slow resistors and capacitors put the filter pole at 42.1 kHz and the DDA's unity-gain frequency at 14.3 kHz, so the amplitude loop is slowest there. The design before the noise changes was 1.6% below its final value at the same time and read a settling time of 52 us only because the bench measures against the mean of the last five periods before the dip. A plate 20% smaller left it 2.5% below. | Open. The short legs and the plate were removed, and `make crossings` on commit 561ed7e still gives no figures there, with the envelope 1.5% below its final value at 56 to 60 us, where the first design was 1.6% below it. The bench's start-up window ends at 60 us, so it cannot read a settling time between 60 and 100 us at any corner. |
 | model | The model's noise near a 1 MHz carrier reads 479, 404 and 572 pA/rtHz at tt, ss_cold and ff_hot, 3.7 to 6.2 times smallsig's 100, 111 and 92 pA/rtHz. | The model now holds both envelope loops' noise at 1 kHz from the carrier, 349 and 313 pA/rtHz at tt, from their filter legs and DDAs, while smallsig still reads the carrier path alone with the loops held. | Open until smallsig reports the root-sum-square of the three terms. The model's carrier term alone, 99, 107 and 94 pA/rtHz, is 1.2%, 3.4% and 2.1% from today's smallsig figures. |
 | model | The model's output impedance read 179.6 kohm against smallsig's 234.6 kohm at ff_hot, 23.5% low, in the CI run of commit 561ed7e. | The carrier deck held x's common mode at mid-rail, while dda_i holds it higher at the peak's x, because its CM sense pairs, unbalanced 3:1, run out of range near 0.3 V of differential output. The squarers' quiescent follows x's common mode against the references', so at ff_hot each current amplifier carried 1.38 mA in its sink in the deck against 1.08 mA in smallsig, with nearly twice the output conductance. | The carrier deck takes x's common mode from a copy of dda_i held at the peak's x. That copy reads 8.6, -4.1 and 38.7 mV above mid-rail at tt, ss_cold and ff_hot, and the model bench reads the output impedance within 4.2, 1.5 and 5.3% of smallsig. |
+| guard | With a 50 us supply ramp at tt the load-current amplitude peaked at 569 uA, 15% above its final 494.9 uA, 52 us after the start, in the drive bench with ramp=50e-6 on commit 08aabc3. | The timer is charged from the bias current, so it releases dda_i a fixed time after the bias arrives, whatever the supply has reached. In that run x_i began to rise at 20 us with the supply at 2.0 V, while the load current flowed only from 28 us at 2.9 V, so dda_i integrated the control with no sensed current and x_i reached 0.378 V against its final 0.323 V. | Not fixed in the circuit. The datasheet and the README give enable as the start of a 5 us supply ramp with the bias, references and clocks present, and the start-up peak holds for that ramp only. |
