@@ -78,6 +78,8 @@ The model holds the DC servo as a loop, as a shunt across the outputs through it
 
 All figures are from one whole `signoff run signoff/mysdra.toml` made by `.ci/run` on a clean clone of commit 6d00c27 on 24 December 2026, the CI run of that commit, with mult, iamp and cmfb extracted. It ended SIGNOFF OPEN, because two rows that miss stand in signoff/pending: noise_1m at tt and ff_hot, and recovery_peak. Every other row was met, and signoff/mult.toml, iamp.toml and cmfb.toml ended SIGNOFF PASS in the same run. Rows with mismatch give the range over their 8 fixed-seed samples. Rows marked own are the project's own rows in signoff/mysdra.toml, and they gate CI as the locked rows do once met.
 
+The table holds the three corners of that run. The specification's fourth corner, ss_hot (ss, 4.5 V, 105 C, resistors and capacitors high), is not met yet. In `signoff sim` at ss_hot on commit 08aabc3 the driver met testmode_1m (0.10 to 0.19 deg over 8 samples) and stability (71.3 deg), but the drive, flatness, phase, smallsig and model benches gave no value. There x_i for 500 uA sits at 0.508 V, above the 0.5 V top of the multiplier's own row, and the amplitude loop is too slow to settle within those benches' windows. signoff/pending lists each row without a value at ss_hot.
+
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt (drive.iout_ua) | 485 to 515 uA | 494.9 uA |  |  |

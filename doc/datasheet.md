@@ -81,9 +81,9 @@ The offset and gain of the test buffer cancel in the ratio. Wait at least 30 us 
 
 | condition | value | note |
 |---|---|---|
-| supply | 4.5 to 5.5 V | the corners run 4.5 V (ss_cold), 5.0 V (tt) and 5.5 V (ff_hot) |
+| supply | 4.5 to 5.5 V | the corners run 4.5 V (ss_cold and ss_hot), 5.0 V (tt) and 5.5 V (ff_hot) |
 | power-up | supply ramped from 0 V in 5 us, with the bias, references and clocks present | enable is the start of this ramp, settle and startup_peak count from it, and the start-up peak holds for this ramp only |
-| temperature | -40 to 105 C | -40 C at ss_cold, 27 C at tt, 105 C at ff_hot |
+| temperature | -40 to 105 C | -40 C at ss_cold, 27 C at tt, 105 C at ff_hot and ss_hot |
 | load | 100 ohm to 1 kohm, floating | every figure below is taken at 1 kohm |
 | carrier | 100 kHz to 5 MHz | |
 | bias | 10 uA into ibias | |
@@ -92,7 +92,7 @@ The offset and gain of the test buffer cancel in the ratio. Wait at least 30 us 
 | control | about pi Vctl / (4 Rs) of peak current | verified through 1 kohm source resistors |
 | pin capacitance | at most 0.3 pF on each of ioutp and ioutn | lies outside the loops, so it takes part of the current from the load and adds delay, and the delay rows below are taken without it |
 
-The three corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and ff_hot (ff, 5.5 V, 105 C, resistors and capacitors low). Five crossings of these pairings (slow and cold with fast passives, fast and hot at 4.5 V, fast and hot with slow passives, and fast or slow at -40 C and 5.5 V with typical passives) were run once outside CI with `make crossings` (Crossings, section Results).
+The corners are tt (tt, 5.0 V, 27 C), ss_cold (ss, 4.5 V, -40 C, resistors and capacitors high), ff_hot (ff, 5.5 V, 105 C, resistors and capacitors low) and ss_hot (ss, 4.5 V, 105 C, resistors and capacitors high). ss_hot is not met yet. There x_i for 500 uA sits at 0.508 V, above the 0.5 V top of the multiplier's own row, and the amplitude loop settles too slowly for the drive, flatness, phase and small-signal benches to read a value, so the figures below hold at the other three corners only. At ss_hot the test-mode error is 0.10 to 0.19 deg over 8 samples and the worst local loop keeps 71.3 deg (`signoff sim` at ss_hot on commit 08aabc3), and signoff/pending lists every row without a value there. Five crossings of these pairings (slow and cold with fast passives, fast and hot at 4.5 V, fast and hot with slow passives, and fast or slow at -40 C and 5.5 V with typical passives) were run once outside CI with `make crossings` (Crossings, section Results).
 
 ### Clocks
 
