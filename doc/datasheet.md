@@ -31,10 +31,10 @@ Mysdra does the following for you:
 
 - It drives a differential sinusoidal current of 500 uA peak into a floating load of 100 ohm to 1 kohm, from 100 kHz to 5 MHz, on one 4.5 to 5.5 V supply.
 - It sets the amplitude from a differential DC control voltage, whose sign sets the polarity.
-- It holds the phase of the load current to your quadrature clock edges, within 0.49 deg at 2 MHz over 8 mismatch samples at each of tt, ss_cold and ff_hot, read with no capacitance on the output pins.
-- It keeps the amplitude flat within 0.28% from 100 kHz to 5 MHz, so you need not retune it when you change the carrier.
+- It holds the phase of the load current to your quadrature clock edges, with a delay of 0.04 to 0.49 deg at 2 MHz over 8 mismatch samples at each of tt, ss_cold and ff_hot, read with no capacitance on the output pins.
+- It keeps the amplitude flat within 0.32% from 100 kHz to 5 MHz, so you need not retune it when you change the carrier.
 - It lets a production tester read the driver's uncompensated phase with a DC meter on one pin.
-- It offers a differential output impedance of at least 212 kohm at tt, ss_cold and ff_hot, and a THD of -62 dBc or better at 1 MHz.
+- It offers a differential output impedance of at least 212 kohm at tt, ss_cold and ff_hot, and a THD of -61.9 dBc or better at 1 MHz.
 - It holds the DC load current within 1.33 uA of zero over 8 mismatch samples at each of tt, ss_cold and ff_hot, so the electrodes see no polarising current.
 - It accepts references whose common mode lies anywhere within 100 mV of vdd/2.
 - It starts from power-up at the full control within 10% of its final current when the supply ramps from 0 V in 5 us with the bias, references and clocks present. With a supply ramp of 50 us or slower it overshoots by more than 10% while the supply ramps. After an open load or stopped clocks it returns at most about 1.3 times the set current, and settles again within 30 us.
